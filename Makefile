@@ -1,11 +1,14 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SC_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LEAF := residue_amp bias_gen comparator ladder cdac_slice trim_array top_switch
-NETLISTS := $(LEAF:%=build/netlist/%.spice)
+NETLISTS := $(LEAF:%=build/netlist/%.spice) build/netlist/sequencer.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FUNCTION_LOG := build/signoff/hinres.sim.function/spec/function/tt/post.log
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all netlists function test unit signoff draw
+all: function
 
 netlists: $(NETLISTS)
 
@@ -14,3 +17,38 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# SEQUENCER
+build/synth/sequencer.json: rtl/sequencer.sv rtl/synth.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/sequencer.log -c rtl/synth.tcl
+
+build/netlist/sequencer.spice: build/synth/sequencer.json rtl/gates_to_spice.py
+	@mkdir -p build/netlist
+	$(PYTHON) rtl/gates_to_spice.py $< --top sequencer --cells $(SC_SPICE) --output $@
+
+# FUNCTION AT TT
+function: netlists
+	signoff sim signoff/hinres.toml function --corner tt
+	@cat $(FUNCTION_LOG)
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
+	exit $$status
+
+# GENERATED SCHEMATICS
+# residue_amp.sch and bias_gen.sch are written by their generator and committed
+draw:
+	$(PYTHON) xschem/draw/amp_bias.py xschem

@@ -1,0 +1,36 @@
+hinres function: 16 conversions, each code twice, 25 mV either side of the code centre
+.include spice/hinres.spice
+
+* INPUT
+* Each value is held from the start of a track phase, 0.5 ns after the rising edge
+vcm cm 0 {vcm}
+vdiffp inp_s cm pwl(0 -0.14375 200.5n -0.14375 201n 0.14375 220.5n 0.14375 221n -0.08125 240.5n -0.08125
++ 241n 0.08125 260.5n 0.08125 261n -0.06875 280.5n -0.06875 281n 0.06875 300.5n 0.06875 301n -0.00625
++ 320.5n -0.00625 321n 0.00625 340.5n 0.00625 341n -0.11875 360.5n -0.11875 361n 0.11875 380.5n 0.11875
++ 381n -0.10625 400.5n -0.10625 401n 0.10625 420.5n 0.10625 421n -0.04375 440.5n -0.04375 441n 0.04375
++ 460.5n 0.04375 461n -0.03125 480.5n -0.03125 481n 0.03125)
+vdiffn inn_s cm pwl(0 0.14375 200.5n 0.14375 201n -0.14375 220.5n -0.14375 221n 0.08125 240.5n 0.08125
++ 241n -0.08125 260.5n -0.08125 261n 0.06875 280.5n 0.06875 281n -0.06875 300.5n -0.06875 301n 0.00625
++ 320.5n 0.00625 321n -0.00625 340.5n -0.00625 341n 0.11875 360.5n 0.11875 361n -0.11875 380.5n -0.11875
++ 381n 0.10625 400.5n 0.10625 401n -0.10625 420.5n -0.10625 421n 0.04375 440.5n 0.04375 441n -0.04375
++ 460.5n -0.04375 461n 0.03125 480.5n 0.03125 481n -0.03125)
+
+* CLOCK AND POWER-DOWN
+* pd is released at 35 ns, while clk is low, so ready rises at the 9th rising edge (200 ns)
+vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)
+vpd pd_s 0 pwl(0 {vdd} 35n {vdd} 35.2n 0)
+
+.param trim_code = trim_nominal
+.include benches/stage_pins.spice
+
+.save v(vinp) v(vinn) v(vrefp) v(vrefn) v(clk) v(ready) v(voutp) v(voutn)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 525n 0 50p
+wrdata function.txt v(vinp) v(vinn) v(vrefp) v(vrefn) v(clk) v(ready) v(voutp) v(voutn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+.endc
+.end

@@ -1,0 +1,59 @@
+"""Settling error of the residue 8 ns into the amplify phase, against its value at the end of a long one."""
+
+import os
+import sys
+
+import numpy as np
+
+from waveform import WaveformError, crossings, load, sample
+
+AMPLIFY_S = 8e-9
+LONG_AMPLIFY_S = 30e-9
+STEP_V = 0.25
+
+
+def settling(wave, vdd):
+    time = wave["time"]
+    half = vdd / 2
+    sampled = crossings(time, wave["clk"], half, "fall")
+    if len(sampled) == 0:
+        raise WaveformError("the clock never falls")
+    starts = crossings(time, wave["phi2"], half, "rise")
+    starts = starts[starts > sampled[0]]
+    ends = crossings(time, wave["clk"], half, "rise")
+    ends = ends[ends > sampled[0]]
+    if len(starts) == 0 or len(ends) == 0:
+        raise WaveformError("no complete amplify phase")
+    start, end = starts[0], ends[0]
+    if end - start < LONG_AMPLIFY_S:
+        raise WaveformError(f"the amplify phase lasts {1e9 * (end - start):.1f} ns, too short for a final value")
+
+    difference = wave["voutp"] - wave["voutn"]
+    final = float(sample(time, difference, end))
+    if abs(final) < STEP_V:
+        raise WaveformError(f"the residue step is {1e3 * final:.1f} mV, not a full 300 mV step")
+    at = start + AMPLIFY_S
+    common = float(sample(time, (wave["voutp"] + wave["voutn"]) / 2, at))
+    target = float(sample(time, (wave["vrefp"] + wave["vrefn"]) / 2, at))
+    return {"error_mv": 1e3 * abs(float(sample(time, difference, at)) - final),
+            "residue_mv": 1e3 * final,
+            "ocm_error_mv": 1e3 * abs(common - target),
+            "phi2_delay_ns": 1e9 * (start - sampled[0])}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        wave = load(os.path.join(folder, "settle.txt"), ["time", "clk", "phi2", "voutp", "voutn", "vrefp", "vrefn"])
+        result = settling(wave, vdd)
+    except WaveformError as error:
+        print(f"settling measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+"""Stage gain after trim: search the trim code at this corner, then report the secant gain error.
+
+The secant gain is taken over 12.5 and 62.5 mV (both in code 4), 8 ns into the amplify phase.
+"""
+
+import os
+import subprocess
+import sys
+
+from waveform import WaveformError, crossings, load, sample
+
+TARGET_GAIN = 4.0
+CODES = 128
+AMPLIFY_S = 8e-9
+VIN_LOW = 0.0125
+VIN_HIGH = 0.0625
+COLUMNS = ["time", "clk", "phi2", "voutp", "voutn", "vinp", "vinn"]
+
+DECK = """stage gain at trim code {code}
+.include {header}
+.include {netlist}
+.include {root}/spice/hinres.spice
+.param dac_code = 4
+.param trim_code = {code}
+vcm cm 0 {{vcm}}
+vdiffp inp_s cm pwl(0 {low_half} 20.5n {low_half} 21n {high_half})
+vdiffn inn_s cm pwl(0 {low_neg} 20.5n {low_neg} 21n {high_neg})
+vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
+.include {root}/benches/path_pins.spice
+.save v(clk) v(phi2) v(voutp) v(voutn) v(vinp) v(vinn)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 41n 0 20p
+wrdata {record} v(clk) v(phi2) v(voutp) v(voutn) v(vinp) v(vinn)
+.endc
+.end
+"""
+
+
+def secant_gain(wave, vdd):
+    time = wave["time"]
+    half = vdd / 2
+    sampled = crossings(time, wave["clk"], half, "fall")
+    starts = crossings(time, wave["phi2"], half, "rise")
+    if len(sampled) < 2:
+        raise WaveformError("fewer than two sampling edges")
+    points = []
+    for edge in sampled[:2]:
+        later = starts[starts > edge]
+        if len(later) == 0:
+            raise WaveformError("no amplify phase after a sampling edge")
+        vin = float(sample(time, wave["vinp"] - wave["vinn"], edge))
+        residue = float(sample(time, wave["voutp"] - wave["voutn"], later[0] + AMPLIFY_S))
+        points.append((vin, residue))
+    (vin_low, residue_low), (vin_high, residue_high) = points
+    if abs(vin_high - vin_low) < 1e-3:
+        raise WaveformError("the two inputs are too close for a secant gain")
+    return (residue_high - residue_low) / (vin_high - vin_low)
+
+
+def search(measure):
+    """Trim code whose gain is nearest TARGET_GAIN; gain falls as the code rises."""
+    gains = {}
+
+    def gain(code):
+        if code not in gains:
+            gains[code] = measure(code)
+        return gains[code]
+
+    low, high = 0, CODES - 1
+    if gain(low) <= TARGET_GAIN:
+        return low, gains
+    if gain(high) >= TARGET_GAIN:
+        return high, gains
+    while high - low > 1:
+        middle = (low + high) // 2
+        if gain(middle) > TARGET_GAIN:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda code: abs(gain(code) / TARGET_GAIN - 1))
+    return best, gains
+
+
+def error_pct(gain):
+    return 100 * abs(gain / TARGET_GAIN - 1)
+
+
+def simulate(code, folder, vdd):
+    root = os.getcwd()
+    record = os.path.join(folder, f"gain_{code}.txt")
+    deck = os.path.join(folder, f"gain_{code}.sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                 root=root, record=record, low_half=VIN_LOW / 2, low_neg=-VIN_LOW / 2,
+                                 high_half=VIN_HIGH / 2, high_neg=-VIN_HIGH / 2))
+    with open(os.path.join(folder, f"gain_{code}.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise WaveformError(f"ngspice failed at trim code {code}")
+    return secant_gain(load(record, COLUMNS), vdd)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("stage_gain needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST", file=sys.stderr)
+        return 1
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        code, gains = search(lambda code: simulate(code, folder, vdd))
+    except WaveformError as error:
+        print(f"stage gain measurement failed: {error}", file=sys.stderr)
+        return 1
+    for searched in sorted(gains):
+        print(f"trim code {searched:3d}: gain {gains[searched]:.5f}")
+    print(f"trim_code = {code}")
+    print(f"gain = {gains[code]:.6g}")
+    print(f"error_pct = {error_pct(gains[code]):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

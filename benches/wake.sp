@@ -1,0 +1,27 @@
+hinres wake-up: pd falls with a DC input, from the power-down operating point
+.include spice/hinres.spice
+
+* INPUT
+* 62.5 mV is code 4 and a +100 mV residue
+vcm cm 0 {vcm}
+vdiffp inp_s cm 0.03125
+vdiffn inn_s cm -0.03125
+
+* CLOCK AND POWER-DOWN
+* The operating point is taken with pd high; pd is released at 35 ns, while clk is low
+vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)
+vpd pd_s 0 pwl(0 {vdd} 35n {vdd} 35.2n 0)
+
+.param trim_code = trim_nominal
+.include benches/stage_pins.spice
+
+.save v(clk) v(pd) v(ready) v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 341n 0 50p
+wrdata wake.txt v(clk) v(pd) v(ready) v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn)
+.endc
+.end

@@ -1,0 +1,103 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before design work by reviewers who had no part in it and worked from the
+requirement and the plan alone. A second reading of the plan later added the last two cases. Each row
+gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is
+a part not yet built stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 2 x 2 um MIM unit with a minimum switch keeps 4.2% of an off unit, so x = Ct/C0 falls to
+       0.00391 and the span reads 19.9% at tt. A fixed non-MIM load of 5% of C0 moves x by +-1%
+       between cap corners, so trim_step reads 0.4004% at ss.
+     - Blocks trim_span and trim_step
+     - One 3 x 3 um unit (19.8 fF) for every CDAC and trim capacitor, fixed top-plate load under 2% of
+       C0, off-switch residual under 2% of a unit, switches scaled with their bit, x counted in
+       effective units and the pad count set from the trim bench at tt, ss and ff.
+     - Bench trim at tt, ss and ff (rows trim_step and trim_span).
+   * - 2
+     - With bottom-plate sampling topp - topn = att (Vdac - Vin). Taking voutp from the topp side gives
+       -70 mV where +70 mV is expected at Vin = 280 mV, D = 7.
+     - Blocks function and model rows
+     - voutp is the stage-2 drain on the topn side (``residue_path`` in ``spice/hinres.spice``).
+     - Bench function (function_typical at tt, function_corners at every corner).
+   * - 3
+     - A 167 uA ladder through the 10 ohm reference sources leaves 296.7 mV between the pins, and a
+       fixed 75 mV step then expects 70 mV where 81.7 mV is right.
+     - Blocks function_typical, risks model_agreement
+     - The expected residue is taken from Vin and Vref at the macro pins. The ladder draws at most
+       20 uA.
+     - Bench function through ``benches/residue_check.py`` and its tests. The model bench is not built
+       yet.
+   * - 4
+     - A ramp in 9.375 mV steps lands on all seven thresholds, where a symmetric schematic decides on
+       numerical noise and one code of disagreement moves the residue by 300 mV.
+     - Blocks model_agreement
+     - 32 conversions, four per code at 9.375 and 28.125 mV either side of the code centre, ideal
+       thresholds in the model, and a printed count of code differences.
+     - Model bench, not built yet (pending).
+   * - 5
+     - At ff, 85 C, V_X floats between an off pfet and an off nfet in power-down, and the pfet leakage
+       can turn M5 and M6 on, up to 1.5 mA each.
+     - Risks sleep_current
+     - pd pulls V_X+ and V_X- to vss inside ``residue_amp``. M7 and M8 off-current is part of the
+       amplifier's sleep budget.
+     - Bench sleep at ff (sleep_current).
+   * - 6
+     - In power-down vcmi falls to a rail and the top plates follow, so at wake-up 3.5 pF per plate
+       must be recharged by 0.9 V. A 20 uA replica needs about 320 ns and the residue settles near
+       600 ns.
+     - Risks wake_up
+     - The top plates are held at vrefn through pd switches in ``top_switch``, so wake-up moves them
+       by 0.2 V only. vcmi's drive for that charge is in the bias budget.
+     - Bench wake at every corner, started from the power-down operating point (wake_up).
+   * - 7
+     - A constant-gm bias alone puts the output common mode at 1.16 V at ss and 0.57 V at ff, outside
+       0.9 +- 0.2 V, and the plan checked M5 headroom only at ss.
+     - Other (next-stage interface), risks amp_linearity at ff
+     - The stage-1 current is set from vdd - vcm across a res_high_po replica of R_L, and M5 and M6
+       headroom is checked at ff 1.9 V 85 C.
+     - Bench function prints the output common mode at every corner, and bench settle's
+       ``ocm_error_mv`` is held to 100 mV by the project's row output_common_mode.
+   * - 8
+     - A 22% cut of L3 still gives 1.65 in the paper's Fig. 6, so a planted length fault may not fail
+       amp_linearity, and a model that fits its thresholds absorbs a ladder-tap fault.
+     - Other (the faults check)
+     - The planted length comes from a recorded amp_dc sweep where the ratio clearly exceeds 4. The
+       model keeps ideal thresholds.
+     - The faults check of ``signoff run``. The faults are not planted yet (pending).
+   * - 9
+     - A bias that never starts is "within 1% of its final value" at once, and a comparator that never
+       toggles drives the bisection to one end of its bracket.
+     - Other (a dead block could pass)
+     - startup prints settle_us only when the final current is within 30% of the design current in
+       the deck. comp_offset prints no value unless the output differs across the bracket.
+     - Own tests with a dead start-up and a stuck comparator in ``tests/cases``.
+   * - 10
+     - A conversion costs 7.5 to 15 CPU seconds, so a 64-conversion model costs 8 to 16 minutes per
+       corner and the plan's CI estimate is low.
+     - Other (the 30 minute aim)
+     - The model uses 32 conversions. The CI budget is recounted per bench.
+     - ``make test`` prints the wall time of each configuration's run.
+   * - 11
+     - Summing the three pin currents lets 20 uA that enters at vrefp and leaves at vrefn cancel, so a
+       ladder switch left closed in power-down passes sleep_current at 0.75 uA.
+     - Risks sleep_current
+     - Each pin's current is averaged over whole clock periods and only the pins that draw current
+       are added (``benches/supply_current.py``). Active power is summed the same way.
+     - Own test ``test_reference_leak_is_not_cancelled_by_its_return`` and bench sleep at ff.
+   * - 12
+     - Every residue figure is differential, so an output common mode 0.26 V off at ss passes every
+       row and shows up only when the back end is designed.
+     - Other (next-stage interface)
+     - Bench settle measures (voutp + voutn)/2 8 ns into amplify at every corner.
+     - The project's row output_common_mode (at most 100 mV from (vrefp + vrefn)/2, every corner).

@@ -1,0 +1,112 @@
+# Residue amplifier and bias generator
+
+## Amplifier
+
+The residue amplifier is the linearized open-loop amplifier of Yu, Miyahara and Matsuzawa ("A 9-bit 1.8 GS/s 44 mW Pipelined ADC Using Linearized Open-Loop Amplifiers", Section III-A). Each half has two stages:
+
+- Stage 1 is a source-degenerated input device M1 (M2) fed by the pfet current source M7 (M8). The local feedback device M3 (M4) has its gate on V_X, the M1 drain, and its drain on S1, the M1 source. R_S joins S1 and S2.
+- Stage 2 is the common-source device M5 (M6) with its gate on V_X and a res_high_po load R_L to vdd.
+
+M1 carries a constant current, so a rise of inp lifts S1, pushes more current through R_S and takes it from M3. V_X falls, M5 conducts less and outp rises, so outp - outn = +A (inp - inn). M5 copies the M3 current with a ratio K of about 4, and A is close to 2 K R_L / R_S. Stage 1 expands and stage 2 compresses, and the local loop gain g_m3 (r_O3 || R_S/2) sets how far stage 1 expands. We use the length of M3 and M4 as the knob, at a constant W/L of 54.
+
+| device | size (W/L in um) | reason |
+|---|---|---|
+| M7, M8 | 48/1, 8 fingers | about 180 uA at tt, long to keep the replica current ratio under CLM |
+| M1, M2 | 16/0.3, 8 fingers | moderate inversion, small input capacitance |
+| M3, M4 | 21.6/0.4, 8 fingers | local loop length, set by the sweep below |
+| M5, M6 | 64/0.3, 32 fingers | 4 times the M3 current |
+| R_S | res_high_po 1.41/5.8 | gain |
+| R_L | res_high_po 1.41/5 | about 1.4 kohm, output pole R_L C_L under 0.9 ns at ss |
+| RG1, RG2 | res_high_po 5.73/0.5 | about 100 ohm test point between V_X and the M3/M5 gates |
+| M9, M10 | 1/0.15 | pull V_X to vss while pd is high |
+| C1, C2 | 20 fF | wire estimate on outp and outn |
+
+Every matched device is drawn with fingers, never with m. The V_X net is split by RG1 (RG2) into vxm (M1, M7 drains) and gxm (M3, M5 gates). The resistor adds about 30 ps to the V_X node and lets the amp_loop testbench open the local loop, so it must keep its name through extraction.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | |
+| inp, inn | in | top plates, common mode vcmi |
+| outp, outn | out | stage-2 drains, outp on the inp side, 0.5 pF each |
+| vbp | in | gate of M7 and M8, from bias_gen |
+| pd | in | high pulls V_X+ and V_X- to vss |
+
+## Bias generator
+
+The bias generator holds the amplifier on a replica of its own input branch, so the output common mode and the M1/M3 headroom track process, supply and temperature.
+
+- An inverter makes enb from en.
+- A constant-gm core (M3 to M6, R1) sets a unit current of about 4 uA. The start-up device M9 pulls np low until the core pulls su down through M8. M7 is a weak pull-up on su, off while en is low.
+- The replica is one finger each of M7, M1, M3 and M5 (scale 1/8 for stage 1 and 1/32 for stage 2) with 32 R_L units in series as its load. R2 (res_high_po 0.35/16) sits between the replica's M7 drain g and its V_X node xr, so g is the M1 gate voltage that leaves M3 about 140 mV above its saturation voltage.
+- The common-mode loop compares the replica output outr with (vrefp + vrefn)/2 and drives vbp. It is a differential-difference pair of lvt nfets with a 50 kohm degeneration resistor in each pair, so that the 300 mV between vrefp and vrefn stays inside the linear range. vrefp and vrefn see only gates. C1 (20 MIM units) from vbp to vdd compensates it.
+- A five-transistor follower copies g to vcmi, with a 25-unit MIM decoupling capacitor. Its tail is 24 units.
+- While en is low, np, vbp, dm and bm are pulled to vdd and nb, su, xr, g and vcmi to vss.
+
+RT1 (vbpo to vbp) and RT2 (vcmi to the follower gate vfb) are loop test points like RG1 and RG2.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | |
+| en | in | high enables, follows pd at once |
+| vrefp, vrefn | in | gates only, set the output common mode |
+| vbp | out | M7 and M8 gate, vdd while disabled |
+| vcmi | out | top-plate reset voltage, vss while disabled |
+
+## Results
+
+All figures are from the schematic with `signoff sim signoff/hinres.toml BENCH --corner C`, except the rows marked as hand runs, which use the same decks and sign-off's ngspice settings in a scratch folder.
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| \|beta/alpha\| (1/V^2) | 0.175 | 0.283 | 0.039 | amp_dc |
+| beta/alpha sign | + | + | + | amp_dc, hand run |
+| gain A | 5.03 | 4.88 | 5.15 | amp_dc |
+| output common mode (V) | 0.888 | 0.875 | 0.901 | amp_dc |
+| local loop phase margin (deg) | 88.4 | 86.7 | 89.9 | amp_loop |
+| local loop unity gain (GHz) | 1.04 | 1.08 | 1.06 | amp_loop |
+| common-mode loop phase margin (deg) | 63.5 | 69.8 | 65.9 | amp_loop log |
+| vcmi follower phase margin (deg) | 69.1 | 72.3 | 67.8 | amp_loop log |
+| settle_us | 0 | 0 | 0 | startup with `startup_settle.py` run on its output |
+| final supply current (mA) | 1.80 | 1.48 | 2.22 | startup |
+| amplifier power (mW) | 2.94 | 2.30 | 3.82 | hand run |
+| bias power (mW) | 0.30 | 0.21 | 0.40 | hand run |
+| vcmi (V) | 1.163 | 1.155 | 1.185 | hand run |
+| power-down current, amplifier and bias (nA) | | | 0.75 | hand run, en low, pd high, inputs at vrefn |
+
+The saturation margins (V_DS - V_DSAT) at the input common mode are at least 283 mV for M1, 138 mV for M3 and 629 mV for M7 over the three corners. M5 keeps 587 mV at ff with its drain at Vocm - 150 mV. The reference pins draw no current.
+
+The bias current follows vdd - vcm during the supply ramp, so it is inside 1% of its final value when the ramp ends and settle_us reads 0. The core starts near vdd = 1.1 V.
+
+## M3/M4 length sweep
+
+amp_dc hand runs, with M3, M4 and the replica's M3 finger changed together and W/L held at 54.
+
+| L3 (um) | tt \|beta/alpha\| | tt gain | ss \|beta/alpha\| | ss gain | ff \|beta/alpha\| | ff gain |
+|---|---|---|---|---|---|---|
+| 0.15 | 9.33 | 14.1 | 31.8 | 22.0 | 3.77 | 11.6 |
+| 0.20 | 3.58 | 9.28 | 11.9 | 12.0 | 0.76 | 7.69 |
+| 0.25 | 2.49 | 7.62 | 3.86 | 8.22 | 1.52 | 7.15 |
+| 0.30 | 0.91 | 6.10 | 1.24 | 6.19 | 0.55 | 5.99 |
+| 0.35 | 0.40 | 5.42 | 0.54 | 5.34 | 0.21 | 5.46 |
+| 0.40 | 0.175 | 5.03 | 0.283 | 4.88 | 0.039 | 5.15 |
+| 0.50 | 0.042 (-) | 4.54 | 0.088 | 4.27 | 0.135 (-) | 4.79 |
+| 0.60 | 0.202 (-) | 4.07 | 0.032 | 3.76 | 0.323 (-) | 4.38 |
+
+A minus sign marks a compressive amplifier. Shorter M3 raises the mirror ratio into M5 and the gain with it, and the amplifier turns strongly expansive. At L3 = 0.2 um, |beta/alpha| is 11.9 at ss. If only M3 and M4 are shortened and the replica is left at 0.4 um, the replica no longer matches and the output common mode falls to 0.3 V at tt (|beta/alpha| 12.4 at tt and 47.5 at ss).
+
+The drain voltage of M3 is a second knob. At L3 = 0.4 um and tt, R2 lengths of 15, 16 and 17 um gave +0.41, +0.16 and -0.01, and 16 um was chosen.
+
+## Design failures and fixes
+
+- The first replica used devices of 1/16 the width of the amplifier devices. Narrow-width effects made its current 13% off. The replica now uses single fingers of the amplifier devices.
+- A single long resistor for the replica load left out 31 head resistances and made the replica load 18% low. The load is now 32 R_L units in series.
+- The follower's first pfet mirror (8/1) needed 1.45 V at 50 uA, which pushed the input device into triode and left vcmi 87 mV below g. The mirror is now 40/0.5 in 8 fingers.
+- With M7 at L = 0.5 um, the amplifier's M7 sees 0.37 V more V_DS than the replica's, and the output common mode sat 36 mV below the replica. M7 is now 1 um long.
+- Hand runs without sign-off's `ngbehavior=hsa` gave |beta/alpha| of 0.05 at tt where sign-off gave 0.41. Tuning is done with sign-off's settings.
+- The follower tail was first 12 units of 4/2 in the core, which put about 1 pF of gate capacitance on nb and slowed wake-up. The core and tail units are now 2/1 and the tail is 24 units.
+
+## Open items
+
+- Wake-up at ss is slower than the 150 ns bias budget. In a hand run with en rising and both top plates (5 pF each) released from vrefn, the amplifier current is within 1% after 165 ns, the output common mode within 5 mV after 181 ns and vcmi within 1 mV after 252 ns. The follower slews the plates by 0.4 V, because vcmi is near 1.16 V and not 0.95 V.
+- The loop test points are opened by `alter` on r.xamp.xrg1, r.xamp.xrg2, r.xbias.xrt1 and r.xbias.xrt2, so amp_loop depends on those instance names.
+- The phase margins of the common-mode loop and the follower are printed in the amp_loop log and have no row of their own.
