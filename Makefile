@@ -49,6 +49,7 @@ signoff: netlists
 	exit $$status
 
 # GENERATED SCHEMATICS
-# residue_amp.sch and bias_gen.sch are written by their generator and committed
+# The leaf schematics of the amplifier, bias and capacitor arrays are written by these generators and committed
 draw:
 	$(PYTHON) xschem/draw/amp_bias.py xschem
+	$(PYTHON) xschem/draw/arrays.py xschem

@@ -1,0 +1,115 @@
+trim attenuation at the 128 codes
+
+.include spice/cdac.spice
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vrp vrefp_src 0 {vrefp}
+rrp vrefp_src vrefp 10
+vrn vrefn_src 0 {vrefn}
+rrn vrefn_src vrefn 10
+
+* INPUT
+vinp inp_src 0 dc {vcm} ac 0.5
+rinp inp_src vinp 25
+vinn inn_src 0 dc {vcm} ac 0.5 180
+rinn inn_src vinn 25
+
+* PHASES
+* Bottom plates stay on the inputs with the top switch open, so the AC ratio
+* is Cs over the whole top-plate capacitance.
+vph1 phi1_src 0 {vdd}
+rph1 phi1_src phi1 50
+vph1b phi1_b_src 0 0
+rph1b phi1_b_src phi1_b 50
+vph2 phi2_src 0 0
+rph2 phi2_src phi2 50
+vph2b phi2_b_src 0 {vdd}
+rph2b phi2_b_src phi2_b 50
+vtrk trk_src 0 0
+rtrk trk_src trk 50
+vtrkb trk_b_src 0 {vdd}
+rtrkb trk_b_src trk_b 50
+vpd pd_src 0 0
+rpd pd_src pd 50
+ven en_src 0 {vdd}
+ren en_src en 50
+vbits bits_src 0 0
+rbits bits_src bits 50
+
+* TRIM BITS
+vt0 t0_src 0 0
+rt0 t0_src t0 50
+vt1 t1_src 0 0
+rt1 t1_src t1 50
+vt2 t2_src 0 0
+rt2 t2_src t2 50
+vt3 t3_src 0 0
+rt3 t3_src t3 50
+vt4 t4_src 0 0
+rt4 t4_src t4 50
+vt5 t5_src 0 0
+rt5 t5_src t5 50
+vt6 t6_src 0 0
+rt6 t6_src t6 50
+
+* TOP PLATE
+xdac vdd vss vinp vinn vrefp vrefn topp topn phi1 phi1_b phi2 phi2_b bits bits bits bits bits bits bits cdac
+xtrimp vdd vss topp t0 t1 t2 t3 t4 t5 t6 trim_array
+xtrimn vdd vss topn t0 t1 t2 t3 t4 t5 t6 trim_array
+xtop vdd vss topp topn vcmi vrefn trk trk_b pd top_switch
+
+* AMPLIFIER AND BIAS
+xbias vdd vss en vrefp vrefn vbp vcmi bias_gen
+xamp vdd vss topn topp outp outn vbp pd residue_amp
+cloadp outp vss 0.5p
+cloadn outn vss 0.5p
+
+* The open top plates float, so 1 Gohm to vcmi gives them an operating point.
+* It moves the ratio at 1 MHz by under 1e-9.
+rdcp topp vcmi 1g
+rdcn topn vcmi 1g
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supplytext = "$&supply"
+destroy all
+
+setplot new
+set tableplot = $curplot
+let att = vector(128)
+let code = 0
+while code < 128
+  let level = (floor(code / 1) - 2 * floor(code / 2)) * $supplytext
+  alter vt0 dc = $&level
+  let level = (floor(code / 2) - 2 * floor(code / 4)) * $supplytext
+  alter vt1 dc = $&level
+  let level = (floor(code / 4) - 2 * floor(code / 8)) * $supplytext
+  alter vt2 dc = $&level
+  let level = (floor(code / 8) - 2 * floor(code / 16)) * $supplytext
+  alter vt3 dc = $&level
+  let level = (floor(code / 16) - 2 * floor(code / 32)) * $supplytext
+  alter vt4 dc = $&level
+  let level = (floor(code / 32) - 2 * floor(code / 64)) * $supplytext
+  alter vt5 dc = $&level
+  let level = (floor(code / 64) - 2 * floor(code / 128)) * $supplytext
+  alter vt6 dc = $&level
+
+  ac lin 1 1meg 1meg
+  let ratio = real((v(topp) - v(topn)) / (v(vinp) - v(vinn)))
+  set ratiotext = "$&ratio"
+  destroy
+  setplot $tableplot
+  let att[code] = $ratiotext
+  let code = code + 1
+end
+
+let codes = vector(128)
+setscale codes
+wrdata trim_att.txt att
+.endc
+
+.end

@@ -1,0 +1,26 @@
+.subckt phase_gen vdd vss clk run phi1e phi1e_b phi1 phi1_b phi2 phi2_b lat
+
+* CLOCK GATE
+* With run low, gated_b is held high and nothing behind this gate toggles.
+xgate clk run vss vss vdd vdd gated_b sky130_fd_sc_hd__nand2_1
+xhold gated_b run vss vss vdd vdd hold_b sky130_fd_sc_hd__nand2_1
+
+* NON-OVERLAP LOOP
+xtrack gated_b amplify_late vss vss vdd vdd track_early sky130_fd_sc_hd__nor2_1
+xdelay1 track_early vss vss vdd vdd track sky130_fd_sc_hd__clkdlybuf4s25_1
+xdelay2 track vss vss vdd vdd track_mid sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay3 track_mid vss vss vdd vdd track_late sky130_fd_sc_hd__dlymetal6s6s_1
+xamplify hold_b track_late vss vss vdd vdd amplify sky130_fd_sc_hd__nor2_1
+xdelay4 amplify vss vss vdd vdd amplify_late sky130_fd_sc_hd__clkdlybuf4s25_1
+xlatch track_early hold_b vss vss vdd vdd latch sky130_fd_sc_hd__nor2_1
+
+* OUTPUT BUFFERS
+xphi1e track_early vss vss vdd vdd phi1e sky130_fd_sc_hd__buf_4
+xphi1e_b track_early vss vss vdd vdd phi1e_b sky130_fd_sc_hd__inv_2
+xphi1 track vss vss vdd vdd phi1 sky130_fd_sc_hd__buf_8
+xphi1_b track vss vss vdd vdd phi1_b sky130_fd_sc_hd__inv_2
+xphi2 amplify vss vss vdd vdd phi2 sky130_fd_sc_hd__buf_2
+xphi2_b amplify vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_4
+xlat latch vss vss vdd vdd lat sky130_fd_sc_hd__buf_4
+
+.ends phase_gen
