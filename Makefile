@@ -29,8 +29,8 @@ build/netlist/sequencer.spice: build/synth/sequencer.json rtl/gates_to_spice.py
 
 # FUNCTION AT TT
 function: netlists
-	signoff sim signoff/hinres.toml function --corner tt
-	@cat $(FUNCTION_LOG)
+	@status=0; signoff sim signoff/hinres.toml function --corner tt || status=$$?; \
+	cat $(FUNCTION_LOG); exit $$status
 
 # TESTS AND SIGN-OFF
 test: unit signoff

@@ -144,5 +144,7 @@ echo "local loop: $lowp dB at 1 kHz, unity gain at $ugfp Hz (p), $ugfn Hz (n)"
 echo "common-mode loop: $lowc dB at 1 kHz, unity gain at $ugfc Hz, phase margin $pmc deg"
 echo "vcmi buffer: $lowb dB at 1 kHz, unity gain at $ugfb Hz, phase margin $pmb deg"
 echo "phase_margin_deg = $&pm"
+echo "cm_phase_margin_deg = $pmc"
+echo "vcmi_phase_margin_deg = $pmb"
 .endc
 .end

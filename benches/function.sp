@@ -2,18 +2,19 @@ hinres function: 16 conversions, each code twice, 25 mV either side of the code 
 .include spice/hinres.spice
 
 * INPUT
-* Each value is held from the start of a track phase, 0.5 ns after the rising edge
+* Each value is held from the start of its track phase, 0.5 ns after the rising edge. The first
+* conversion after ready is sampled at 210 ns, so value n is applied at 200.5 ns + n x 20 ns.
 vcm cm 0 {vcm}
-vdiffp inp_s cm pwl(0 -0.14375 200.5n -0.14375 201n 0.14375 220.5n 0.14375 221n -0.08125 240.5n -0.08125
-+ 241n 0.08125 260.5n 0.08125 261n -0.06875 280.5n -0.06875 281n 0.06875 300.5n 0.06875 301n -0.00625
-+ 320.5n -0.00625 321n 0.00625 340.5n 0.00625 341n -0.11875 360.5n -0.11875 361n 0.11875 380.5n 0.11875
-+ 381n -0.10625 400.5n -0.10625 401n 0.10625 420.5n 0.10625 421n -0.04375 440.5n -0.04375 441n 0.04375
-+ 460.5n 0.04375 461n -0.03125 480.5n -0.03125 481n 0.03125)
-vdiffn inn_s cm pwl(0 0.14375 200.5n 0.14375 201n -0.14375 220.5n -0.14375 221n 0.08125 240.5n 0.08125
-+ 241n -0.08125 260.5n -0.08125 261n 0.06875 280.5n 0.06875 281n -0.06875 300.5n -0.06875 301n 0.00625
-+ 320.5n 0.00625 321n -0.00625 340.5n -0.00625 341n 0.11875 360.5n 0.11875 361n -0.11875 380.5n -0.11875
-+ 381n 0.10625 400.5n 0.10625 401n -0.10625 420.5n -0.10625 421n 0.04375 440.5n 0.04375 441n -0.04375
-+ 460.5n -0.04375 461n 0.03125 480.5n 0.03125 481n -0.03125)
+vdiffp inp_s cm pwl(0 -0.14375 220.5n -0.14375 221n 0.14375 240.5n 0.14375 241n -0.08125 260.5n -0.08125
++ 261n 0.08125 280.5n 0.08125 281n -0.06875 300.5n -0.06875 301n 0.06875 320.5n 0.06875 321n -0.00625
++ 340.5n -0.00625 341n 0.00625 360.5n 0.00625 361n -0.11875 380.5n -0.11875 381n 0.11875 400.5n 0.11875
++ 401n -0.10625 420.5n -0.10625 421n 0.10625 440.5n 0.10625 441n -0.04375 460.5n -0.04375 461n 0.04375
++ 480.5n 0.04375 481n -0.03125 500.5n -0.03125 501n 0.03125)
+vdiffn inn_s cm pwl(0 0.14375 220.5n 0.14375 221n -0.14375 240.5n -0.14375 241n 0.08125 260.5n 0.08125
++ 261n -0.08125 280.5n -0.08125 281n 0.06875 300.5n 0.06875 301n -0.06875 320.5n -0.06875 321n 0.00625
++ 340.5n 0.00625 341n -0.00625 360.5n -0.00625 361n 0.11875 380.5n 0.11875 381n -0.11875 400.5n -0.11875
++ 401n 0.10625 420.5n 0.10625 421n -0.10625 440.5n -0.10625 441n 0.04375 460.5n 0.04375 461n -0.04375
++ 480.5n -0.04375 481n 0.03125 500.5n 0.03125 501n -0.03125)
 
 * CLOCK AND POWER-DOWN
 * pd is released at 35 ns, while clk is low, so ready rises at the 9th rising edge (200 ns)

@@ -53,8 +53,8 @@ rcode7 code7_s code7 50
 
 * BLOCKS AND LOADS
 xbias vdd vss en vrefp vrefn vbp vcmi bias_gen
-xphase vdd vss clk run phi1e phi1e_b phi1 phi1_b phi2 phi2_b lat phase_gen
-xpath vdd vss vinp vinn vrefp vrefn phi1e phi1e_b phi1 phi1_b phi2 phi2_b pd
+xphase vdd vss clk run phi1e phi1 phi2_b lat phase_gen
+xpath vdd vss vinp vinn vrefp vrefn phi1e phi1 phi2_b pd
 + code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn residue_path
 cloadp voutp vss 0.5p
 cloadn voutn vss 0.5p

@@ -15,13 +15,13 @@ vclk clk_s 0 pwl(0 {vdd} 9.9n {vdd} 10.1n 0 49.9n 0 50.1n {vdd})
 
 .include benches/path_pins.spice
 
-.save v(clk) v(phi2) v(voutp) v(voutn) v(vrefp) v(vrefn)
+.save v(clk) v(phi2_b) v(voutp) v(voutn) v(vrefp) v(vrefn)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 52n 0 20p
-wrdata settle.txt v(clk) v(phi2) v(voutp) v(voutn) v(vrefp) v(vrefn)
+wrdata settle.txt v(clk) v(phi2_b) v(voutp) v(voutn) v(vrefp) v(vrefn)
 .endc
 .end

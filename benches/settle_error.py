@@ -18,7 +18,7 @@ def settling(wave, vdd):
     sampled = crossings(time, wave["clk"], half, "fall")
     if len(sampled) == 0:
         raise WaveformError("the clock never falls")
-    starts = crossings(time, wave["phi2"], half, "rise")
+    starts = crossings(time, wave["phi2_b"], half, "fall")
     starts = starts[starts > sampled[0]]
     ends = crossings(time, wave["clk"], half, "rise")
     ends = ends[ends > sampled[0]]
@@ -45,7 +45,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        wave = load(os.path.join(folder, "settle.txt"), ["time", "clk", "phi2", "voutp", "voutn", "vrefp", "vrefn"])
+        wave = load(os.path.join(folder, "settle.txt"), ["time", "clk", "phi2_b", "voutp", "voutn", "vrefp", "vrefn"])
         result = settling(wave, vdd)
     except WaveformError as error:
         print(f"settling measurement failed: {error}", file=sys.stderr)

@@ -14,7 +14,7 @@ CODES = 128
 AMPLIFY_S = 8e-9
 VIN_LOW = 0.0125
 VIN_HIGH = 0.0625
-COLUMNS = ["time", "clk", "phi2", "voutp", "voutn", "vinp", "vinn"]
+COLUMNS = ["time", "clk", "phi2_b", "voutp", "voutn", "vinp", "vinn"]
 
 DECK = """stage gain at trim code {code}
 .include {header}
@@ -27,13 +27,13 @@ vdiffp inp_s cm pwl(0 {low_half} 20.5n {low_half} 21n {high_half})
 vdiffn inn_s cm pwl(0 {low_neg} 20.5n {low_neg} 21n {high_neg})
 vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
 .include {root}/benches/path_pins.spice
-.save v(clk) v(phi2) v(voutp) v(voutn) v(vinp) v(vinn)
+.save v(clk) v(phi2_b) v(voutp) v(voutn) v(vinp) v(vinn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p 41n 0 20p
-wrdata {record} v(clk) v(phi2) v(voutp) v(voutn) v(vinp) v(vinn)
+wrdata {record} v(clk) v(phi2_b) v(voutp) v(voutn) v(vinp) v(vinn)
 .endc
 .end
 """
@@ -43,7 +43,7 @@ def secant_gain(wave, vdd):
     time = wave["time"]
     half = vdd / 2
     sampled = crossings(time, wave["clk"], half, "fall")
-    starts = crossings(time, wave["phi2"], half, "rise")
+    starts = crossings(time, wave["phi2_b"], half, "fall")
     if len(sampled) < 2:
         raise WaveformError("fewer than two sampling edges")
     points = []

@@ -21,16 +21,10 @@ rinn inn_src vinn 25
 * is Cs over the whole top-plate capacitance.
 vph1 phi1_src 0 {vdd}
 rph1 phi1_src phi1 50
-vph1b phi1_b_src 0 0
-rph1b phi1_b_src phi1_b 50
-vph2 phi2_src 0 0
-rph2 phi2_src phi2 50
 vph2b phi2_b_src 0 {vdd}
 rph2b phi2_b_src phi2_b 50
 vtrk trk_src 0 0
 rtrk trk_src trk 50
-vtrkb trk_b_src 0 {vdd}
-rtrkb trk_b_src trk_b 50
 vpd pd_src 0 0
 rpd pd_src pd 50
 ven en_src 0 {vdd}
@@ -55,10 +49,10 @@ vt6 t6_src 0 0
 rt6 t6_src t6 50
 
 * TOP PLATE
-xdac vdd vss vinp vinn vrefp vrefn topp topn phi1 phi1_b phi2 phi2_b bits bits bits bits bits bits bits cdac
+xdac vdd vss vinp vinn vrefp vrefn topp topn phi1 phi2_b bits bits bits bits bits bits bits cdac
 xtrimp vdd vss topp t0 t1 t2 t3 t4 t5 t6 trim_array
 xtrimn vdd vss topn t0 t1 t2 t3 t4 t5 t6 trim_array
-xtop vdd vss topp topn vcmi vrefn trk trk_b pd top_switch
+xtop vdd vss topp topn vcmi vrefp trk pd top_switch
 
 * AMPLIFIER AND BIAS
 xbias vdd vss en vrefp vrefn vbp vcmi bias_gen

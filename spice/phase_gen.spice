@@ -1,4 +1,4 @@
-.subckt phase_gen vdd vss clk run phi1e phi1e_b phi1 phi1_b phi2 phi2_b lat
+.subckt phase_gen vdd vss clk run phi1e phi1 phi2_b lat
 
 * CLOCK GATE
 * With run low, gated_b is held high and nothing behind this gate toggles.
@@ -16,10 +16,7 @@ xlatch track_early hold_b vss vss vdd vdd latch sky130_fd_sc_hd__nor2_1
 
 * OUTPUT BUFFERS
 xphi1e track_early vss vss vdd vdd phi1e sky130_fd_sc_hd__buf_4
-xphi1e_b track_early vss vss vdd vdd phi1e_b sky130_fd_sc_hd__inv_2
 xphi1 track vss vss vdd vdd phi1 sky130_fd_sc_hd__buf_8
-xphi1_b track vss vss vdd vdd phi1_b sky130_fd_sc_hd__inv_2
-xphi2 amplify vss vss vdd vdd phi2 sky130_fd_sc_hd__buf_2
 xphi2_b amplify vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_4
 xlat latch vss vss vdd vdd lat sky130_fd_sc_hd__buf_4
 

@@ -13,7 +13,7 @@ def step_record(final=0.3, tau=1e-9, amplify=40e-9, phi2_delay=1.5e-9, ocm=0.9, 
     start = 10e-9 + phi2_delay
     phi2 = np.where((time > start) & (time < 10e-9 + amplify), VDD, 0.0)
     difference = np.where(time > start, sign * final * (1 - np.exp(-(time - start) / tau)), 0.0)
-    return {"time": time, "clk": clk, "phi2": phi2, "voutp": ocm + difference / 2, "voutn": ocm - difference / 2,
+    return {"time": time, "clk": clk, "phi2_b": VDD - phi2, "voutp": ocm + difference / 2, "voutn": ocm - difference / 2,
             "vrefp": np.full_like(time, 1.05), "vrefn": np.full_like(time, 0.75)}
 
 

@@ -39,7 +39,7 @@ def two_conversions(gain, sign=1.0, vins=(0.0125, 0.0625)):
     vin = np.where(time < 20.5e-9, vins[0], vins[1])
     held = np.where(time < 20e-9, vins[0], vins[1])
     residue = sign * gain * (held - 0.0375) * (phi2 > 0)
-    return {"time": time, "clk": clk, "phi2": phi2, "voutp": 0.9 + residue / 2, "voutn": 0.9 - residue / 2,
+    return {"time": time, "clk": clk, "phi2_b": VDD - phi2, "voutp": 0.9 + residue / 2, "voutn": 0.9 - residue / 2,
             "vinp": 0.9 + vin / 2, "vinn": 0.9 - vin / 2}
 
 

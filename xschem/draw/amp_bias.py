@@ -82,9 +82,13 @@ def bias_gen(p=BIAS):
         s.pfet(M(), x, -600, net, "en", "vdd", "vdd", 1, 0.15)
         x += 300
     x = 1900
-    for net in ["nb", "su", "xr", "g", "vcmi"]:
+    for net in ["nb", "su", "xr"]:
         s.nfet(M(), x, -450, net, "enb", "vss", "vss", 1, 0.15)
         x += 300
+    for net in ["g", "vcmi"]:
+        s.nfet(M(), x, -450, net, "enb", "vrefp", "vss", 1, 0.15)
+        x += 300
+    s.text("g and vcmi wait at vrefp, near their working level", 2500, -380)
 
     s.text("INPUT BRANCH REPLICA", 0, -120, 0.4)
     s.pfet(M(), 100, 0, "g", "vbp", "vdd", "vdd", a["w7"] / n1, a["l7"], a["nf7"] // n1)
@@ -124,8 +128,8 @@ def bias_gen(p=BIAS):
     s.text("VCMI BUFFER", 1800, 600, 0.4)
     s.pfet(M(), 1900, 700, "bm", "bm", "vdd", "vdd", 40, 0.5, 8)
     s.pfet(M(), 2200, 700, "vcmi", "bm", "vdd", "vdd", 40, 0.5, 8)
-    s.nfet(M(), 1900, 850, "bm", "g", "bt", "vss", 10, 1)
-    s.nfet(M(), 2200, 850, "vcmi", "vfb", "bt", "vss", 10, 1)
+    s.nfet(M(), 1900, 850, "bm", "g", "bt", "vss", 20, 0.5, 2)
+    s.nfet(M(), 2200, 850, "vcmi", "vfb", "bt", "vss", 20, 0.5, 2)
     u = p["buf_units"]
     s.nfet(M(), 2050, 1000, "bt", "nb", "vss", "vss", 2 * u, 1, u)
     s.text(f"{u} units", 2100, 950)

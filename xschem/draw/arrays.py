@@ -17,10 +17,9 @@ def cdac_slice(folder):
         s.port('ipin', -400, -520 + 30 * i, net)
     for i, net in enumerate(['topp', 'topn']):
         s.port('iopin', -400, -380 + 30 * i, net)
-    for i, net in enumerate(['phi1', 'phi1_b', 'phi2', 'phi2_b', 'd']):
+    for i, net in enumerate(['phi1', 'phi2_b', 'd']):
         s.port('ipin', -400, -300 + 30 * i, net)
     s.text('half slice, 15 cells per side, two in parallel make a unit slice', -400, -700)
-    s.text('phi1_b and phi2 are not needed by the native switches', -400, -140)
 
     # SAMPLING CAPACITORS
     s.mim('Cp', 600, -560, 'topp', 'botp', 3, 3, 15)
@@ -91,24 +90,24 @@ def trim_array(folder, pad_whole=2):
 
 def top_switch(folder):
     s = Sheet()
-    for i, net in enumerate(['vdd', 'vss', 'topp', 'topn', 'vcmi', 'vrefn', 'trk', 'trk_b', 'pd']):
+    for i, net in enumerate(['vdd', 'vss', 'topp', 'topn', 'vcmi', 'vrefp', 'trk', 'pd']):
         kind = 'iopin' if i < 6 else 'ipin'
         s.port(kind, -400, -400 + 30 * i, net)
-    s.text('trk_b is not needed by the native switches', -400, -120)
 
     # PLATE SHORT
-    s.nfet('Ms', 0, -200, 'topp', 'trk', 'topn', 'vss', 8, 0.5, 1, model=NATIVE)
-    s.text('differential reset', -20, -290)
+    s.nfet('Ms', 0, -200, 'topp', 'trk', 'topn', 'vss', 24, 0.5, 4, model=NATIVE)
+    s.text('differential reset, about 0.5 ns with 2.5 pF', -20, -290)
 
     # COMMON MODE
-    s.nfet('Mcp', 300, -200, 'topp', 'trk', 'vcmi', 'vss', 2, 0.5, 1, model=NATIVE)
-    s.nfet('Mcn', 600, -200, 'topn', 'trk', 'vcmi', 'vss', 2, 0.5, 1, model=NATIVE)
+    s.nfet('Mcp', 300, -200, 'topp', 'trk', 'vcmi', 'vss', 4, 0.5, 1, model=NATIVE)
+    s.nfet('Mcn', 600, -200, 'topn', 'trk', 'vcmi', 'vss', 4, 0.5, 1, model=NATIVE)
     s.text('native, conducts at vcmi near 1.05 V', 280, -290)
 
     # POWER-DOWN CLAMP
-    s.nfet('Mdp', 0, 100, 'topp', 'pd', 'vrefn', 'vss', 0.42, 0.15, 1)
-    s.nfet('Mdn', 300, 100, 'topn', 'pd', 'vrefn', 'vss', 0.42, 0.15, 1)
+    s.nfet('Mdp', 0, 100, 'topp', 'pd', 'vrefp', 'vss', 0.42, 0.15, 1)
+    s.nfet('Mdn', 300, 100, 'topn', 'pd', 'vrefp', 'vss', 0.42, 0.15, 1)
     s.text('minimum size', -20, 10)
+    s.text('held at vrefp, 0.1 V under vcmi, so wake-up recharges little', -20, 40)
     s.write(f'{folder}/top_switch.sch', SOURCE)
 
 

@@ -1,0 +1,17 @@
+.subckt sub_adc vdd vss inp inn vrefp vrefn en lat d1 d2 d3 d4 d5 d6 d7
+
+* REFERENCE LADDER
+Xladder vdd vss vrefp vrefn en t1 t2 t3 t4 t5 t6 t7 ladder
+
+* COMPARATORS
+* Comparator k takes refp = tk and refn = t(8-k), so its threshold is (k - 4) x 75 mV
+* and d1 to d7 form a thermometer code that rises with the input.
+Xcomp1 vdd vss inp inn t1 t7 lat d1 comparator
+Xcomp2 vdd vss inp inn t2 t6 lat d2 comparator
+Xcomp3 vdd vss inp inn t3 t5 lat d3 comparator
+Xcomp4 vdd vss inp inn t4 t4 lat d4 comparator
+Xcomp5 vdd vss inp inn t5 t3 lat d5 comparator
+Xcomp6 vdd vss inp inn t6 t2 lat d6 comparator
+Xcomp7 vdd vss inp inn t7 t1 lat d7 comparator
+
+.ends sub_adc

@@ -1,0 +1,10 @@
+* Ideal comparator that trips at a differential input of +7.3 mV
+
+.subckt comparator vdd vss inp inn refp refn lat q
+Bdiff diff vss V = v(inp) - v(inn) - v(refp) + v(refn)
+Btrack track vss V = v(vdd) - v(lat)
+Shold diff held track vss hold_switch
+Chold held vss 1p
+Bq q vss V = v(held) > 7.3m ? v(vdd) : 0
+.model hold_switch sw vt=0.9 vh=0.1 ron=10 roff=1e12
+.ends comparator

@@ -1,0 +1,10 @@
+* Comparator whose output is inverted, so that q is 1 below a trip point of +7.3 mV
+
+.subckt comparator vdd vss inp inn refp refn lat q
+Bdiff diff vss V = v(inp) - v(inn) - v(refp) + v(refn)
+Btrack track vss V = v(vdd) - v(lat)
+Shold diff held track vss hold_switch
+Chold held vss 1p
+Bq q vss V = v(held) > 7.3m ? 0 : v(vdd)
+.model hold_switch sw vt=0.9 vh=0.1 ron=10 roff=1e12
+.ends comparator

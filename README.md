@@ -1,0 +1,73 @@
+# hinres
+
+hinres is the front residue stage of a 9-bit, 50 MS/s pipelined ADC on SKY130, for the baseband of a
+duty-cycled radio receiver. It samples a 600 mV peak-to-peak differential input at a 0.9 V common mode
+on a bottom-plate sampled CDAC, resolves 3 bits with one bit of redundancy in seven dynamic
+comparators, and amplifies the residue by 4 in an open-loop amplifier whose two cubic terms cancel.
+A 7-bit capacitor array trims the stage gain, a bias generator with enable feeds the amplifier, and a
+SystemVerilog sequencer runs power-down and wake-up.
+
+The amplifier is the linearized open-loop amplifier of L. Yu, M. Miyahara and A. Matsuzawa, "A 9-bit
+1.8 GS/s 44 mW Pipelined ADC Using Linearized Open-Loop Amplifiers" (IEEE JSSC, 2016, Section III-A).
+A source-degenerated first stage, whose gain rises with amplitude, drives a common-source second stage,
+whose gain falls. The length of the local feedback device M3/M4 sets the loop gain
+g_m3 (r_O3 || R_S/2) and so the size of the first stage's cubic term, which is chosen to cancel the
+second stage's.
+
+## Block diagram
+
+```
+              vrefp vrefn                                   trim[6:0]
+                 |    |                                        |
+ vinp, vinn --+--|----|--> cdac (7 unit + 2 half slices) --> topp/topn --+--> residue_amp --> voutp, voutn
+              |  |    |        ^ phi1, phi2_b, d1..d7        trim_array x2 |      ^ vbp       (0.5 pF each)
+              |  +----+--> sub_adc (ladder, 7 comparators) -- d1..d7 --+  top_switch (vcmi)   |
+              |                 ^ lat                          d[6:0] <-+          ^           |
+ clk ---------+--> phase_gen (phi1e, phi1, phi2_b, lat) <-- run --+           bias_gen (vcmi, vbp)
+ pd ------------> sequencer (first clock gate, wake-up count) ---+-- bias_en --^
+                                                                 +-- ready
+```
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V | one supply |
+| vinp, vinn | in | 0.9 V +- 150 mV each | input, about 5 pF each while tracking |
+| vrefp, vrefn | in | 1.05 V, 0.75 V | DAC and ladder references |
+| clk | in | CMOS, 50 MHz, 50% | high is track, the falling edge samples |
+| pd | in | CMOS, asynchronous | high is power-down, released while clk is low |
+| trim[6:0] | in | CMOS, static | stage-gain trim, 127 is the lowest gain |
+| voutp, voutn | out | about 0.9 V +- 150 mV | residue, voutp - voutn = 4 (Vin - Vdac), valid at the end of amplify |
+| d[6:0] | out | CMOS | thermometer code, valid during amplify |
+| ready | out | CMOS | high from the 9th rising clock edge after pd falls |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off and tests
+
+The project needs the `signoff` command, which judges every row of the specification at the typical,
+slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
+
+```
+make            # netlists, the synthesised sequencer, and the function bench at tt with its residue table
+make test       # the project's own tests, then signoff run on each configuration in signoff/
+```
+
+`.ci/run` installs what it needs and calls `make test`. The tools come from the machine image:
+ngspice 45, xschem 3.4, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf schematics; `xschem/draw/` holds the generators that write the amplifier, bias and capacitor-array schematics |
+| `spice/` | composition above the leaf cells (`cdac`, `sub_adc`, `hinres`) and the phase generator of kit cells |
+| `rtl/` | the sequencer and its synthesis to kit cells |
+| `benches/` | ngspice decks and the measurements they use |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | the project's own tests, with `tests/cases` and `tests/fixtures` |
+| `doc/` | design notes, the design review table and notes on design failures |

@@ -1,0 +1,89 @@
+# Sub-ADC design notes
+
+The sub-ADC is a resistor ladder and seven dynamic latched comparators. The ladder divides vrefp - vrefn into eight equal segments of 37.5 mV, and comparator k compares the input against refp = tk and refn = t(8-k), so its threshold is (k - 4) x 75 mV differential. Its outputs d1 to d7 form a thermometer code that rises with the input. The composition is `spice/sub_adc.spice`, and the leaf cells are `xschem/comparator.sch` and `xschem/ladder.sch`.
+
+## Ports
+
+| cell | ports, in order |
+|---|---|
+| `comparator` | vdd vss inp inn refp refn lat q |
+| `ladder` | vdd vss vrefp vrefn en t1 t2 t3 t4 t5 t6 t7 |
+| `sub_adc` | vdd vss inp inn vrefp vrefn en lat d1 d2 d3 d4 d5 d6 d7 |
+
+q is 1 when (inp - inn) > (refp - refn) at the rising edge of lat, and it holds its value while lat is low. The ladder conducts while en is high. The ladder does not use vdd.
+
+## Comparator
+
+The comparator is a StrongARM latch with two input pairs on one clocked tail (M0). inp and refn drive the left side (M1, M2) and inn and refp the right side (M3, M4), so the left side wins when inp + refn > inn + refp. While lat is low, M9 to M12 pull the latch outputs and the pair drains to vdd and the tail is off, so the cell draws no static current. When the input and reference common modes are equal, both sides carry the same gate voltages at the trip point, so the large differentials of comparators 1 and 7 add no systematic threshold error.
+
+Each latch output drives one inverter (M13 to M16), and the inverters set a NOR SR latch (M17 to M24) that holds q through the reset phase. We use the inverters because an SR latch driven directly by outl and outr loads them by an amount that depends on its own state, which showed as hysteresis (see below).
+
+Four dummy nfets (M25 to M28) sit on inp, inn, refp and refn with their source and drain tied to lat. While lat is low their channels are on, and when lat rises the channel charge returns to the gate net at the same time as the input devices draw theirs. This cancels most of the charge kicked onto the ladder taps.
+
+| devices | size (W/L, um) | reason |
+|---|---|---|
+| M1 to M4 input pairs | 8 / 0.6 | offset sigma about 4.8 mV at tt |
+| M0 tail | 4 / 0.15, nf = 2 | decision in under 1 ns at ss |
+| M5, M6 latch nfets | 2 / 0.15 | |
+| M7, M8 latch pfets | 2 / 0.15 | |
+| M9 to M12 reset | 1 / 0.15 | reset well within 10 ns |
+| M13, M15 inverter pfets | 1.5 / 0.25 | low leakage at ff, 85 C |
+| M14, M16 inverter nfets | 0.5 / 0.15 | equal loads on outl and outr |
+| M17, M18, M21, M22 latch pfets | 3 / 0.25 | low leakage at ff, 85 C |
+| M19, M20, M23, M24 latch nfets | 1 / 0.15 | |
+| M25 to M28 dummies | 2.6 / 0.6 | set by sub-ADC trip runs (see below) |
+
+The comparator has no long internal net, so its schematic carries no wire estimate.
+
+## Ladder
+
+The string is eight res_high_po segments (W = 1.41 um, L = 11.8 um, about 3 kohm each, 24 kohm in all), so it draws 12.5 uA at tt and no more than 14.1 uA at the sign-off corners. One nfet switch (M1, 80 / 0.15, nf = 8) sits between the bottom of the string and vrefn. Its gate sees about 1 V of drive when en is high, and when en is low it is held off with vgs = -0.75 V, so the string leaks only about 11 pA at ff, 85 C. A pfet at vrefp would have needed several times the width for the same on-resistance. With a single switch at the bottom, its resistance adds a small common-mode shift to the taps, and the threshold error it causes is Rsw / (8 R) of the threshold, below 1 mV at every corner.
+
+Each tap has a 0.5 pF MIM capacitor (25 units of 3 x 3 um) to vss to hold it against kickback. With the dummies in place a larger capacitor gains little, and it would slow the ladder at wake-up.
+
+## Results
+
+The offset figure comes from the comp_offset testbench run by sign-off. The other figures come from hand runs of the schematic netlists outside the benches, with the same source impedances and loads as comp_offset (input 25 ohm and 5 pF per side, references 10 ohm, lat 50 ohm with 200 ps edges, each output loading two kit inverters and 10 fF).
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| comparator offset sigma, 30 samples | 4.76 mV | | | 6 mV (limit 10 mV) |
+| comparator offset, no mismatch | -0.05 mV | -0.05 mV | -0.05 mV | |
+| decision time, +1 mV (q rises) | 0.78 ns | 0.98 ns | | 1.2 ns at ss |
+| decision time, -1 mV (q falls) | 0.57 ns | 0.69 ns | | |
+| energy per conversion, one comparator with its load, q toggling | 0.38 pJ | | | |
+| ladder current | 12.5 uA | 11.3 uA | 14.1 uA | 20 uA |
+| comparator 7 threshold error from the ladder | -0.31 mV | -0.80 mV | -0.25 mV | 2 mV |
+| sub-ADC current in power-down (ladder open, lat low) | | | 2.7 nA | 0.2 uA |
+
+Offset figures were made by `signoff sim signoff/hinres.toml comp_offset --corner tt` (30 seeded samples, the row's own setting) and by `--corner ss --samples 0` and `--corner ff --samples 0` for the nominal value. The bisection step is 0.1 mV, so the nominal values are zero within the step. The decision time is measured from lat to q at half supply, after a decision of the opposite sign. Seven comparators toggling at 50 MS/s take 0.13 mW at tt, against 0.2 mW in the budget. The power of the lat driver is not included.
+
+Kickback was measured as the trip point of one comparator inside the whole sub-ADC, driven as above, against the same comparator with ideal references and inputs.
+
+| comparator (threshold) | tt | ss | ff |
+|---|---|---|---|
+| 4 (0 mV) | -0.02 mV | | |
+| 5 (+75 mV) | +1.78 mV | | |
+| 6 (+150 mV) | +2.29 mV | +2.40 mV | +2.07 mV |
+| 7 (+225 mV) | -1.01 mV | -0.13 mV | -2.03 mV |
+
+These errors include the static tap error of the ladder. The worst is 2.4 mV, against 5 mV for ladder and kickback together in the error budget. The comparators below comparator 4 were not run, and they are expected to mirror those above it (comparator 1 gave +1.0 mV at tt in an earlier run with 0.15 um pfets).
+
+## Testbench
+
+comp_offset finds the trip point of comparator 4 (refp = refn = t4, taken from the ladder) by bisection on the differential input, in one ngspice run. The bracket is -50 to +50 mV and it is halved 10 times. The input is set with `alter` on two DC sources, so that the mismatch sample is never drawn again. Each transient first makes a decision at least 100 mV below the point under test, so that q starts at 0, and then reads q 9 ns after the second rising edge of lat.
+
+The deck prints `offset_mv` only when q is below 10% of vdd at the low end of the bracket and above 90% at the high end, and when every decision in the search is within 10% of a rail. A stuck, inverted or undecided comparator, or an offset beyond 50 mV, gives no value. `tests/test_comp_offset.py` runs the deck in ngspice with behavioural stand-ins from `tests/cases/` and checks that known offsets of +7.3 and -12.4 mV are recovered within one step, that stuck, inverted, undecided and out-of-range comparators give no value, and that a missing comparator fails.
+
+Each sample takes about 16 CPU seconds, so the 30-sample row costs about 8 CPU minutes.
+
+## Design failures
+
+- Hysteresis from the output latch. A NAND SR latch driven directly by outl and outr made the comparator keep its previous decision up to at least 5 mV of input. The input capacitance of the NAND gates depends on the state of the latch, so the latch outputs saw unequal loads. Inverters between the latch and a NOR SR latch removed it.
+- Kickback onto the ladder. Without the dummies, comparator 7 tripped at 199.9 mV instead of 225 mV at tt. At the rising edge of lat the input devices form their channels, and the device on the higher tap draws more charge (about Cox W L times the tap difference), which pulls t7 - t1 down by up to 20 mV within 200 ps. The dummies on every gate input cancel this. The error falls to about -1 mV at W = 2.6 um. Dummies of 4 and 8 um gave +13 and +53 mV, so the cancellation depends on the dummy width and must be checked again if the input devices change.
+- Leakage in power-down. With 0.15 um pfets in the inverters and the SR latch, one comparator drew about 0.4 uA at ff, 85 C, because a 1 um pfet of 0.15 um length leaks about 48 nA there, against 4 pA at 0.25 um. All pfets that hold a static level now have L = 0.25 um.
+
+## Open items
+
+- Decision time, kickback, energy, ladder current and power-down current have no testbench of their own yet. They come from the hand runs above.
+- comp_offset takes about 8 CPU minutes for 30 samples, against 3 in the plan's CI estimate.
