@@ -42,7 +42,7 @@ def residue_amp(p=AMP):
     return s
 
 
-BIAS = dict(amp=AMP, n1=8, n5=32, lrd=16, wrd=0.35, core_l=70, rdeg_l=53, cc_mf=20, cd_mf=25, buf_units=24)
+BIAS = dict(amp=AMP, n1=8, n5=32, lrd=16, wrd=0.35, core_l=70, rdeg_l=53, cc_mf=20, cd_mf=25, buf_units=48, cm_tail_w=4)
 
 
 def bias_gen(p=BIAS):
@@ -118,7 +118,7 @@ def bias_gen(p=BIAS):
     s.text("degeneration", 270, 990)
     x = 100
     for net in ["sa1", "sb1", "sa2", "sb2"]:
-        s.nfet(M(), x, 1100, net, "nb", "vss", "vss", 2, 1)
+        s.nfet(M(), x, 1100, net, "nb", "vss", "vss", p["cm_tail_w"], 1)
         x += 300
     s.mim(C(), 1300, 850, "vdd", "vbp", 3, 3, p["cc_mf"])
     s.text("loop compensation", 1320, 800)

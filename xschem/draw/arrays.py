@@ -99,9 +99,10 @@ def top_switch(folder):
     s.text('differential reset, about 0.5 ns with 2.5 pF', -20, -290)
 
     # COMMON MODE
-    s.nfet('Mcp', 300, -200, 'topp', 'trk', 'vcmi', 'vss', 4, 0.5, 1, model=NATIVE)
-    s.nfet('Mcn', 600, -200, 'topn', 'trk', 'vcmi', 'vss', 4, 0.5, 1, model=NATIVE)
-    s.text('native, conducts at vcmi near 1.05 V', 280, -290)
+    s.nfet('Mcp', 300, -200, 'topp', 'trk', 'vcmi', 'vss', 24, 0.5, 4, model=NATIVE)
+    s.nfet('Mcn', 600, -200, 'topn', 'trk', 'vcmi', 'vss', 24, 0.5, 4, model=NATIVE)
+    s.text('native, conducts at vcmi near 1.16 V', 280, -290)
+    s.text('24 um, so the plate common mode follows vcmi within one track phase', 280, -260)
 
     # POWER-DOWN CLAMP
     s.nfet('Mdp', 0, 100, 'topp', 'pd', 'vrefp', 'vss', 0.42, 0.15, 1)
