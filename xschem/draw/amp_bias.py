@@ -42,7 +42,7 @@ def residue_amp(p=AMP):
     return s
 
 
-BIAS = dict(amp=AMP, n1=8, n5=32, lrd=16, wrd=0.35, core_l=70, rdeg_l=53, cc_mf=20, cd_mf=25, buf_units=48, cm_tail_w=4)
+BIAS = dict(amp=AMP, n1=8, n5=32, lrd=16, wrd=0.35, core_l=70, rdeg_l=53, cc_mf=26, cd_mf=25, buf_units=48, cm_tail_w=4)
 
 
 def bias_gen(p=BIAS):

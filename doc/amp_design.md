@@ -38,9 +38,9 @@ The bias generator holds the amplifier on a replica of its own input branch, so 
 - An inverter makes enb from en.
 - A constant-gm core (M3 to M6, R1) sets a unit current of about 4 uA. The start-up device M9 pulls np low until the core pulls su down through M8. M7 is a weak pull-up on su, off while en is low.
 - The replica is one finger each of M7, M1, M3 and M5 (scale 1/8 for stage 1 and 1/32 for stage 2) with 32 R_L units in series as its load. R2 (res_high_po 0.35/16) sits between the replica's M7 drain g and its V_X node xr, so g is the M1 gate voltage that leaves M3 about 140 mV above its saturation voltage.
-- The common-mode loop compares the replica output outr with (vrefp + vrefn)/2 and drives vbp. It is a differential-difference pair of lvt nfets with a 50 kohm degeneration resistor in each pair, so that the 300 mV between vrefp and vrefn stays inside the linear range. vrefp and vrefn see only gates. C1 (20 MIM units) from vbp to vdd compensates it.
-- A five-transistor follower copies g to vcmi, with a 25-unit MIM decoupling capacitor. Its tail is 24 units.
-- While en is low, np, vbp, dm and bm are pulled to vdd and nb, su, xr, g and vcmi to vss.
+- The common-mode loop compares the replica output outr with (vrefp + vrefn)/2 and drives vbp. It is a differential-difference pair of lvt nfets with a 50 kohm degeneration resistor in each pair and 4/1 um tail devices, so that the 300 mV between vrefp and vrefn stays inside the linear range. vrefp and vrefn see only gates. C1 (20 MIM units) from vbp to vdd compensates it.
+- A five-transistor follower copies g to vcmi, with a 25-unit MIM decoupling capacitor. Its input pair is 20/0.5 um in two fingers and its tail is 48 units, so it recharges the top plates within a track phase at wake-up.
+- While en is low, np, vbp, dm and bm are pulled to vdd, nb, su and xr to vss, and g and vcmi to vrefp. vrefp is within about 0.1 V of their working level, so they start near it at wake-up.
 
 RT1 (vbpo to vbp) and RT2 (vcmi to the follower gate vfb) are loop test points like RG1 and RG2.
 
@@ -50,7 +50,7 @@ RT1 (vbpo to vbp) and RT2 (vcmi to the follower gate vfb) are loop test points l
 | en | in | high enables, follows pd at once |
 | vrefp, vrefn | in | gates only, set the output common mode |
 | vbp | out | M7 and M8 gate, vdd while disabled |
-| vcmi | out | top-plate reset voltage, vss while disabled |
+| vcmi | out | top-plate reset voltage, vrefp while disabled |
 
 ## Results
 
@@ -109,4 +109,19 @@ The drain voltage of M3 is a second knob. At L3 = 0.4 um and tt, R2 lengths of 1
 
 - Wake-up at ss is slower than the 150 ns bias budget. In a hand run with en rising and both top plates (5 pF each) released from vrefn, the amplifier current is within 1% after 165 ns, the output common mode within 5 mV after 181 ns and vcmi within 1 mV after 252 ns. The follower slews the plates by 0.4 V, because vcmi is near 1.16 V and not 0.95 V.
 - The loop test points are opened by `alter` on r.xamp.xrg1, r.xamp.xrg2, r.xbias.xrt1 and r.xbias.xrt2, so amp_loop depends on those instance names.
-- The phase margins of the common-mode loop and the follower are printed in the amp_loop log and have no row of their own.
+
+## Wake-up changes
+
+The figures in the tables above were made before the following changes, which were checked by amp_loop at
+tt (local loop 88.3 deg, common-mode loop 63.6 deg, vcmi follower 66.9 deg) and by the stage's wake
+bench.
+
+- g and vcmi wait at vrefp, not at vss, while en is low. From vss the follower had to slew both top
+  plates by more than 1 V after the replica came up, and vcmi settled to 1 mV only 290 ns after en.
+- The follower input pair went from 10/1 to 20/0.5 um and its tail from 24 to 48 units, for a faster
+  linear settling with the top plates on vcmi.
+- The common-mode loop's tail devices went from 2/1 to 4/1 um.
+
+amp_loop now prints the common-mode loop and follower margins as `cm_phase_margin_deg` and
+`vcmi_phase_margin_deg`, held to 60 deg by the project's rows bias_cm_stability and
+vcmi_buffer_stability.

@@ -1,5 +1,7 @@
 # Capacitor arrays and phase generator
 
+The schematics of `cdac_slice`, `trim_array` and `top_switch` are written by `xschem/draw/arrays.py` (`make draw`), which holds their sizes.
+
 ## CDAC
 
 Each side of the CDAC holds Cs = 240 MIM unit cells (cap_mim_m3_1, 3 x 3 um, about 19.8 fF). The leaf cell `cdac_slice` is a half slice of 15 cells per side with its own switches and drivers. `spice/cdac.spice` places two half slices on each of d1 to d7, which makes the seven unit slices of 30 cells, and one more half slice with d tied to vdd and one with d tied to vss. After the DAC phase the top plates carry topp - topn = att x (Vdac - Vin) with Vdac = (D - 3.5) x 75 mV.
@@ -12,8 +14,8 @@ The unit count was first written as a parameter of the slice. xschem writes the 
 | vinp, vinn | in | input, sampled on the bottom plates while phi1 is high |
 | vrefp, vrefn | in | DAC references |
 | topp, topn | inout | top plates, shared by every slice |
-| phi1, phi1_b | in | track, phi1_b is not used |
-| phi2, phi2_b | in | DAC phase, phi2 is not used |
+| phi1 | in | track |
+| phi2_b | in | DAC phase, active low |
 | d | in | 1 puts the p bottom plate on vrefp and the n bottom plate on vrefn, 0 the reverse |
 
 All six bottom-plate switches are native nfets (nfet_03v3_nvt). A transmission gate of nfet_01v8 and pfet_01v8 was tried first and fails at ss, 1.7 V and -40 C. With both bodies on the rails, its resistance at W = 6/12 um is 31 kohm at 0.9 V and 61 kohm at 0.95 V, because both devices are near threshold in the middle of the signal range. A native nfet of 6/0.5 um stays between 290 and 400 ohm over 0.75 to 1.05 V at ss and between 390 and 450 ohm at ff, so one device type serves the input and both references. Its gate at 0 V leaves it off with Vgs of -0.75 V or less.
@@ -29,11 +31,11 @@ All six bottom-plate switches are native nfets (nfet_03v3_nvt). A transmission g
 | Cwtp, Cwtn | 1 fF | wire estimate on each top plate |
 | Cwph | 3 fF | wire estimate on phi1 |
 
-The gates `one` = NOR(phi2_b, d_b) and `zero` = NOR(phi2_b, d) drive the reference switches, so every reference switch turns on one gate delay after phi2_b falls.
+The gates `one` = NOR(phi2_b, d_b) and `zero` = NOR(phi2_b, d) drive the reference switches. The port list is vdd vss vinp vinn vrefp vrefn topp topn phi1 phi2_b d, since the native switches need no complementary phases, so every reference switch turns on one gate delay after phi2_b falls.
 
 ## Top switch
 
-`top_switch` shorts topp to topn and ties both to vcmi while trk is high. The short is a native 8/0.5 um nfet and each plate reaches vcmi through a native 2/0.5 um nfet. vcmi sits near 1.16 V with the present bias generator, where a 1.8 V transmission gate would again be nearly off at ss. While pd is high, two minimum nfet_01v8 devices hold the plates at vrefn. trk_b is kept on the port list but is not needed.
+`top_switch` (ports vdd vss topp topn vcmi vrefp trk pd) shorts topp to topn and ties both to vcmi while trk is high. The short is a native 24/0.5 um nfet in four fingers and each plate reaches vcmi through a native 24/0.5 um nfet. vcmi sits near 1.16 V with the present bias generator, where a 1.8 V transmission gate would again be nearly off at ss. While pd is high, two minimum nfet_01v8 devices hold the plates at vrefp, about 0.1 V under vcmi, so wake-up moves them little.
 
 ## Trim array
 
@@ -110,3 +112,17 @@ The common-mode error is the top-plate common mode still settling towards vcmi a
 | trim.att_mid | 0.77526 | 0.77632 | 0.77397 | |
 
 The trim figures come from `signoff sim signoff/hinres.toml trim --corner tt` (and ss, ff) on the schematics. The timing and tracking figures come from a scratch transient of `phase_gen` and the CDAC on the schematics with the kit's corner models, outside signoff. Margins on both trim rows are small (0.003 points on step at ss and 0.08 points on span at ff), so any change of the top-plate load must be followed by the trim testbench at all three corners.
+
+## Later changes
+
+- The top-plate short was 8/0.5 um and each plate's path to vcmi 2/0.5 um. The function bench showed a
+  residue error of about -0.45% of the input step from the previous conversion, because the plates
+  could not reset within a track phase through about 600 ohm (differential) and 3.5 kohm (common
+  mode) with 5 pF per plate. Both are now 24/0.5 um.
+- The power-down clamps hold the plates at vrefp instead of vrefn, so the plates start 0.1 V from vcmi
+  at wake-up instead of 0.4 V.
+- The unused ports phi1_b and phi2 of `cdac_slice`, trk_b of `top_switch`, and the phase generator's
+  outputs phi1e_b, phi1_b and phi2 with their buffers were removed. The phase generator's ports are
+  vdd vss clk run phi1e phi1 phi2_b lat.
+- With the wider top switch the trim bench gives step_pct 0.392 and span_pct 20.027 at ff
+  (`signoff sim signoff/hinres.toml trim --corner ff`).
