@@ -82,13 +82,12 @@ def bias_gen(p=BIAS):
         s.pfet(M(), x, -600, net, "en", "vdd", "vdd", 1, 0.15)
         x += 300
     x = 1900
-    for net in ["nb", "su", "xr"]:
+    for net in ["nb", "su", "xr", "g"]:
         s.nfet(M(), x, -450, net, "enb", "vss", "vss", 1, 0.15)
         x += 300
-    for net in ["g", "vcmi"]:
-        s.nfet(M(), x, -450, net, "enb", "vrefp", "vss", 1, 0.15)
-        x += 300
-    s.text("g and vcmi wait at vrefp, near their working level", 2500, -380)
+    s.nfet(M(), x, -450, "vcmi", "enb", "vrefp", "vss", 1, 0.15)
+    s.text("vcmi waits at vrefp, near its working level", 2800, -380)
+    s.text("g stays at vss: held at vrefp it would draw 40 uA through R2", 2800, -350)
 
     s.text("INPUT BRANCH REPLICA", 0, -120, 0.4)
     s.pfet(M(), 100, 0, "g", "vbp", "vdd", "vdd", a["w7"] / n1, a["l7"], a["nf7"] // n1)

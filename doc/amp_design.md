@@ -40,7 +40,7 @@ The bias generator holds the amplifier on a replica of its own input branch, so 
 - The replica is one finger each of M7, M1, M3 and M5 (scale 1/8 for stage 1 and 1/32 for stage 2) with 32 R_L units in series as its load. R2 (res_high_po 0.35/16) sits between the replica's M7 drain g and its V_X node xr, so g is the M1 gate voltage that leaves M3 about 140 mV above its saturation voltage.
 - The common-mode loop compares the replica output outr with (vrefp + vrefn)/2 and drives vbp. It is a differential-difference pair of lvt nfets with a 50 kohm degeneration resistor in each pair and 4/1 um tail devices, so that the 300 mV between vrefp and vrefn stays inside the linear range. vrefp and vrefn see only gates. C1 (20 MIM units) from vbp to vdd compensates it.
 - A five-transistor follower copies g to vcmi, with a 25-unit MIM decoupling capacitor. Its input pair is 20/0.5 um in two fingers and its tail is 48 units, so it recharges the top plates within a track phase at wake-up.
-- While en is low, np, vbp, dm and bm are pulled to vdd, nb, su and xr to vss, and g and vcmi to vrefp. vrefp is within about 0.1 V of their working level, so they start near it at wake-up.
+- While en is low, np, vbp, dm and bm are pulled to vdd, nb, su, xr and g to vss, and vcmi to vrefp. vrefp is within about 0.1 V of vcmi's working level, so vcmi starts near it at wake-up. g must not be held at vrefp, because R2 would then draw about 40 uA from vrefp into xr, which is held at vss.
 
 RT1 (vbpo to vbp) and RT2 (vcmi to the follower gate vfb) are loop test points like RG1 and RG2.
 
@@ -116,8 +116,10 @@ The figures in the tables above were made before the following changes, which we
 tt (local loop 88.3 deg, common-mode loop 63.6 deg, vcmi follower 66.9 deg) and by the stage's wake
 bench.
 
-- g and vcmi wait at vrefp, not at vss, while en is low. From vss the follower had to slew both top
+- vcmi waits at vrefp, not at vss, while en is low. From vss the follower had to slew both top
   plates by more than 1 V after the replica came up, and vcmi settled to 1 mV only 290 ns after en.
+  A first version also held g at vrefp. That drew 40.6 uA from vrefp through R2 in power-down (hand
+  run of the operating point with en low) and did not settle faster, so g is held at vss again.
 - The follower input pair went from 10/1 to 20/0.5 um and its tail from 24 to 48 units, for a faster
   linear settling with the top plates on vcmi.
 - The common-mode loop's tail devices went from 2/1 to 4/1 um.

@@ -27,3 +27,25 @@ in that block's note (`doc/amp_design.md`, `doc/cdac_design.md`, `doc/sub_adc_de
 - Seen: the first conversion after ready read the second input value, and the last value was read twice.
 - Cause: the input steps were placed 20 ns early in the deck.
 - Fix: value n of the input is applied at 200.5 ns + n x 20 ns, at the start of its own track phase.
+
+## Residue remembered the previous input
+
+- Seen: with the first top switch, the function bench at tt showed residue errors of about -0.45% of
+  the step between successive inputs (-2.3 mV after a +475 mV step).
+- Cause: the top-plate short (native 8/0.5 um, about 600 ohm) and the plate paths to vcmi (2/0.5 um)
+  could not reset 5 pF plates within a 10 ns track phase.
+- Fix: both are native 24/0.5 um in `top_switch`. The same run then gave errors of 0.25 to 0.3 mV on
+  the late conversions.
+
+## Wake-up limited by vcmi
+
+- Seen: the wake bench at tt settled to 0.3 mV only 225 ns after pd fell, and the first conversions
+  after ready were 4 to 6 mV off in the function bench.
+- Cause: vcmi and the replica's gate node g were pulled to vss in power-down, so the vcmi follower had
+  to slew the node and both top plates by more than 1 V after the replica came up. The plates' common
+  mode then followed vcmi through 3.5 kohm per plate, about 60% of the way per track phase.
+- Fix: vcmi waits at vrefp in power-down (holding g there too drew 40 uA from vrefp through the replica's R2), the top plates are clamped to vrefp too, the plate paths
+  to vcmi are 24/0.5 um, the follower's pair is 20/0.5 um with a 48-unit tail, and the common-mode
+  loop's tail devices are 4/1 um. The wake bench at tt then gave 165.5 ns, set by ready, with the
+  residue settled 125 ns after pd fell. The loop compensation went from 20 to 26 MIM units, because
+  the faster loop had 58.9 deg of margin at ss.
