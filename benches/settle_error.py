@@ -1,11 +1,8 @@
 """Settling error of the residue 8 ns into the amplify phase, against its value at the end of a long one."""
 
-import os
 import sys
 
-import numpy as np
-
-from waveform import WaveformError, crossings, load, sample
+from waveform import WaveformError, crossings, report, sample
 
 AMPLIFY_S = 8e-9
 LONG_AMPLIFY_S = 30e-9
@@ -42,17 +39,8 @@ def settling(wave, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        wave = load(os.path.join(folder, "settle.txt"), ["time", "clk", "phi2_b", "voutp", "voutn", "vrefp", "vrefn"])
-        result = settling(wave, vdd)
-    except WaveformError as error:
-        print(f"settling measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    columns = ["time", "clk", "phi2_b", "voutp", "voutn", "vrefp", "vrefn"]
+    return report("settle.txt", columns, settling, "settling measurement")
 
 
 if __name__ == "__main__":

@@ -60,10 +60,15 @@ xamp vdd vss topn topp outp outn vbp pd residue_amp
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 
+* Every code solves a new operating point. At the default tolerances the solution was loose enough to
+* move the ratio between codes, which showed as a false 0.4045% step at ff (0.3919% with the
+* tolerances below).
 * The open top plates float, so 1 Gohm to vcmi gives them an operating point.
 * It moves the ratio at 1 MHz by under 1e-9.
 rdcp topp vcmi 1g
 rdcn topn vcmi 1g
+
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
 set num_threads=1

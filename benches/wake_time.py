@@ -1,10 +1,9 @@
 """Wake-up time: pd falling to ready and to a residue that stays settled."""
 
-import os
 import sys
 
 from residue_check import expected_residue, ideal_code
-from waveform import WaveformError, crossings, load, sample
+from waveform import WaveformError, crossings, report, sample
 
 SETTLED_V = 0.3e-3
 CORRECT_V = 0.030
@@ -47,17 +46,8 @@ def wake_time(wave, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    required = ["time", "clk", "pd", "ready", "voutp", "voutn", "vinp", "vinn", "vrefp", "vrefn"]
-    try:
-        result = wake_time(load(os.path.join(folder, "wake.txt"), required), vdd)
-    except WaveformError as error:
-        print(f"wake-up measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    columns = ["time", "clk", "pd", "ready", "voutp", "voutn", "vinp", "vinn", "vrefp", "vrefn"]
+    return report("wake.txt", columns, wake_time, "wake-up measurement")
 
 
 if __name__ == "__main__":

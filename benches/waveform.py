@@ -1,5 +1,8 @@
 """Waveform files written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
 
+import os
+import sys
+
 import numpy as np
 
 
@@ -64,3 +67,17 @@ def sample(time, value, at):
     if np.any(at < time[0]) or np.any(at > time[-1]):
         raise WaveformError("a sample time lies outside the waveform")
     return np.interp(at, time, value)
+
+
+def report(record, columns, measure, what):
+    """Run a measurement on a record in $SIGNOFF_DIR and print its figures; 1 when it gives no value."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        result = measure(load(os.path.join(folder, record), columns), vdd)
+    except WaveformError as error:
+        print(f"{what} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

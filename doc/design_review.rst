@@ -57,8 +57,9 @@ a part not yet built stands in ``signoff/pending``.
        must be recharged by 0.9 V. A 20 uA replica needs about 320 ns and the residue settles near
        600 ns.
      - Risks wake_up
-     - The top plates are held at vrefn through pd switches in ``top_switch``, so wake-up moves them
-       by 0.2 V only. vcmi's drive for that charge is in the bias budget.
+     - The top plates are held through pd switches in ``top_switch``, and vcmi waits in the bias
+       generator, at vrefp rather than vrefn, because vcmi sits near 1.16 V. Wake-up then moves the
+       plates by about 0.1 V. vcmi's drive for that charge is in the bias budget.
      - Bench wake at every corner, started from the power-down operating point (wake_up).
    * - 7
      - A constant-gm bias alone puts the output common mode at 1.16 V at ss and 0.57 V at ff, outside

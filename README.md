@@ -44,7 +44,45 @@ second stage's.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic netlists (no layout is drawn yet), from the full sign-off run
+`signoff run signoff/hinres.toml` of this commit's design on the development machine, except the trim
+rows, which come from `signoff sim signoff/hinres.toml trim --corner C` after the bench's solver
+tolerances were tightened. CI repeats the full run at every landing and prints its own table.
+
+| row | limit | tt | ss | ff | netlist | status |
+|---|---|---|---|---|---|---|
+| amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.124 | 0.133 | 0.0083 | schematic | met |
+| amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.124 | | | schematic | met |
+| stage_gain_error (%) | <= 0.39 | 0.143 | 0.071 | 0.074 | schematic | met |
+| settling (mV at 8 ns) | <= 0.3 | 0.016 | 0.039 | 0.0047 | schematic | met |
+| comparator_offset, sigma of 30 (mV) | <= 10 | 4.76 | | | schematic | met |
+| wake_up (ns) | <= 200 | 165.5 | 205 | 165.4 | schematic | open at ss |
+| active_power (mW) | <= 5 at tt | 3.82 | | | schematic | met |
+| sleep_current (uA) | <= 1 at ff | | | 0.955 | schematic | met |
+| trim_step (%) | <= 0.4 | 0.3942 | 0.3962 | 0.3919 | schematic | met |
+| trim_span (%) | >= 20 | 20.105 | 20.179 | 20.023 | schematic | met |
+| function_typical (mV) | <= 2.3 at tt | 0.839 | | | schematic | met |
+| function_corners (conversions) | 0 | 0 | 0 | 0 | schematic | met |
+| amp_stability (deg) | >= 60 | 88.3 | 86.5 | 89.8 | schematic | met |
+| bias_startup (us) | <= 5 | 0 | 0 | 0 | schematic | met |
+| output_common_mode, own row (mV) | <= 100 | 28.7 | 69.8 | 11.4 | schematic | met |
+| bias_cm_stability, own row (deg) | >= 60 | 66.3 | 62.2 | 67.8 | schematic | met |
+| vcmi_buffer_stability, own row (deg) | >= 60 | 66.8 | 72.5 | 66.1 | schematic | met |
+| model_agreement, model_sndr (stretch) | <= 2 mV, >= 50 dB | | | | | model not built |
+| logic_bench, logic_reset | 0, 0 | | | | | bench not built |
+| flow_setup, flow_hold, flow_routing | >= 0, >= 0, 0 | | | | | flow not built |
+
+The output common mode from the function bench is 0.871 to 0.872 V at tt, 0.828 to 0.830 V at ss and
+0.889 V at ff, against (vrefp + vrefn)/2 = 0.9 V. The function bench's worst residue error is 0.84 mV
+at tt, 4.64 mV at ss and 2.39 mV at ff, all with the tt trim code 57. Only tt is bound by
+function_typical; at ss and ff the stage_gain search picks that corner's own code.
+
+bias_startup reads 0 because the bias current follows vdd during the 10 us ramp and is already within
+1% of its final value when the ramp ends. The run took 1122 s of wall time on 8 cores.
+
+Open items are listed in `signoff/pending`: the wake-up row at ss, and the parts that are not built
+yet (the real-number model, the logic bench and reset test, the sequencer's flow, the layouts of the
+amplifier and the bias, three of the four planted faults, and the datasheet).
 
 ## Sign-off and tests
 

@@ -47,5 +47,28 @@ in that block's note (`doc/amp_design.md`, `doc/cdac_design.md`, `doc/sub_adc_de
 - Fix: vcmi waits at vrefp in power-down (holding g there too drew 40 uA from vrefp through the replica's R2), the top plates are clamped to vrefp too, the plate paths
   to vcmi are 24/0.5 um, the follower's pair is 20/0.5 um with a 48-unit tail, and the common-mode
   loop's tail devices are 4/1 um. The wake bench at tt then gave 165.5 ns, set by ready, with the
-  residue settled 125 ns after pd fell. The loop compensation went from 20 to 26 MIM units, because
+  residue settled 145 ns after pd fell (full sign-off run, schematic). The loop compensation went from 20 to 26 MIM units, because
   the faster loop had 58.9 deg of margin at ss.
+
+Wake-up at ss is still open. Attempts 1 to 3 were checked with the wake bench, attempt 4 with hand runs of the bias alone.
+
+| attempt | change | wake_ns tt | wake_ns ss |
+|---|---|---|---|
+| first cut | vcmi and g to vss in power-down, plates held at vrefn | no value, not settled within the 341 ns record | not run |
+| 1 | vcmi held at vrefp, plates at vrefp, follower pair 20/0.5 um | 225 | not run |
+| 2 | plate paths to vcmi 24/0.5 um | 205 | not run |
+| 3 | follower tail 48 units, common-mode loop tails 4/1 um, compensation 26 units | 165.5 | 205 |
+| 4 | hand runs at ss of the bias alone: follower tail 64 units, common-mode tails 5/1 um with 30 units, decoupling 15 units | not run | the bias settled no faster than in attempt 3 |
+
+At ss the residue is 0.47 mV from its final value at the 9th edge (200 ns) and 0.22 mV one edge later,
+so the figure is 205 ns against 200 ns. The remaining tail, about 25 ns, follows the common-mode loop
+that sets vbp.
+
+## False trim step at ff
+
+- Seen: after the bias changes for wake-up, the trim bench at ff gave step_pct 0.4045, all of it at
+  the code 7 to 8 step, while every other step stayed under 0.393.
+- Cause: the bench solves a new operating point for every code, and at ngspice's default tolerances
+  the solution moved the ratio by enough to show as a step. With the follower tail back at 24 units
+  the same run gave 0.392, and with the 48-unit tail and tight tolerances 0.3919.
+- Fix: `benches/trim.sp` sets reltol = 1e-6, vntol = 1 nV and abstol = 1 fA.
