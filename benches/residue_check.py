@@ -1,5 +1,3 @@
-"""Residue of each conversion of the function bench against 4 (Vin - Vdac) from the pin voltages."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Settling error of the residue 8 ns into the amplify phase, against its value at the end of a long one."""
-
 import sys
 
 from waveform import WaveformError, crossings, report, sample

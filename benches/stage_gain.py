@@ -1,8 +1,3 @@
-"""Stage gain after trim: search the trim code at this corner, then report the secant gain error.
-
-The secant gain is taken over 12.5 and 62.5 mV (both in code 4), 8 ns into the amplify phase.
-"""
-
 import os
 import subprocess
 import sys
@@ -11,7 +6,7 @@ from waveform import WaveformError, crossings, load, sample
 
 TARGET_GAIN = 4.0
 CODES = 128
-AMPLIFY_S = 8e-9
+AMPLIFY_S = 8e-9  # secant gain over 12.5 and 62.5 mV, both in code 4, this far into amplify
 VIN_LOW = 0.0125
 VIN_HIGH = 0.0625
 COLUMNS = ["time", "clk", "phi2_b", "voutp", "voutn", "vinp", "vinn"]

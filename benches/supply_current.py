@@ -1,9 +1,3 @@
-"""Supply and reference-pin figures, averaged over whole clock periods.
-
-Each pin's average current into the macro is taken on its own, and only pins into which current flows
-are added: current that the macro returns at vrefn never cancels current that it draws at vrefp or vdd.
-"""
-
 import argparse
 import os
 import sys
@@ -29,6 +23,8 @@ def average(time, value, start, end):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (end - start))
 
 
+# Current that the macro returns at vrefn must never cancel current that it draws at vrefp or vdd,
+# so only pins with a net inflow are added.
 def inflow_total(per_pin):
     return sum(max(0.0, value) for value in per_pin.values())
 

@@ -1,5 +1,3 @@
-"""Wake-up time: pd falling to ready and to a residue that stays settled."""
-
 import sys
 
 from residue_check import expected_residue, ideal_code

@@ -1,5 +1,3 @@
-"""Waveform files written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Write a gate-level Yosys JSON netlist as a SPICE subcircuit of kit standard cells."""
-
 import argparse
 import json
 import re
