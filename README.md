@@ -75,10 +75,13 @@ tolerances were tightened. CI repeats the full run at every landing and prints i
 The output common mode from the function bench is 0.871 to 0.872 V at tt, 0.828 to 0.830 V at ss and
 0.889 V at ff, against (vrefp + vrefn)/2 = 0.9 V. The function bench's worst residue error is 0.84 mV
 at tt, 4.64 mV at ss and 2.39 mV at ff, all with the tt trim code 57. Only tt is bound by
-function_typical; at ss and ff the stage_gain search picks that corner's own code.
+function_typical. At ss and ff the stage_gain search picks that corner's own code.
+
+sleep_current has 4.5% of margin. The power-down current has not been broken down by block yet. The
+CDAC switch drivers' 0.15 um pfets are the likely main part (see `doc/cdac_design.md`).
 
 bias_startup reads 0 because the bias current follows vdd during the 10 us ramp and is already within
-1% of its final value when the ramp ends. The run took 1122 s of wall time on 8 cores.
+1% of its final value when the ramp ends. That run took 1122 s of wall time on 8 cores. The check of `.ci/run` on a clean clone, with an empty HOME, took 939 s in all, 924 s of it for `signoff run`, and ended SIGNOFF OPEN.
 
 Open items are listed in `signoff/pending`: the wake-up row at ss, and the parts that are not built
 yet (the real-number model, the logic bench and reset test, the sequencer's flow, the layouts of the
@@ -102,7 +105,7 @@ ngspice 45, xschem 3.4, Yosys with read_slang, and the sky130A PDK under `$PDK_R
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics; `xschem/draw/` holds the generators that write the amplifier, bias and capacitor-array schematics |
+| `xschem/` | leaf schematics, with `xschem/draw/` holding the generators that write the amplifier, bias and capacitor-array schematics |
 | `spice/` | composition above the leaf cells (`cdac`, `sub_adc`, `hinres`) and the phase generator of kit cells |
 | `rtl/` | the sequencer and its synthesis to kit cells |
 | `benches/` | ngspice decks and the measurements they use |

@@ -126,3 +126,8 @@ The trim figures come from `signoff sim signoff/hinres.toml trim --corner tt` (a
   vdd vss clk run phi1e phi1 phi2_b lat.
 - With the wider top switch the trim bench gives step_pct 0.392 and span_pct 20.027 at ff
   (`signoff sim signoff/hinres.toml trim --corner ff`).
+- The full sign-off run gives 0.955 uA in power-down at ff, 85 C, against the 1 uA limit, nearly all
+  of it from vdd. The switch drivers of the 16 half slices use 0.15 um pfets, which leak about 48 nA
+  per um at ff, 85 C, and are the likely main part of it. The current has not been broken down by
+  block yet. Lengthening those pfets to 0.25 um, as in the comparator, is the first step if margin is
+  needed.
