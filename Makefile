@@ -4,10 +4,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SC_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LEAF := residue_amp bias_gen comparator ladder cdac_slice trim_array top_switch
 NETLISTS := $(LEAF:%=build/netlist/%.spice) build/netlist/sequencer.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_LOG := build/signoff/hinres.sim.function/spec/function/tt/post.log
 
-.PHONY: all netlists function test unit signoff draw
+.PHONY: all netlists layout function test unit signoff draw
 all: function
 
 netlists: $(NETLISTS)
@@ -17,6 +20,15 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# MAGIC LAYOUTS
+# Each script in layout/ draws one block and writes build/layout/CELL.gds
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
 # SEQUENCER
 build/synth/sequencer.json: rtl/sequencer.sv rtl/synth.tcl
@@ -38,7 +50,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
