@@ -1,6 +1,7 @@
-* The residue path with its bias and phase generator, the sub-ADC code held by the bench.
-* The deck that includes this file supplies the stimulus nodes inp_s, inn_s and clk_s and the
-* parameters trim_code and dac_code (the count of comparator outputs held high).
+* The residue path with its bias, phase generator and live sub-ADC. The deck that includes this
+* file supplies the stimulus nodes inp_s, inn_s and clk_s, the sub-ADC inputs subp and subn, and
+* the parameter trim_code. A deck ties subp and subn to vinp and vinn as in the stage, or feeds
+* them apart from the sampled input, as a comparator error inside the redundancy would.
 
 * SUPPLY AND REFERENCES
 vvdd vdd 0 {vdd}
@@ -36,25 +37,22 @@ rtrim3 trim3_s trim3 50
 rtrim4 trim4_s trim4 50
 rtrim5 trim5_s trim5 50
 rtrim6 trim6_s trim6 50
-vcode1 code1_s 0 {vdd * (dac_code >= 1)}
-vcode2 code2_s 0 {vdd * (dac_code >= 2)}
-vcode3 code3_s 0 {vdd * (dac_code >= 3)}
-vcode4 code4_s 0 {vdd * (dac_code >= 4)}
-vcode5 code5_s 0 {vdd * (dac_code >= 5)}
-vcode6 code6_s 0 {vdd * (dac_code >= 6)}
-vcode7 code7_s 0 {vdd * (dac_code >= 7)}
-rcode1 code1_s code1 50
-rcode2 code2_s code2 50
-rcode3 code3_s code3 50
-rcode4 code4_s code4 50
-rcode5 code5_s code5 50
-rcode6 code6_s code6 50
-rcode7 code7_s code7 50
 
 * BLOCKS AND LOADS
 xbias vdd vss en vrefp vrefn vbp vcmi bias_gen
 xphase vdd vss clk run phi1e phi1 phi2_b lat phase_gen
+xsub vdd vss subp subn vrefp vrefn en lat d1 d2 d3 d4 d5 d6 d7
++ u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 sub_adc
 xpath vdd vss vinp vinn vrefp vrefn phi1e phi1 phi2_b pd
-+ code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn residue_path
++ u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn residue_path
 cloadp voutp vss 0.5p
 cloadn voutn vss 0.5p
+
+* CODE OUTPUT DRIVERS, AS IN THE STAGE
+xd1 d1 vss vss vdd vdd dout1 sky130_fd_sc_hd__buf_2
+xd2 d2 vss vss vdd vdd dout2 sky130_fd_sc_hd__buf_2
+xd3 d3 vss vss vdd vdd dout3 sky130_fd_sc_hd__buf_2
+xd4 d4 vss vss vdd vdd dout4 sky130_fd_sc_hd__buf_2
+xd5 d5 vss vss vdd vdd dout5 sky130_fd_sc_hd__buf_2
+xd6 d6 vss vss vdd vdd dout6 sky130_fd_sc_hd__buf_2
+xd7 d7 vss vss vdd vdd dout7 sky130_fd_sc_hd__buf_2

@@ -1,5 +1,7 @@
 import sys
 
+import numpy as np
+
 from waveform import WaveformError, crossings, report, sample
 
 AMPLIFY_S = 8e-9
@@ -7,21 +9,21 @@ LONG_AMPLIFY_S = 30e-9
 STEP_V = 0.25
 
 
-def settling(wave, vdd):
+def first_after(edges, time):
+    later = edges[edges > time]
+    if len(later) == 0:
+        raise WaveformError(f"no edge after {1e9 * time:.2f} ns")
+    return later[0]
+
+
+def phase(wave, half, sampled, end):
+    """Figures of one stretched amplify phase that starts at the sampling edge."""
     time = wave["time"]
-    half = vdd / 2
-    sampled = crossings(time, wave["clk"], half, "fall")
-    if len(sampled) == 0:
-        raise WaveformError("the clock never falls")
-    starts = crossings(time, wave["phi2_b"], half, "fall")
-    starts = starts[starts > sampled[0]]
-    ends = crossings(time, wave["clk"], half, "rise")
-    ends = ends[ends > sampled[0]]
-    if len(starts) == 0 or len(ends) == 0:
-        raise WaveformError("no complete amplify phase")
-    start, end = starts[0], ends[0]
-    if end - start < LONG_AMPLIFY_S:
-        raise WaveformError(f"the amplify phase lasts {1e9 * (end - start):.1f} ns, too short for a final value")
+    start = first_after(crossings(time, wave["phi2_b"], half, "fall"), sampled)
+    decisions = np.concatenate([crossings(time, wave[side], half, "rise") for side in ("up", "down")])
+    decided = first_after(np.sort(decisions), sampled)
+    opened = first_after(crossings(time, wave["phi1e"], half, "fall"), sampled - 2e-9)
+    latched = first_after(crossings(time, wave["lat"], half, "rise"), sampled - 2e-9)
 
     difference = wave["voutp"] - wave["voutn"]
     final = float(sample(time, difference, end))
@@ -33,11 +35,34 @@ def settling(wave, vdd):
     return {"error_mv": 1e3 * abs(float(sample(time, difference, at)) - final),
             "residue_mv": 1e3 * final,
             "ocm_error_mv": 1e3 * abs(common - target),
-            "phi2_delay_ns": 1e9 * (start - sampled[0])}
+            "phi2_delay_ns": 1e9 * (start - sampled),
+            "decision_ns": 1e9 * (decided - sampled),
+            "aperture_skew_ns": 1e9 * abs(latched - opened)}
+
+
+def settling(wave, vdd):
+    """Worst figures over every amplify phase stretched for a final value."""
+    time = wave["time"]
+    half = vdd / 2
+    sampled = crossings(time, wave["clk"], half, "fall")
+    ends = crossings(time, wave["clk"], half, "rise")
+    phases = []
+    for edge in sampled:
+        later = ends[ends > edge]
+        if len(later) and later[0] - edge >= LONG_AMPLIFY_S:
+            phases.append(phase(wave, half, edge, later[0]))
+    if not phases:
+        raise WaveformError("no amplify phase long enough for a final value")
+    worst = max(phases, key=lambda figures: figures["error_mv"])
+    result = {name: max(figures[name] for figures in phases)
+              for name in ("error_mv", "ocm_error_mv", "phi2_delay_ns", "decision_ns", "aperture_skew_ns")}
+    result["residue_mv"] = worst["residue_mv"]
+    result["phases"] = len(phases)
+    return result
 
 
 def main():
-    columns = ["time", "clk", "phi2_b", "voutp", "voutn", "vrefp", "vrefn"]
+    columns = ["time", "clk", "phi1e", "lat", "phi2_b", "up", "down", "voutp", "voutn", "vrefp", "vrefn"]
     return report("settle.txt", columns, settling, "settling measurement")
 
 

@@ -15,11 +15,12 @@ DECK = """stage gain at trim code {code}
 .include {header}
 .include {netlist}
 .include {root}/spice/hinres.spice
-.param dac_code = 4
 .param trim_code = {code}
 vcm cm 0 {{vcm}}
 vdiffp inp_s cm pwl(0 {low_half} 20.5n {low_half} 21n {high_half})
 vdiffn inn_s cm pwl(0 {low_neg} 20.5n {low_neg} 21n {high_neg})
+vsubp subp vinp 0
+vsubn subn vinn 0
 vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
 .include {root}/benches/path_pins.spice
 .save v(clk) v(phi2_b) v(voutp) v(voutn) v(vinp) v(vinn)

@@ -49,7 +49,8 @@ vt6 t6_src 0 0
 rt6 t6_src t6 50
 
 * TOP PLATE
-xdac vdd vss vinp vinn vrefp vrefn topp topn phi1 phi2_b bits bits bits bits bits bits bits cdac
+xdac vdd vss vinp vinn vrefp vrefn topp topn phi1 phi2_b
++ bits bits bits bits bits bits bits bits bits bits bits bits bits bits cdac
 xtrimp vdd vss topp t0 t1 t2 t3 t4 t5 t6 trim_array
 xtrimn vdd vss topn t0 t1 t2 t3 t4 t5 t6 trim_array
 xtop vdd vss topp topn vcmi vrefp trk pd top_switch

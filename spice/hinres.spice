@@ -7,8 +7,9 @@
 * RESIDUE PATH
 * voutp is the stage-2 drain on the topn side, so voutp - voutn = +G (Vin - Vdac)
 .subckt residue_path vdd vss vinp vinn vrefp vrefn phi1e phi1 phi2_b pd
-+ d1 d2 d3 d4 d5 d6 d7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn
-xcdac vdd vss vinp vinn vrefp vrefn topp topn phi1 phi2_b d1 d2 d3 d4 d5 d6 d7 cdac
++ u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn
+xcdac vdd vss vinp vinn vrefp vrefn topp topn phi1 phi2_b
++ u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 cdac
 xtrimp vdd vss topp trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_array
 xtrimn vdd vss topn trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim_array
 xtop vdd vss topp topn vcmi vrefp phi1e pd top_switch
@@ -21,9 +22,10 @@ xamp vdd vss topn topp voutp voutn vbp pd residue_amp
 xseq vdd vss clk pd bias_en run ready_core sequencer
 xbias vdd vss bias_en vrefp vrefn vbp vcmi bias_gen
 xphase vdd vss clk run phi1e phi1 phi2_b lat phase_gen
-xsub vdd vss vinp vinn vrefp vrefn bias_en lat c1 c2 c3 c4 c5 c6 c7 sub_adc
+xsub vdd vss vinp vinn vrefp vrefn bias_en lat c1 c2 c3 c4 c5 c6 c7
++ u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 sub_adc
 xpath vdd vss vinp vinn vrefp vrefn phi1e phi1 phi2_b pd_core
-+ c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn residue_path
++ u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn residue_path
 
 * Power-down for the amplifier and top plates, from the same inverter as bias_en
 xpdcore bias_en vss vss vdd vdd pd_core sky130_fd_sc_hd__inv_2

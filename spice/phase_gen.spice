@@ -6,18 +6,25 @@ xgate clk run vss vss vdd vdd gated_b sky130_fd_sc_hd__nand2_1
 xhold gated_b run vss vss vdd vdd hold_b sky130_fd_sc_hd__nand2_1
 
 * NON-OVERLAP LOOP
-xtrack gated_b amplify_late vss vss vdd vdd track_early sky130_fd_sc_hd__nor2_1
+xtrack gated_b amplify_late vss vss vdd vdd track_early sky130_fd_sc_hd__nor2_4
 xdelay1 track_early vss vss vdd vdd track sky130_fd_sc_hd__clkdlybuf4s25_1
 xdelay2 track vss vss vdd vdd track_mid sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay3 track_mid vss vss vdd vdd track_late sky130_fd_sc_hd__dlymetal6s6s_1
+xdelay3 track_mid vss vss vdd vdd track_late sky130_fd_sc_hd__clkdlybuf4s15_1
 xamplify hold_b track_late vss vss vdd vdd amplify sky130_fd_sc_hd__nor2_1
 xdelay4 amplify vss vss vdd vdd amplify_late sky130_fd_sc_hd__clkdlybuf4s25_1
-xlatch track_early hold_b vss vss vdd vdd latch sky130_fd_sc_hd__nor2_1
 
 * OUTPUT BUFFERS
+* phi1 opens the bottom plates only after the comparators have decided. Its switches kick the input
+* pins by a charge that depends on the input, which moved every threshold outward while the
+* comparators were still resolving.
 xphi1e track_early vss vss vdd vdd phi1e sky130_fd_sc_hd__buf_4
-xphi1 track vss vss vdd vdd phi1 sky130_fd_sc_hd__buf_8
+xphi1 track_mid vss vss vdd vdd phi1 sky130_fd_sc_hd__buf_8
 xphi2_b amplify vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_4
-xlat latch vss vss vdd vdd lat sky130_fd_sc_hd__buf_4
+
+* COMPARATOR LATCH
+* lat rises with the falling phi1e from the same node, so the comparators and the top plates sample
+* together. One inverting stage of large drive matches the two stages of the phi1e buffer. lat stays
+* high while the clock is gated off, which holds the comparators latched and idle.
+xlat track_early vss vss vdd vdd lat sky130_fd_sc_hd__inv_12
 
 .ends phase_gen

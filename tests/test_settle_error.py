@@ -5,51 +5,102 @@ import settle_error
 from waveform import WaveformError
 
 VDD = 1.8
+STEP = 5e-12
 
 
-def step_record(final=0.3, tau=1e-9, amplify=40e-9, phi2_delay=1.5e-9, ocm=0.9, sign=1.0):
-    time = np.arange(0, 10e-9 + amplify + 2e-9, 5e-12)
-    clk = np.where((time < 10e-9) | (time > 10e-9 + amplify), VDD, 0.0)
-    start = 10e-9 + phi2_delay
-    phi2 = np.where((time > start) & (time < 10e-9 + amplify), VDD, 0.0)
-    difference = np.where(time > start, sign * final * (1 - np.exp(-(time - start) / tau)), 0.0)
-    return {"time": time, "clk": clk, "phi2_b": VDD - phi2, "voutp": ocm + difference / 2, "voutn": ocm - difference / 2,
-            "vrefp": np.full_like(time, 1.05), "vrefn": np.full_like(time, 0.75)}
+def conversion(time, start, amplify, final, tau, phi2_delay, decision, skew, ocm, wave):
+    """One conversion sampled at start: clock low for amplify, phases and residue after it."""
+    end = start + amplify
+    inside = (time >= start) & (time < end)
+    wave["clk"][inside] = 0.0
+    wave["phi1e"][inside] = 0.0
+    wave["lat"][(time >= start + skew) & (time < end)] = VDD
+    wave["phi2_b"][(time >= start + phi2_delay) & (time < end)] = 0.0
+    side = "up" if final < 0 else "down"
+    wave[side][(time >= start + decision) & (time < end)] = VDD
+    begin = start + phi2_delay
+    rising = (time >= begin) & (time < end + 1e-9)
+    difference = np.where(rising, final * (1 - np.exp(-(time - begin) / tau)), 0.0)
+    wave["voutp"] += np.where(rising, difference / 2 + ocm - 0.9, 0.0)
+    wave["voutn"] += np.where(rising, -difference / 2 + ocm - 0.9, 0.0)
+
+
+def record(phases, stop=130e-9):
+    time = np.arange(0, stop, STEP)
+    wave = {name: np.full_like(time, VDD) for name in ("clk", "phi1e", "phi2_b")}
+    for name in ("lat", "up", "down"):
+        wave[name] = np.zeros_like(time)
+    wave.update(time=time, voutp=np.full_like(time, 0.9), voutn=np.full_like(time, 0.9),
+                vrefp=np.full_like(time, 1.05), vrefn=np.full_like(time, 0.75))
+    for figures in phases:
+        settings = dict(amplify=40e-9, final=0.3, tau=1e-9, phi2_delay=1.5e-9, decision=1.2e-9, skew=0.05e-9, ocm=0.9)
+        settings.update(figures)
+        conversion(time, wave=wave, **settings)
+    return wave
 
 
 def test_known_exponential():
     # 300 mV with a 1 ns time constant is exp(-8) x 300 mV = 0.1006 mV short at 8 ns
-    result = settle_error.settling(step_record(tau=1e-9), VDD)
+    result = settle_error.settling(record([dict(start=10e-9)]), VDD)
     assert result["error_mv"] == pytest.approx(300 * np.exp(-8), rel=0.02)
     assert result["residue_mv"] == pytest.approx(300, rel=1e-3)
     assert result["phi2_delay_ns"] == pytest.approx(1.5, abs=0.01)
+    assert result["decision_ns"] == pytest.approx(1.2, abs=0.01)
+    assert result["aperture_skew_ns"] == pytest.approx(0.05, abs=0.01)
 
 
 def test_twice_the_time_constant_is_caught():
-    slow = settle_error.settling(step_record(tau=2e-9), VDD)["error_mv"]
+    slow = settle_error.settling(record([dict(start=10e-9, tau=2e-9)]), VDD)["error_mv"]
     assert slow == pytest.approx(300 * np.exp(-4), rel=0.02)
 
 
 def test_error_is_taken_from_the_phi2_edge():
-    early = settle_error.settling(step_record(tau=1.2e-9, phi2_delay=1.0e-9), VDD)["error_mv"]
-    late = settle_error.settling(step_record(tau=1.2e-9, phi2_delay=1.9e-9), VDD)["error_mv"]
+    early = settle_error.settling(record([dict(start=10e-9, tau=1.2e-9, phi2_delay=1.0e-9)]), VDD)["error_mv"]
+    late = settle_error.settling(record([dict(start=10e-9, tau=1.2e-9, phi2_delay=1.9e-9)]), VDD)["error_mv"]
     assert early == pytest.approx(late, rel=0.02)
 
 
+@pytest.mark.parametrize("order", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_worst_of_two_phases_in_either_order(order):
+    phases = [dict(start=10e-9, tau=order[0], final=-0.3, phi2_delay=1.4e-9, decision=1.1e-9, skew=0.02e-9),
+              dict(start=60e-9, tau=order[1], final=0.3, phi2_delay=1.8e-9, decision=1.6e-9, skew=0.08e-9)]
+    result = settle_error.settling(record(phases), VDD)
+    assert result["error_mv"] == pytest.approx(300 * np.exp(-4), rel=0.02)
+    assert result["residue_mv"] == pytest.approx(300 if order[1] > order[0] else -300, rel=1e-3)
+    assert result["phi2_delay_ns"] == pytest.approx(1.8, abs=0.01)
+    assert result["decision_ns"] == pytest.approx(1.6, abs=0.01)
+    assert result["aperture_skew_ns"] == pytest.approx(0.08, abs=0.01)
+    assert result["phases"] == 2
+
+
+def test_short_conversions_are_not_judged():
+    phases = [dict(start=10e-9, amplify=10e-9, tau=5e-9), dict(start=40e-9)]
+    result = settle_error.settling(record(phases), VDD)
+    assert result["phases"] == 1
+    assert result["error_mv"] == pytest.approx(300 * np.exp(-8), rel=0.02)
+
+
 def test_negative_step_and_common_mode():
-    result = settle_error.settling(step_record(sign=-1.0, ocm=1.02), VDD)
+    result = settle_error.settling(record([dict(start=10e-9, final=-0.3, ocm=1.02)]), VDD)
     assert result["residue_mv"] == pytest.approx(-300, rel=1e-3)
-    assert result["ocm_error_mv"] == pytest.approx(120, abs=0.01)
+    assert result["ocm_error_mv"] == pytest.approx(120, abs=0.1)
 
 
 def test_dead_amplifier_gives_no_value():
     with pytest.raises(WaveformError):
-        settle_error.settling(step_record(final=0.0), VDD)
+        settle_error.settling(record([dict(start=10e-9, final=0.0)]), VDD)
+
+
+def test_undecided_comparator_gives_no_value():
+    wave = record([dict(start=10e-9)])
+    wave["down"][:] = 0.0
+    with pytest.raises(WaveformError):
+        settle_error.settling(wave, VDD)
 
 
 def test_short_amplify_phase_gives_no_value():
     with pytest.raises(WaveformError):
-        settle_error.settling(step_record(amplify=10e-9), VDD)
+        settle_error.settling(record([dict(start=10e-9, amplify=10e-9)]), VDD)
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):

@@ -12,6 +12,8 @@ C {ipin.sym} -400 -440 0 0 {name=p5 lab=refp}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=refn}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=lat}
 C {opin.sym} 1900 -320 0 0 {name=p8 lab=q}
+C {opin.sym} 1900 -280 0 0 {name=p9 lab=up}
+C {opin.sym} 1900 -240 0 0 {name=p10 lab=down}
 T {INPUT PAIRS AND TAIL} -60 330 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M1
 W=8
@@ -339,7 +341,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 80 0 1 {name=l77 sig_type=std_logic lab=setp}
+C {lab_pin.sym} 1120 80 0 1 {name=l77 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1120 20 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 50 0 0 {name=l79 sig_type=std_logic lab=outl}
 C {lab_pin.sym} 1120 50 0 1 {name=l80 sig_type=std_logic lab=vdd}
@@ -357,7 +359,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 220 0 1 {name=l81 sig_type=std_logic lab=setp}
+C {lab_pin.sym} 1120 220 0 1 {name=l81 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1120 280 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 250 0 0 {name=l83 sig_type=std_logic lab=outl}
 C {lab_pin.sym} 1120 250 0 1 {name=l84 sig_type=std_logic lab=vss}
@@ -375,7 +377,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 80 0 1 {name=l85 sig_type=std_logic lab=resetp}
+C {lab_pin.sym} 1320 80 0 1 {name=l85 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1320 20 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 50 0 0 {name=l87 sig_type=std_logic lab=outr}
 C {lab_pin.sym} 1320 50 0 1 {name=l88 sig_type=std_logic lab=vdd}
@@ -393,12 +395,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 220 0 1 {name=l89 sig_type=std_logic lab=resetp}
+C {lab_pin.sym} 1320 220 0 1 {name=l89 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1320 280 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 250 0 0 {name=l91 sig_type=std_logic lab=outr}
 C {lab_pin.sym} 1320 250 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {equal loads on outl, outr} 1040 330 0 0 0.3 0.3 {}
 T {pfet L 0.25 for ff leakage} 1040 360 0 0 0.3 0.3 {}
+T {up and down drive the DAC directly: both stay low until this conversion decides} 1040 390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 50 0 0 {name=M17
 W=3
 L=0.25
@@ -415,7 +418,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 80 0 1 {name=l93 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1520 20 0 1 {name=l94 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 50 0 0 {name=l95 sig_type=std_logic lab=resetp}
+C {lab_pin.sym} 1480 50 0 0 {name=l95 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1520 50 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=M18
 W=3
@@ -451,7 +454,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 420 0 1 {name=l101 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1520 480 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 450 0 0 {name=l103 sig_type=std_logic lab=resetp}
+C {lab_pin.sym} 1480 450 0 0 {name=l103 sig_type=std_logic lab=down}
 C {lab_pin.sym} 1520 450 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 650 0 0 {name=M20
 W=1
@@ -487,7 +490,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1720 80 0 1 {name=l109 sig_type=std_logic lab=nqb}
 C {lab_pin.sym} 1720 20 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1680 50 0 0 {name=l111 sig_type=std_logic lab=setp}
+C {lab_pin.sym} 1680 50 0 0 {name=l111 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1720 50 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 250 0 0 {name=M22
 W=3
@@ -523,7 +526,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1720 420 0 1 {name=l117 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1720 480 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1680 450 0 0 {name=l119 sig_type=std_logic lab=setp}
+C {lab_pin.sym} 1680 450 0 0 {name=l119 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1720 450 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 650 0 0 {name=M24
 W=1

@@ -17,7 +17,7 @@ def cdac_slice(folder):
         s.port('ipin', -400, -520 + 30 * i, net)
     for i, net in enumerate(['topp', 'topn']):
         s.port('iopin', -400, -380 + 30 * i, net)
-    for i, net in enumerate(['phi1', 'phi2_b', 'd']):
+    for i, net in enumerate(['phi1', 'phi2_b', 'up', 'down']):
         s.port('ipin', -400, -300 + 30 * i, net)
     s.text('half slice, 15 cells per side, two in parallel make a unit slice', -400, -700)
 
@@ -39,19 +39,22 @@ def cdac_slice(folder):
     s.nfet('Mhn', 1000, -200, 'botn', 'zero', 'vrefp', 'vss', SWITCH_W, 0.5, 1, model=NATIVE)
 
     # SWITCH DRIVERS
-    s.pfet('Mdp', 0, 100, 'd_b', 'd', 'vdd', 'vdd', 0.84, 0.15, 1)
-    s.nfet('Mdn', 0, 200, 'd_b', 'd', 'vss', 'vss', 0.42, 0.15, 1)
+    s.pfet('Mdp', 0, 100, 'up_b', 'up', 'vdd', 'vdd', 0.84, 0.15, 1)
+    s.nfet('Mdn', 0, 200, 'up_b', 'up', 'vss', 'vss', 0.42, 0.15, 1)
+    s.pfet('Mep', 0, 300, 'down_b', 'down', 'vdd', 'vdd', 0.84, 0.15, 1)
+    s.nfet('Men', 0, 400, 'down_b', 'down', 'vss', 'vss', 0.42, 0.15, 1)
 
     s.pfet('Mop1', 300, 100, 'one_m', 'phi2_b', 'vdd', 'vdd', 2, 0.15, 1)
-    s.pfet('Mop2', 300, 200, 'one', 'd_b', 'one_m', 'vdd', 2, 0.15, 1)
+    s.pfet('Mop2', 300, 200, 'one', 'up_b', 'one_m', 'vdd', 2, 0.15, 1)
     s.nfet('Mon1', 300, 300, 'one', 'phi2_b', 'vss', 'vss', 0.5, 0.15, 1)
-    s.nfet('Mon2', 300, 400, 'one', 'd_b', 'vss', 'vss', 0.5, 0.15, 1)
+    s.nfet('Mon2', 300, 400, 'one', 'up_b', 'vss', 'vss', 0.5, 0.15, 1)
 
     s.pfet('Mzp1', 600, 100, 'zero_m', 'phi2_b', 'vdd', 'vdd', 2, 0.15, 1)
-    s.pfet('Mzp2', 600, 200, 'zero', 'd', 'zero_m', 'vdd', 2, 0.15, 1)
+    s.pfet('Mzp2', 600, 200, 'zero', 'down_b', 'zero_m', 'vdd', 2, 0.15, 1)
     s.nfet('Mzn1', 600, 300, 'zero', 'phi2_b', 'vss', 'vss', 0.5, 0.15, 1)
-    s.nfet('Mzn2', 600, 400, 'zero', 'd', 'vss', 'vss', 0.5, 0.15, 1)
-    s.text('phi2 and d select the reference', -20, 20)
+    s.nfet('Mzn2', 600, 400, 'zero', 'down_b', 'vss', 'vss', 0.5, 0.15, 1)
+    s.text('phi2 and the decision select the reference', -20, 20)
+    s.text('up and down both stay low until the comparator decides, so the plate waits for the decision', -20, 50)
 
     # WIRE ESTIMATES
     s.capa('Cwtp', 1200, -560, 'topp', 'vss', '1f')

@@ -1,0 +1,155 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from waveform import WaveformError, crossings, load, sample
+
+COMPARATORS = 7
+BRACKET_V = 0.016  # either side of the nominal threshold
+STEPS = 5  # halvings of the bracket, 1 mV at the end
+PERIOD_S = 20e-9
+LOW_V = -0.3  # every comparator low before the rising tests
+HIGH_V = 0.3  # every comparator high before the falling tests
+READ_S = 2e-9  # decisions are read this long before the end of amplify
+
+DECK = """sub-ADC thresholds in the stage, step {step}
+.include {header}
+.include {netlist}
+.include {root}/spice/hinres.spice
+.param trim_code = trim_nominal
+vcm cm 0 {{vcm}}
+vdiffp inp_s cm pwl({positive})
+vdiffn inn_s cm pwl({negative})
+vsubp subp vinp 0
+vsubn subn vinn 0
+vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
+.include {root}/benches/path_pins.spice
+.save v(clk) v(vrefp) v(vrefn) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop} 0 50p
+wrdata {record} v(clk) v(vrefp) v(vrefn) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+.endc
+.end
+"""
+
+
+def nominal(k, vref):
+    """Threshold of comparator k (1 to 7): (k - 4) x Vref / 4."""
+    return (k - 4) * vref / 4
+
+
+def sequence(points):
+    """Inputs of one run: all low, then the rising tests 1 to 7, all high, then the falling tests 7 to 1.
+
+    Each rising test follows an input 75 mV below its threshold, so that comparator's previous decision
+    is low, and each falling test follows one 75 mV above it."""
+    inputs = [LOW_V] + [points[("rise", k)] for k in range(1, COMPARATORS + 1)]
+    inputs += [HIGH_V] + [points[("fall", k)] for k in range(COMPARATORS, 0, -1)]
+    tests = [None] + [("rise", k) for k in range(1, COMPARATORS + 1)]
+    tests += [None] + [("fall", k) for k in range(COMPARATORS, 0, -1)]
+    return inputs, tests
+
+
+def pwl(inputs, sign):
+    """Input held from the start of each track phase, 0.5 ns after the rising edge."""
+    pairs = [(0.0, inputs[0])]
+    for index in range(1, len(inputs)):
+        start = index * PERIOD_S + 0.5e-9
+        pairs += [(start, inputs[index - 1]), (start + 0.5e-9, inputs[index])]
+    return " ".join(f"{time * 1e9:.4g}n {sign * value / 2:.7g}" for time, value in pairs)
+
+
+def decisions(wave, vdd, tests):
+    """The decision of the tested comparator in each conversion, and Vref at the pins."""
+    time = wave["time"]
+    half = vdd / 2
+    sampled = crossings(time, wave["clk"], half, "fall")
+    ends = crossings(time, wave["clk"], half, "rise")
+    if len(sampled) < len(tests):
+        raise WaveformError(f"{len(sampled)} conversions where {len(tests)} were run")
+    found = {}
+    for edge, test in zip(sampled, tests):
+        later = ends[ends > edge]
+        if len(later) == 0:
+            raise WaveformError("a conversion has no end")
+        if test is None:
+            continue
+        level = float(sample(time, wave[f"d{test[1]}"], later[0] - READ_S))
+        if half * 0.2 < level < half * 1.8:
+            raise WaveformError(f"comparator {test[1]} is undecided at {1e9 * edge:.1f} ns")
+        found[test] = level > half
+    vref = float(np.mean(sample(time, wave["vrefp"] - wave["vrefn"], sampled)))
+    return found, vref
+
+
+def search(run, vref_guess=0.3):
+    """Bisection of every threshold at once, one run for each halving.
+
+    A bracket that never moves off one end means the comparator did not change its decision
+    inside it, so no threshold is given for it."""
+    brackets = {(side, k): [nominal(k, vref_guess) - BRACKET_V, nominal(k, vref_guess) + BRACKET_V]
+                for side in ("rise", "fall") for k in range(1, COMPARATORS + 1)}
+    moved = {test: [False, False] for test in brackets}
+    vref = vref_guess
+    for step in range(STEPS):
+        points = {test: sum(bracket) / 2 for test, bracket in brackets.items()}
+        found, vref = run(step, points)
+        for test, high in found.items():
+            if high:
+                brackets[test][1] = points[test]
+                moved[test][1] = True
+            else:
+                brackets[test][0] = points[test]
+                moved[test][0] = True
+    stuck = [test for test, sides in moved.items() if not all(sides)]
+    if stuck:
+        names = ", ".join(f"comparator {k} {side}" for side, k in sorted(stuck, key=lambda test: test[1]))
+        raise WaveformError(f"no threshold inside the bracket for {names}")
+    thresholds = {test: sum(bracket) / 2 for test, bracket in brackets.items()}
+    errors = {test: value - nominal(test[1], vref) for test, value in thresholds.items()}
+    return thresholds, errors, vref
+
+
+def simulate(step, points, folder, vdd):
+    inputs, tests = sequence(points)
+    root = os.getcwd()
+    record = os.path.join(folder, f"thresholds_{step}.txt")
+    deck = os.path.join(folder, f"thresholds_{step}.sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(step=step, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                 root=root, record=record, positive=pwl(inputs, 1), negative=pwl(inputs, -1),
+                                 stop=f"{(len(inputs) * PERIOD_S + 1e-9) * 1e9:.4g}n"))
+    with open(os.path.join(folder, f"thresholds_{step}.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise WaveformError(f"ngspice failed at step {step}")
+    columns = ["time", "clk", "vrefp", "vrefn"] + [f"d{k}" for k in range(1, COMPARATORS + 1)]
+    return decisions(load(record, columns), vdd, tests)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("thresholds needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST", file=sys.stderr)
+        return 1
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        thresholds, errors, vref = search(lambda step, points: simulate(step, points, folder, vdd))
+    except WaveformError as error:
+        print(f"threshold measurement failed: {error}", file=sys.stderr)
+        return 1
+    for test in sorted(thresholds, key=lambda test: (test[1], test[0])):
+        print(f"comparator {test[1]} {test[0]:4s}: threshold {1e3 * thresholds[test]:8.2f} mV, "
+              f"error {1e3 * errors[test]:+6.2f} mV")
+    print(f"vref_mv = {1e3 * vref:.4g}")
+    print(f"error_mv = {1e3 * max(abs(value) for value in errors.values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
