@@ -1,6 +1,6 @@
 startup: bias generator start-up on a 10 us supply ramp
 
-.param idesign = 1.9m  $ bias_gen and residue_amp supply current, between ss and ff
+.param ifloor = 1m  $ started bias and amplifier draw 1.6 to 2.4 mA, a dead core under 5 uA
 
 * SUPPLY RAMP
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -23,14 +23,14 @@ Cloadn outn 0 0.5p
 Rinp vcmi inp 25
 Rinn vcmi inn 25
 
-.csparam idesign = {idesign}
+.csparam ifloor = {ifloor}
 
 .control
 set num_threads=1
 save v(vdd) i(vsense)
 tran 5n 20u
 let ibias = i(vsense)
-let design = 0 * time + idesign
-wrdata startup.txt v(vdd) ibias design
+let floor = 0 * time + ifloor
+wrdata startup.txt v(vdd) ibias floor
 .endc
 .end

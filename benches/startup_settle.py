@@ -4,7 +4,6 @@ import sys
 import numpy as np
 
 SETTLE_BAND = 0.01  # of the final current
-DESIGN_BAND = 0.30  # final current against the design current
 FINAL_WINDOW = 0.5e-6  # s averaged at the end of the run
 
 
@@ -15,7 +14,7 @@ class DeadStart(Exception):
 def load(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 6 or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected columns time, vdd, time, current, time, design")
+        raise ValueError(f"{path}: expected columns time, vdd, time, current, time, floor")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite values")
     time = data[:, 0]
@@ -26,7 +25,7 @@ def load(path):
     return time, data[:, 1], data[:, 3], data[:, 5]
 
 
-def settle_time(time, vdd, current, design):
+def settle_time(time, vdd, current, floor):
     supply = vdd[-1]
     if supply <= 0:
         raise ValueError("supply never rises")
@@ -37,11 +36,11 @@ def settle_time(time, vdd, current, design):
 
     # ngspice gives a supply current as negative, so compare magnitudes
     final = abs(np.mean(current[tail]))
-    target = abs(design[0])
-    if target <= 0:
-        raise ValueError("design current must be non-zero")
-    if abs(final - target) > DESIGN_BAND * target:
-        raise DeadStart(f"final current {final:.4g} A is not within {DESIGN_BAND:.0%} of the design current {target:.4g} A")
+    lowest = abs(floor[0])
+    if lowest <= 0:
+        raise ValueError("the floor current must be non-zero")
+    if final < lowest:
+        raise DeadStart(f"final current {final:.4g} A is under the floor of a started bias, {lowest:.4g} A")
 
     outside = np.abs(np.abs(current) - final) > SETTLE_BAND * final
     last = time[outside][-1] if np.any(outside) else time[0]

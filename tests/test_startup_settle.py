@@ -54,10 +54,16 @@ def test_data_from_signoff_dir(tmp_path):
     assert "settle_us" in finished.stdout
 
 
+def test_live_core_far_above_the_floor():
+    # fast transistors at -40 C end near 2.42 mA, 40% above the settled case
+    assert settle("startup_fast_cold.txt") == pytest.approx(0.6e-6, abs=0.03e-6)
+
+
 # BIAS THAT DOES NOT START
+# The floor column is 1 mA. The dead core ends at 0.24 uA and the half-started one at 0.867 mA.
 
 @pytest.mark.parametrize("name", ["startup_dead.txt", "startup_half_started.txt"])
-def test_no_value_without_design_current(name):
+def test_no_value_under_the_floor(name):
     with pytest.raises(startup_settle.DeadStart):
         settle(name)
     finished = run(str(CASES / name))
@@ -67,7 +73,7 @@ def test_no_value_without_design_current(name):
 
 # BAD INPUT
 
-@pytest.mark.parametrize("name", ["startup_garbled.txt", "startup_missing.txt"])
+@pytest.mark.parametrize("name", ["startup_garbled.txt", "startup_missing.txt", "startup_no_floor.txt"])
 def test_bad_input_fails(name):
     finished = run(str(CASES / name))
     assert finished.returncode != 0
