@@ -21,9 +21,12 @@ Rinp vcmi inp 25
 Rinn vcmi inn 25
 
 * LOOP PROBES
-* The test-point resistors RG1, RG2 (amplifier) and RT1, RT2 (bias) are opened below and
-* these sources close each loop again. Every loop is probed by voltage and then current
-* injection (Middlebrook's method), with the other loops closed.
+* The test-point resistors RG1 and RG2 of the amplifier are opened below and these sources
+* close each loop again. Every loop is probed by voltage and then current injection
+* (Middlebrook's method), with the other loops closed.
+* RT1 and RT2 of the bias stay in, because their extracted names are lost. Each lies across
+* its probe source, so it draws only that source's current under voltage injection and
+* carries none under current injection, and the measured loop is the same.
 Vprobep xamp.gxm xamp.vxm 0 ac 0
 Iprobep 0 xamp.vxm 0 ac 0
 Vproben xamp.gxp xamp.vxp 0 ac 0
@@ -40,10 +43,6 @@ alter r.xamp.xrg1.rbody r=1e12
 alter r.xamp.xrg1.rhead r=1e12
 alter r.xamp.xrg2.rbody r=1e12
 alter r.xamp.xrg2.rhead r=1e12
-alter r.xbias.xrt1.rbody r=1e12
-alter r.xbias.xrt1.rhead r=1e12
-alter r.xbias.xrt2.rbody r=1e12
-alter r.xbias.xrt2.rhead r=1e12
 save xamp.vxm xamp.gxm xamp.vxp xamp.gxp vbp xbias.vbpo xbias.vfb vcmi i(vprobep) i(vproben) i(vprobec) i(vprobeb)
 
 * AMPLIFIER SIDE P

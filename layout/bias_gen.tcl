@@ -43,12 +43,12 @@ set mos {
 # res_high_po: body width and length, units in series, nets at the two ends
 set res {
     R1  1p41 1.41 70  1  {vss nr}
-    R2  0p35 0.35 16  1  {xr g}
+    R2  0p35 0.35 16  1  {g xr}
     R35 0p35 0.35 53  1  {sb1 sa1}
     R36 0p35 0.35 53  1  {sb2 sa2}
     RT1 5p73 5.73 0.51 1 {vbp vbpo}
     RT2 5p73 5.73 0.51 1 {vfb vcmi}
-    RL  1p41 1.41 5   32 {vdd outr}
+    RL  1p41 1.41 5   32 {outr vdd}
 }
 
 # MIM arrays of 3 x 3 um units: columns, rows, top plate, bottom plate
@@ -58,11 +58,14 @@ set mim {
 }
 
 # FLOORPLAN
+# Each row starts with the edge its devices line up on
 set rows {
-    {M1 M10 M11 M12 M13 M7 M3 M4 M19 M23 M24 M33 M34}
-    {M2 M14 M15 M16 M17 M18 M9 M8 M5 M6 M20 M21 M22 M25 M26 M27 M28 M35 M36}
-    {M29 M30 M31 M32 M37}
-    {R1 R2 R35 R36 RT1 RT2 RL}
+    {bottom M19 M23 M24 M33 M34 M1 M10 M11 M12 M13 M7 M3 M4}
+    {bottom M35 M36 M9 M8 M5 M6}
+    {bottom M22 M21 M20 M17 M16 M26 M25 M28 M27 M2 M14 M15 M18}
+    {top R2 RL RT1 RT2}
+    {bottom M29 M30 M31 M32 M37}
+    {bottom R1 R35 R36}
 }
 set gap 1.5         ;# between guard rings
 set track_pitch 0.8
@@ -158,11 +161,24 @@ foreach {name columns lines top bottom} $mim {
 }
 
 # ROWS
+# The high-impedance nodes of the common-mode loop take the tracks next to the row
+set loop_nets {outr xr g s1r dm vbpo}
+proc nearest_first {nets} {
+    global loop_nets
+    set first {}
+    set rest {}
+    foreach net $nets {
+        if {[lsearch $loop_nets $net] >= 0} {lappend first $net} else {lappend rest $net}
+    }
+    return [concat $first $rest]
+}
+
 # Every row has a channel of tracks above it for gates and one below it for drains, sources and taps
 set y 0.0
 set width 0.0
 set index 0
 foreach row $rows {
+    set row [lrange $row 1 end]
     set up {}
     set down {}
     set height 0.0
@@ -173,8 +189,8 @@ foreach row $rows {
         }
         set height [expr {max($height, 2 * [lindex [half_size $name] 1])}]
     }
-    set up [lsort -unique $up]
-    set down [lsort -unique $down]
+    set up [nearest_first [lsort -unique $up]]
+    set down [nearest_first [lsort -unique $down]]
     set top [expr {$y - 1.2 - [llength $up] * $track_pitch}]
     set bottom [expr {$top - $height}]
     foreach net $up {
@@ -185,10 +201,12 @@ foreach row $rows {
     }
 
     set x 0.0
+    set edge [lindex $rows $index 0]
     foreach name $row {
         lassign [half_size $name] hx hy
         lassign [center $name] cx cy
-        shift $name [expr {$x + $hx - $cx}] [expr {$bottom + $hy - $cy}]
+        set y_center [expr {$edge eq "top" ? $top - $hy : $bottom + $hy}]
+        shift $name [expr {$x + $hx - $cx}] [expr {$y_center - $cy}]
         set row_of($name) $index
         set x [expr {$x + 2 * $hx + $gap}]
     }
@@ -200,7 +218,7 @@ foreach row $rows {
 
 # One n-well over each row of pfets
 foreach row $rows {
-    set first [lindex $row 0]
+    set first [lindex $row 1]
     if {[lindex $device($first) 5] eq "pfet"} {
         lassign $extent($row_of($first)) bottom height right
         rect nwell -0.3 [expr {$bottom - 0.3}] [expr {$right + 0.3}] [expr {$bottom + $height + 0.3}]
@@ -210,7 +228,7 @@ foreach row $rows {
 # STUBS AND TRACKS
 set nets {}
 foreach row $rows {
-    foreach name $row {
+    foreach name [lrange $row 1 end] {
         lassign [center $name] cx cy
         set index $row_of($name)
         foreach end [terminals $name] {
@@ -228,7 +246,9 @@ foreach row $rows {
             rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
             set key "$index,$dir,$net"
             if {![info exists start($key)] || $x < $start($key)} {set start($key) $x}
+            if {![info exists finish($key)] || $x > $finish($key)} {set finish($key) $x}
             lappend nets $net
+            lappend reach($net) $x
         }
     }
 }
@@ -246,28 +266,48 @@ foreach {name kind w l units ends} $res {
 }
 
 # SPINES
+# A net on more than one track, a port or a capacitor plate gets a metal4 spine near the middle of its
+# stubs, which keeps the tracks short on the high-impedance nodes of the common-mode loop
+set ports {vdd vss en vrefp vrefn vbp vcmi}
 foreach {name columns lines top bottom} $mim {lappend nets $top $bottom}
 set nets [lsort -unique $nets]
-set spine_x0 [expr {$width + 3.0}]
+set wanted {}
 foreach net $nets {
-    set spine($net) [expr {$spine_x0 + [lsearch $nets $net] * $spine_pitch}]
+    set tracks [llength [array names track "*,$net"]]
+    if {$tracks > 1 || [lsearch $ports $net] >= 0 || ![info exists reach($net)]} {
+        set xs [expr {[info exists reach($net)] ? $reach($net) : $width}]
+        lappend wanted [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+    }
+}
+set next -1e9
+foreach item [lsort -real -index 1 $wanted] {
+    lassign $item net x
+    set spine($net) [expr {max($x, $next)}]
+    set next [expr {$spine($net) + $spine_pitch}]
     set low($net) 1e9
     set high($net) -1e9
 }
 foreach key [array names track] {
     lassign [split $key ,] index dir net
     set ty $track($key)
-    set sx $spine($net)
-    rect metal3 [expr {$start($key) - 0.3}] [expr {$ty - 0.2}] [expr {$sx + 0.3}] [expr {$ty + 0.2}]
-    rect via3 [expr {$sx - 0.16}] [expr {$ty - 0.16}] [expr {$sx + 0.16}] [expr {$ty + 0.16}]
-    set low($net) [expr {min($low($net), $ty)}]
-    set high($net) [expr {max($high($net), $ty)}]
+    set left $start($key)
+    set right $finish($key)
+    if {[info exists spine($net)]} {
+        set sx $spine($net)
+        set left [expr {min($left, $sx)}]
+        set right [expr {max($right, $sx)}]
+        rect via3 [expr {$sx - 0.16}] [expr {$ty - 0.16}] [expr {$sx + 0.16}] [expr {$ty + 0.16}]
+        set low($net) [expr {min($low($net), $ty)}]
+        set high($net) [expr {max($high($net), $ty)}]
+    }
+    rect metal3 [expr {$left - 0.3}] [expr {$ty - 0.2}] [expr {$right + 0.3}] [expr {$ty + 0.2}]
 }
+set spine_end [expr {max($width, $next)}]
 
 # MIM ARRAYS
 # Top-plate straps are joined above each array and bottom-plate straps below it, both on metal4,
 # and each joint reaches its spine on metal5
-set cap_x [expr {$spine_x0 + [llength $nets] * $spine_pitch + 6.0}]
+set cap_x [expr {$spine_end + 6.0}]
 set cap_top -2.0
 foreach {name columns lines top bottom} $mim {
     set half_height [expr {$lines * 2.3}]
@@ -298,7 +338,7 @@ foreach {name columns lines top bottom} $mim {
     set cap_top [expr {$cy - $half_height - 6.0}]
 }
 
-foreach net $nets {
+foreach net [array names spine] {
     set sx $spine($net)
     rect metal4 [expr {$sx - 0.2}] [expr {$low($net) - 0.5}] [expr {$sx + 0.2}] [expr {$high($net) + 0.5}]
 }
