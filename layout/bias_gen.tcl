@@ -61,10 +61,10 @@ set mim {
 # Each row starts with the edge its devices line up on
 set rows {
     {bottom M19 M23 M24 M33 M34 M1 M10 M11 M12 M13 M7 M3 M4}
-    {bottom M35 M36 M9 M8 M5 M6}
-    {bottom M22 M21 M20 M17 M16 M26 M25 M28 M27 M2 M14 M15 M18}
-    {top R2 RL RT1 RT2}
+    {bottom M17 M20 M16 M21 M22 M25 M26 M28 M27 M2 M14 M15 M18}
+    {top R2 M35 M36 RL RT1 RT2}
     {bottom M29 M30 M31 M32 M37}
+    {bottom M9 M8 M5 M6}
     {bottom R1 R35 R36}
 }
 set gap 1.5         ;# between guard rings
