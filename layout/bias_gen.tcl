@@ -67,6 +67,8 @@ set rows {
     {bottom M9 M8 M5 M6}
     {bottom R1 R35 R36}
 }
+# The common-mode pairs are turned so that outr meets M22 and the replica load in one channel
+set turned {M25 M26 M27 M28}
 set gap 1.5         ;# between guard rings
 set track_pitch 0.8
 set spine_pitch 2.0
@@ -128,6 +130,17 @@ proc terminals {name} {
         set y [expr {$count % 2 ? -$head : $head}]
         lappend ends [list $bottom [expr {-$x0}] $y [expr {$count % 2 ? "down" : "up"}]]
     }
+
+    # a turned device has its gate below and its drain and source above
+    global turned
+    if {[lsearch $turned $name] >= 0} {
+        set flipped {}
+        foreach end $ends {
+            lassign $end net x y dir
+            lappend flipped [list $net [expr {-$x}] [expr {-$y}] [expr {$dir eq "up" ? "down" : "up"}]]
+        }
+        set ends $flipped
+    }
     lappend ends [list $bulk -$hx 0.15 down]
     return $ends
 }
@@ -149,6 +162,11 @@ foreach {name type w l nf nets} $mos {
     set device($name) [list mos $w $l $nf $nets $type]
     spot
     magic::gencell sky130::$model($type) $name w [expr {double($w) / $nf}] l $l nf $nf guard 1 botc 0
+    if {[lsearch $turned $name] >= 0} {
+        select cell $name
+        rotate 180
+        select clear
+    }
 }
 foreach {name kind w l units nets} $res {
     set device($name) [list res $w $l $units $nets $kind]
