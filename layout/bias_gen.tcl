@@ -83,6 +83,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Box values are in Magic's internal units of 5 nm
 proc center {inst} {
     select cell $inst
     set b [box values]
@@ -104,7 +105,7 @@ proc shift {inst dx dy} {
 
 # Terminals as {net x y up|down}, relative to the device centre
 proc terminals {name} {
-    global device
+    global device turned
     lassign [half_size $name] hx hy
     lassign $device($name) kind w l count nets type
     set ends {}
@@ -131,8 +132,7 @@ proc terminals {name} {
         lappend ends [list $bottom [expr {-$x0}] $y [expr {$count % 2 ? "down" : "up"}]]
     }
 
-    # a turned device has its gate below and its drain and source above
-    global turned
+    # turned devices
     if {[lsearch $turned $name] >= 0} {
         set flipped {}
         foreach end $ends {
@@ -323,7 +323,7 @@ foreach key [array names track] {
 set spine_end [expr {max($width, $next)}]
 
 # MIM ARRAYS
-# Top-plate straps are joined above each array and bottom-plate straps below it, both on metal4,
+# The offsets and pitches are those of the generator's 3 x 3 um unit. Top-plate straps are joined above each array and bottom-plate straps below it, both on metal4,
 # and each joint reaches its spine on metal5
 set cap_x [expr {$spine_end + 6.0}]
 set cap_top -2.0
@@ -363,7 +363,7 @@ foreach net [array names spine] {
 
 # PORTS
 set order 1
-foreach net {vdd vss en vrefp vrefn vbp vcmi} {
+foreach net $ports {
     set sx $spine($net)
     box [um [expr {$sx - 0.2}]] [um [expr {$high($net) - 0.2}]] [um [expr {$sx + 0.2}]] [um [expr {$high($net) + 0.2}]]
     label $net c metal4
