@@ -65,8 +65,10 @@ In `signoff/hinres.toml` bias_gen has its `layout` key, so every whole-stage row
 | vcmi follower phase margin (deg), schematic | 66.8 | 72.5 | 66.1 | amp_loop, `--schematic` |
 | vcmi follower phase margin (deg), extracted | 70.3 | 73.7 | 70.2 | amp_loop |
 | local loop phase margin (deg), extracted bias | 88.3 | 86.6 | 89.8 | amp_loop |
+| output common mode (V), schematic / extracted bias | 0.873 / 0.880 | | | amp_dc |
+| \|beta/alpha\| (1/V^2), schematic / extracted bias | 0.124 / 0.138 | | | amp_dc |
 
-The amp_loop figures come from `signoff sim signoff/hinres.toml amp_loop --corner C`, with `--schematic` for the schematic rows.
+The amp_loop and amp_dc figures come from `signoff sim signoff/hinres.toml BENCH --corner C`, with `--schematic` for the schematic rows. Wire resistance is not extracted, so the small DC shifts come from the extracted devices, whose fingers are separate devices.
 
 ## Design failures
 
