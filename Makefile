@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_LOG := build/signoff/hinres.sim.function/spec/function/tt/post.log
 
-.PHONY: all netlists layout function test unit signoff draw
+.PHONY: all netlists layout function test unit signoff draw crossings
 all: function
 
 netlists: $(NETLISTS)
@@ -44,6 +44,19 @@ build/netlist/sequencer.spice: build/synth/sequencer.json rtl/gates_to_spice.py
 function: netlists
 	@status=0; signoff sim signoff/hinres.toml function --corner tt || status=$$?; \
 	cat $(FUNCTION_LOG); exit $$status
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of process, supply, temperature and passives, run
+# once outside CI; the logs stay in build/crossings.
+CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
+CROSSING_BENCHES := amp_dc amp_loop startup trim comp_offset settle wake
+
+crossings: netlists layout
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/hinres.toml $$bench --corner $(CROSSINGS) --samples 0 -j 5 \
+	    --out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 || status=1; \
+	  cat build/crossings.$$bench.log; \
+	done; exit $$status
 
 # TESTS AND SIGN-OFF
 test: unit signoff

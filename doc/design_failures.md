@@ -64,6 +64,40 @@ At ss the residue is 0.47 mV from its final value at the 9th edge (200 ns) and 0
 so the figure is 205 ns against 200 ns. The remaining tail, about 25 ns, follows the common-mode loop
 that sets vbp.
 
+### Where the tail at ss comes from
+
+We repeated the wake bench at ss by hand (sign-off's deck of the schematic, with inner nodes saved) and read
+each bias node at the end of every track phase. vcmi is 7 mV below its final value at the end of the track
+phase 140 ns after pd falls and the plates follow it within 0.6 mV. The follower itself is not the limit.
+When the tails that mirror nb (the follower tail and the common-mode loop tails) were tied to a fixed
+voltage in a diagnostic copy, which also left the common-mode loop biased through power-down, the residue
+error 90 ns after pd fell was 0.19 mV. The slow part is therefore the common-mode loop that sets vbp. It
+slews vbp from vdd to about 0.3 V with the 16 uA of its tails into about 1.4 pF (C1 and the gates of M7 and
+M8), which takes about 75 ns at ss, and then recovers from a 20 mV undershoot with a time constant of about
+28 ns. That time constant is the loop's crossover, which the 60 deg margin row holds.
+
+Attempts 5 to 12 were hand runs of the same deck at ss, each with one change to the bias or the top switch.
+The figures are the residue error at the end of the amplify phases 145, 165 and 185 ns after pd falls.
+
+| attempt | change | 145 ns | 165 ns | 185 ns |
+|---|---|---|---|---|
+| reference | as in attempt 3 | 2.03 | 0.90 | 0.42 |
+| 5 | follower pair and tail doubled | 10.2 | 2.38 | 0.99 |
+| 6 | plate paths to vcmi doubled to 48 um | 2.00 | 0.88 | 0.40 |
+| 7 | vcmi decoupling 100 units | 2.00 | 0.87 | 0.40 |
+| 8 | vcmi decoupling 250 units | 1.69 | 0.69 | 0.29 |
+| 9 | follower tail and loop tails at L = 0.5 um, same W/L | 15.9 | 7.05 | 3.64 |
+| 10 | core current doubled (R1 35 um), tails halved in units | 2.00 | 0.89 | 0.41 |
+| 11 | common-mode loop tails four times wider | -0.86 | 1.17 | -0.36 |
+| diagnostic | nb tails on a fixed source, loop biased in power-down | 0.10 | 0.05 | 0.02 |
+
+Only attempt 8 brings the residue inside 0.3 mV at 185 ns, the tenth rising edge, and then by 3% of
+the band. ready would have to move to that edge as well, because it must not rise before the residue has
+settled, and the 250 units of MIM would add about 5 pF to vcmi. That margin is too thin to carry into the
+crossings and the extracted layout, so attempt 8 was not kept either. Attempt 11 rings, because the faster
+slew comes with less phase margin. What remains is a loop that does not slew from vdd, or a faster loop
+during the wake-up count only. Both add a mode to the bias generator, and neither is built yet.
+
 ## False trim step at ff
 
 - Seen: after the bias changes for wake-up, the trim bench at ff gave step_pct 0.4045, all of it at
