@@ -1,12 +1,15 @@
 import sys
 
-from sheet import Sheet
+from sheet import Sheet, num
 
 SOURCE = "xschem/draw/arrays.py"
 
 # SIZES
 NATIVE = 'nfet_03v3_nvt'
 SWITCH_W = 3
+SLICE_CELLS = 14
+PLATE_FF = 0.67  # metal3 plate to substrate per 3 x 3 um cell, 0.13 fF area and 0.54 fF fringe
+STRAP_FF = 0.1  # capm via stack and strap to the trim switch, per cell
 
 
 def cdac_slice(folder):
@@ -19,12 +22,13 @@ def cdac_slice(folder):
         s.port('iopin', -400, -380 + 30 * i, net)
     for i, net in enumerate(['phi1', 'phi2_b', 'd']):
         s.port('ipin', -400, -300 + 30 * i, net)
-    s.text('half slice, 15 cells per side, two in parallel make a unit slice', -400, -700)
+    s.text(f'half slice, {SLICE_CELLS} cells per side, two in parallel make a unit slice', -400, -700)
 
     # SAMPLING CAPACITORS
-    s.mim('Cp', 600, -560, 'topp', 'botp', 3, 3, 15)
-    s.mim('Cn', 900, -560, 'topn', 'botn', 3, 3, 15)
-    s.text('c0 is the MIM top plate', 560, -640)
+    s.mim(f'Cp[{SLICE_CELLS - 1}:0]', 600, -560, 'topp', 'botp', 3, 3, 1)
+    s.mim(f'Cn[{SLICE_CELLS - 1}:0]', 900, -560, 'topn', 'botn', 3, 3, 1)
+    s.text('c0 is the MIM top plate, c1 the metal3 plate', 560, -670)
+    s.text('one instance per cell, so every cell draws its own mismatch', 560, -640)
 
     # INPUT SWITCHES
     s.nfet('Mip', 0, -200, 'botp', 'phi1', 'vinp', 'vss', SWITCH_W, 0.5, 1, model=NATIVE)
@@ -57,11 +61,14 @@ def cdac_slice(folder):
     s.capa('Cwtp', 1200, -560, 'topp', 'vss', '1f')
     s.capa('Cwtn', 1300, -560, 'topn', 'vss', '1f')
     s.capa('Cwph', 1200, -300, 'phi1', 'vss', '3f')
+    s.capa('Cbpp', 1400, -560, 'botp', 'vss', f'{num(SLICE_CELLS * PLATE_FF)}f')
+    s.capa('Cbpn', 1500, -560, 'botn', 'vss', f'{num(SLICE_CELLS * PLATE_FF)}f')
     s.text('wire estimates', 1160, -640)
+    s.text('Cbpp and Cbpn are the metal3 plates of the cells to substrate, absent from the MIM model', 1160, -610)
     s.write(f'{folder}/cdac_slice.sch', SOURCE)
 
 
-def trim_array(folder, pad_whole=2):
+def trim_array(folder, pad=11):
     s = Sheet()
     for i, net in enumerate(['vdd', 'vss', 'top']):
         s.port('iopin', -400, -400 + 30 * i, net)
@@ -71,20 +78,33 @@ def trim_array(folder, pad_whole=2):
     # TRIM BITS
     for bit in range(7):
         x = 200 * bit
-        s.mim(f'Ct{bit}', x, -300, 'top', f'b{bit}', 3, 3, 2 ** bit)
-        s.nfet(f'Mt{bit}', x - 20, -200, f'b{bit}', f't{bit}', 'vss', 'vss', round(0.42 * 2 ** bit, 2), 0.15, 1)
-    s.text('bit i is 2^i cells, switch 2^i x 0.42 um', -20, -420)
-    s.text('minimum switch keeps the off residual near 2% of a cell', -20, -120)
+        cells = 2 ** bit
+        s.mim(f'Ct{bit}[{cells - 1}:0]', x, -300, f'b{bit}', 'top', 3, 3, 1)
+        s.nfet(f'Mt{bit}', x - 20, -200, f'b{bit}', f't{bit}', 'vss', 'vss', round(0.42 * cells, 2), 0.15, 1)
+        s.capa(f'Cbp{bit}', x + 80, -420, 'top', 'vss', f'{num(cells * PLATE_FF)}f')
+        s.capa(f'Cwb{bit}', x + 80, -120, f'b{bit}', 'vss', f'{num(cells * STRAP_FF)}f')
+    s.text('bit i is 2^i cells, switch 2^i x 0.42 um, one instance per cell', -20, -520)
+    s.text('The metal3 plates face top, so their substrate load is fixed and the off residual holds only the switch.', -20, -490)
+    s.text('Cbp: metal3 plates to substrate, 0.67 fF per cell. Cwb: via stack and strap to the switch, 0.1 fF per cell', -20, -460)
+    s.text('minimum switch keeps the off residual near 2% of a cell', -20, -40)
 
     # PAD
-    if pad_whole:
-        s.mim('Cpad', 1500, -300, 'top', 'vss', 3, 3, pad_whole)
-    s.mim('Chalf1', 1700, -300, 'top', 'half', 3, 3, 1)
-    s.mim('Chalf2', 1700, -200, 'half', 'vss', 3, 3, 1)
-    s.nfet('Mhalf', 1880, -250, 'half', 'vss', 'vss', 'vss', 0.42, 0.15, 1)
-    s.text(f'pad {pad_whole} and a half cells, set by the trim testbench', 1460, -400)
-    s.text('two cells in series give the half, so the pad tracks the MIM corner', 1460, -370)
-    s.text('Mhalf is always off and gives the middle node a DC level, like an off trim bit', 1460, -340)
+    whole = int(pad)
+    if whole:
+        s.mim(f'Cpad[{whole - 1}:0]', 1500, -300, 'top', 'vss', 3, 3, 1)
+    if pad > whole:
+        s.mim('Chalf1', 1700, -300, 'half', 'top', 3, 3, 1)
+        s.mim('Chalf2', 1700, -200, 'half', 'vss', 3, 3, 1)
+        s.nfet('Mhalf', 1880, -250, 'half', 'vss', 'vss', 'vss', 0.42, 0.15, 1)
+        s.capa('Cbph', 1800, -420, 'top', 'vss', f'{num(PLATE_FF)}f')
+        s.text('two cells in series give the half, so the pad tracks the MIM corner', 1460, -430)
+        s.text('Mhalf is always off and gives the middle node a DC level, like an off trim bit', 1460, -400)
+    s.text(f'pad {num(pad)} cells, set by the trim testbench', 1460, -520)
+    s.text('the whole cells put their metal3 plate on vss, so it adds nothing', 1460, -490)
+
+    # WIRE ESTIMATES
+    s.capa('Cwt', 1500, -100, 'top', 'vss', '5f')
+    s.text('top-plate route to the CDAC', 1460, -40)
     s.write(f'{folder}/trim_array.sch', SOURCE)
 
 
@@ -113,10 +133,10 @@ def top_switch(folder):
 
 
 def main(argv):
-    """Write the three schematics into a folder; a second argument sets the whole pad cells."""
+    """Write the three schematics into a folder; a second argument sets the pad in cells, in halves."""
     folder = argv[1]
     cdac_slice(folder)
-    trim_array(folder, *(int(value) for value in argv[2:3]))
+    trim_array(folder, *(float(value) for value in argv[2:3]))
     top_switch(folder)
 
 
