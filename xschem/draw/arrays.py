@@ -8,6 +8,7 @@ SOURCE = "xschem/draw/arrays.py"
 NATIVE = 'nfet_03v3_nvt'
 SWITCH_W = 3
 SLICE_CELLS = 14
+DRIVER_PL = 0.25  # driver pfet length
 PLATE_FF = 0.67  # metal3 plate to substrate per 3 x 3 um cell, 0.13 fF area and 0.54 fF fringe
 STRAP_FF = 0.1  # capm via stack and strap to the trim switch, per cell
 
@@ -43,19 +44,20 @@ def cdac_slice(folder):
     s.nfet('Mhn', 1000, -200, 'botn', 'zero', 'vrefp', 'vss', SWITCH_W, 0.5, 1, model=NATIVE)
 
     # SWITCH DRIVERS
-    s.pfet('Mdp', 0, 100, 'd_b', 'd', 'vdd', 'vdd', 0.84, 0.15, 1)
+    s.pfet('Mdp', 0, 100, 'd_b', 'd', 'vdd', 'vdd', 0.84, DRIVER_PL, 1)
     s.nfet('Mdn', 0, 200, 'd_b', 'd', 'vss', 'vss', 0.42, 0.15, 1)
 
-    s.pfet('Mop1', 300, 100, 'one_m', 'phi2_b', 'vdd', 'vdd', 2, 0.15, 1)
-    s.pfet('Mop2', 300, 200, 'one', 'd_b', 'one_m', 'vdd', 2, 0.15, 1)
+    s.pfet('Mop1', 300, 100, 'one_m', 'phi2_b', 'vdd', 'vdd', 2, DRIVER_PL, 1)
+    s.pfet('Mop2', 300, 200, 'one', 'd_b', 'one_m', 'vdd', 2, DRIVER_PL, 1)
     s.nfet('Mon1', 300, 300, 'one', 'phi2_b', 'vss', 'vss', 0.5, 0.15, 1)
     s.nfet('Mon2', 300, 400, 'one', 'd_b', 'vss', 'vss', 0.5, 0.15, 1)
 
-    s.pfet('Mzp1', 600, 100, 'zero_m', 'phi2_b', 'vdd', 'vdd', 2, 0.15, 1)
-    s.pfet('Mzp2', 600, 200, 'zero', 'd', 'zero_m', 'vdd', 2, 0.15, 1)
+    s.pfet('Mzp1', 600, 100, 'zero_m', 'phi2_b', 'vdd', 'vdd', 2, DRIVER_PL, 1)
+    s.pfet('Mzp2', 600, 200, 'zero', 'd', 'zero_m', 'vdd', 2, DRIVER_PL, 1)
     s.nfet('Mzn1', 600, 300, 'zero', 'phi2_b', 'vss', 'vss', 0.5, 0.15, 1)
     s.nfet('Mzn2', 600, 400, 'zero', 'd', 'vss', 'vss', 0.5, 0.15, 1)
     s.text('phi2 and d select the reference', -20, 20)
+    s.text('pfets at 0.25 um, because at 0.15 um they leak 48 nA per um at ff and 85 C in power-down', -20, 50)
 
     # WIRE ESTIMATES
     s.capa('Cwtp', 1200, -560, 'topp', 'vss', '1f')
