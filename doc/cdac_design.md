@@ -1,12 +1,12 @@
 # Capacitor arrays and phase generator
 
-The schematics of `cdac_slice`, `trim_array` and `top_switch` are written by `xschem/draw/arrays.py` (`make draw`), which holds their sizes.
+The schematics of `cdac_slice`, `trim_array` and `top_switch` are written by `xschem/draw/arrays.py` (`make draw`), which holds their sizes. `python3 xschem/draw/arrays.py xschem PAD` redraws them with another trim pad, given in cells and halves.
 
 ## CDAC
 
-Each side of the CDAC holds Cs = 240 MIM unit cells (cap_mim_m3_1, 3 x 3 um, about 19.8 fF). The leaf cell `cdac_slice` is a half slice of 15 cells per side with its own switches and drivers. `spice/cdac.spice` places two half slices on each of d1 to d7, which makes the seven unit slices of 30 cells, and one more half slice with d tied to vdd and one with d tied to vss. After the DAC phase the top plates carry topp - topn = att x (Vdac - Vin) with Vdac = (D - 3.5) x 75 mV.
+Each side of the CDAC holds Cs = 224 MIM unit cells (cap_mim_m3_1, 3 x 3 um, about 19.8 fF). The leaf cell `cdac_slice` is a half slice of 14 cells per side with its own switches and drivers. `spice/cdac.spice` places two half slices on each of d1 to d7, which makes the seven unit slices of 28 cells, and one more half slice with d tied to vdd and one with d tied to vss. After the DAC phase the top plates carry topp - topn = att x (Vdac - Vin) with Vdac = (D - 3.5) x 75 mV. The DAC ratios depend only on every half slice being equal, so the cell count per slice does not enter Vdac.
 
-The unit count was first written as a parameter of the slice. xschem writes the top cell's `.subckt` line without parameters, and signoff runs ngspice in HSPICE compatibility mode, which rejects an instance parameter that the `.subckt` line does not declare. We therefore keep the slice fixed at 15 cells and compose the unit slice from two of them. The switch and driver sizes below are per half slice.
+The unit count was first written as a parameter of the slice. xschem writes the top cell's `.subckt` line without parameters, and signoff runs ngspice in HSPICE compatibility mode, which rejects an instance parameter that the `.subckt` line does not declare. We therefore keep the slice fixed and compose the unit slice from two of them. The switch and driver sizes below are per half slice.
 
 | port | direction | function |
 |---|---|---|
@@ -22,16 +22,21 @@ All six bottom-plate switches are native nfets (nfet_03v3_nvt). A transmission g
 
 | device | size (W/L in um) | reason |
 |---|---|---|
-| Cp, Cn | 15 unit cells | half slice |
-| Mip, Min | native 3/0.5 | input switch, 0.2 um per cell, about 0.2 ns with the cell |
+| Cp, Cn | 14 unit cells, one instance each | half slice, every cell draws its own mismatch |
+| Mip, Min | native 3/0.5 | input switch, about 0.2 um per cell |
 | Mhp, Mlp, Mln, Mhn | native 3/0.5 | reference switches, same scaling |
-| Mop1, Mop2, Mzp1, Mzp2 | pfet 2/0.15 | NOR pull-up driving two switch gates |
+| Mop1, Mop2, Mzp1, Mzp2 | pfet 2/0.25 | NOR pull-up driving two switch gates |
 | Mon1, Mon2, Mzn1, Mzn2 | nfet 0.5/0.15 | NOR pull-down |
-| Mdp, Mdn | 0.84/0.15, 0.42/0.15 | d inverter |
+| Mdp, Mdn | 0.84/0.25, 0.42/0.15 | d inverter |
+| Cbpp, Cbpn | 9.38 fF | metal3 bottom plates of the 14 cells to substrate, 0.67 fF per cell |
 | Cwtp, Cwtn | 1 fF | wire estimate on each top plate |
 | Cwph | 3 fF | wire estimate on phi1 |
 
 The gates `one` = NOR(phi2_b, d_b) and `zero` = NOR(phi2_b, d) drive the reference switches. The port list is vdd vss vinp vinn vrefp vrefn topp topn phi1 phi2_b d, since the native switches need no complementary phases, so every reference switch turns on one gate delay after phi2_b falls.
+
+Every pfet of the slice is 0.25 um long. At 0.15 um the kit's pfet_01v8 leaks 48 nA per um of width at ff and 85 C with Vgs = 0, while at 0.25 um it leaks 4.4 pA per um (a DC operating point of one device, `ngspice` on the kit's ff models). In power-down phi2_b is held high, so one 2 um pull-up of every half slice sits off across the full supply.
+
+The CDAC cells face their metal3 plate toward the bottom plate (c1 on botp and botn). The metal3 plate's capacitance to substrate is then driven by the input and reference switches and does not load the top plate. The kit's MIM model leaves it out, so Cbpp and Cbpn add it as plain capacitors. The combined library declares a metal3 interconnect model (mcm3f) but not its parameter cm3f, so that model cannot be used.
 
 ## Top switch
 
@@ -39,19 +44,39 @@ The gates `one` = NOR(phi2_b, d_b) and `zero` = NOR(phi2_b, d) drive the referen
 
 ## Trim array
 
-Bit i of `trim_array` is 2^i unit cells in series with an nfet_01v8 switch of 2^i x 0.42 um to vss, so each residual scales with its bit. A set bit adds its cells to the top plate and lowers the gain, so code 127 is the lowest gain. An off bit leaves the switch's drain junction in series with its cells. The trim testbench measures an effective step of 0.9797 unit for bit 0 and 0.9809 for bit 6 at tt, so the residual is 2.07% of a unit for bit 0 and 1.95% for the larger bits. The bit-0 switch is already the minimum nfet, so the 2% target is missed by 0.07% on that bit.
+Bit i of `trim_array` is 2^i unit cells in series with an nfet_01v8 switch of 2^i x 0.42 um to vss, so each residual scales with its bit. A set bit adds its cells to the top plate and lowers the gain, so code 127 is the lowest gain. Every cell is its own instance (`Ct6[63:0]` and so on), so each draws its own mismatch.
 
-The pad is 2.5 unit cells per plate. Two whole cells go from top to vss, and the half is two cells in series. The half keeps the pad on the MIM corner, which a non-MIM capacitor would not. An always-off minimum nfet (Mhalf) on the middle node gives that node a DC level, because without it the operating point of the testbench is singular and ngspice falls back on gmin stepping with a wrong top-plate voltage.
+The metal3 plate of every trim cell faces the top plate (c1 on top) and the capm plate faces the switch. The metal3 plate's capacitance to substrate is then a fixed load on the top plate and is not in series with an off cell. The off residual holds only the switch junction and the via and strap to the switch. The estimates are plain capacitors scaled with the bit.
 
-We set the pad from x = Ct / C0, taken from the end points of the attenuation table as x = (att(0) / att(127) - 1) / 127. The window is 0.003937 to 0.004016 with its middle at 0.003977.
+| device | value | what it stands for |
+|---|---|---|
+| Cbp0 to Cbp6 | 0.67 fF per cell, top to vss | metal3 plate to substrate, 0.13 fF of area and 0.54 fF of fringe for an isolated 3 x 3 um cell |
+| Cwb0 to Cwb6 | 0.1 fF per cell, bottom node to vss | via stack and strap from the capm plate to the switch |
+| Cwt | 5 fF, top to vss | route from the trim array to the CDAC top plate |
+| Cpad | 11 cells, top to vss | pad, metal3 plate on vss so that its substrate capacitance is shorted |
 
-| corner | x with 2.5 cells of pad | from the middle | C0 in units of Cs / 240 |
-|---|---|---|---|
-| tt | 0.003974 | -0.08% | 246.8 |
-| ss | 0.003991 | +0.34% | 246.3 |
-| ff | 0.003956 | -0.54% | 247.4 |
+The generator can also draw a half cell (two cells in series with an always-off minimum nfet on the middle node, which gives the node a DC level). The present pad of 11 whole cells does not use it.
 
-Each cell of pad moves x by about -0.41% at every corner. The fixed non-MIM load on each plate (amplifier input, top switch, wire estimates) is about 1.8 units at tt, or 0.7% of C0. A change of the amplifier input or of the wiring moves the pad, so the trim testbench must be rerun whenever `residue_amp` or the top-plate wiring changes.
+We set the pad from x = Ct / C0, taken from the end points of the attenuation table as x = (att(0) / att(127) - 1) / 127. The step row holds while x / (1 + x) at code 0 is at most 0.4% and the span row while x is at least 0.003937. Bit 0 carries a slightly larger residual than the other bits, so the largest step is a little under x / (1 + x), and the step row closes near x = 0.00402 instead of 0.004016. Each cell of pad moves x by about -0.44%.
+
+The fixed non-MIM load on each top plate is now about 7.2 cell values at tt: 4.3 from the trim array's metal3 plates, 1.0 from the top switch, 0.8 from the amplifier input, 0.8 from the CDAC top-plate wire estimates and 0.25 from the trim route. The residual of an off cell is about 2.5% of the cell. Both move x with the cap corner, because the MIM moves by +18% and -16% while they do not. The table below gives the trim testbench at every corner, with x against the middle of the window, 0.003977.
+
+| corner | process, res and cap, vdd, temp | x | x from the middle | step_pct | span_pct |
+|---|---|---|---|---|---|
+| tt | tt, typical, 1.8 V, 27 C | 0.003981 | +0.11% | 0.3962 | 20.179 |
+| ss | ss, high, 1.7 V, -40 C | 0.004016 | +0.98% | 0.3996 | 20.319 |
+| ff | ff, low, 1.9 V, 85 C | 0.003941 | -0.91% | 0.3918 | 20.016 |
+| ss_low | ss, low, 1.7 V, -40 C | 0.003923 | -1.35% | 0.3903 | 19.944 |
+| ff_high | ff, high, 1.9 V, 85 C | 0.004029 | +1.31% | 0.4008 | 20.372 |
+| sf | sf, typical, 1.8 V, 27 C | 0.004001 | +0.60% | 0.3980 | 20.259 |
+| fs | fs, typical, 1.8 V, 27 C | 0.003963 | -0.35% | 0.3942 | 20.105 |
+
+x moves by 1.89% between ss and ff and by 2.66% between ff_high and ss_low, against a window of about 2.1%. Fast, hot transistors raise x and slow, cold ones lower it, on top of the cap corner. The pad of 11 cells is the only whole or half count that holds tt, ss and ff, and it does so by 0.0004 points of step at ss and 0.016 points of span at ff. The crossing of fast transistors with high passives misses the step row by 0.0008 points and the crossing of slow transistors with low passives misses the span row by 0.056 points, while sf and fs hold. No pad holds both crossings. The margin that the trim rows need is therefore not there, and this is an open item of this block.
+
+We measured the share of the top switch and the amplifier by running the ss and ss_low corners without each, with the shared-plate estimate below. Removing the top switch narrows the ss to ss_low spread by 0.14 points of x and removing the amplifier by 0.11 points, so most of the spread comes from the trim array's own residual and metal3 load. Two things can buy the margin back, and both need the layout:
+
+- One shared metal3 plate under all trim cells of a side, which this orientation allows because every trim cell has its metal3 plate on the top plate. With the capm plates at a 4 um pitch the estimate falls to about 0.26 fF per cell (area at the pitch plus the fringe of the outer edge). With that estimate the ss to ss_low spread falls from 2.33% to 2.0%. That is not enough alone for ff_high and ss_low together.
+- The kit's older interconnect corners (`libs.tech/ngspice/parameters`) move metal capacitance with the cap corner, metal3 to field from 10.2 to 16.3 aF/um^2 between fast and slow. The plain capacitors used here do not move, which is pessimistic if the metal3 and MIM dielectrics move together. An extraction of the drawn array at the cap corners would settle this.
 
 ## Trim testbench
 
@@ -59,7 +84,51 @@ Each cell of pad moves x by about -0.41% at every corner. The fixed non-MIM load
 
 Every operating point of this testbench needs gmin stepping, so a corner takes about 2 minutes at tt and 4 minutes at ss and ff.
 
+## Trim mismatch
+
+The combined library draws the MIM value as ca x wc x lc x (1 + AGAUSS(0, 1, 1) x sw_mm_cmim / sqrt(wc x lc x mult)), with sw_mm_cmim = 0.47% um. `mult` is a parameter of the model's subcircuit and the kit's xschem symbol never writes it, while `m` only copies the one drawn value. A bit drawn as one instance with `MF=64 m=64` therefore moved all 64 cells by one cell's sample. Setting `mult` equal to `m` would give the right spread for the sum, but the symbol has no field for it. We place one instance per cell instead (xschem's instance arrays), so each cell draws its own value. This adds 127 small subcircuits per trim array and 14 per half slice.
+
+The kit holds two MIM mismatch data sets:
+
+- the combined library's sw_mm_cmim of 0.47% um (labelled as charge-based capacitance measurement data), 0.149% for one 3 x 3 um cell;
+- the `sky130_fd_pr__cap_mim_m3_1` model file outside the combined library, 2.8% / sqrt(W L MF), about 0.93% for one cell.
+
+The row `trim_step_mismatch` uses the first, because sign-off simulates the combined library and its mismatch switch draws from that data set alone. The row runs `benches/trim_carries.sp` at tt over 20 samples with signoff's fixed seeds, and every sample must hold trim_step <= 0.4%. The step of a carry of bit j is the same at every code that makes it, and the gain falls as the code rises, so the largest step of each carry is at its lowest code (2^j - 1 to 2^j). The deck therefore measures 13 codes instead of 128 and gives the same largest step as the full testbench. The 20 samples took 371 CPU seconds (3.3 minutes of wall time with `-j 2`, on a shared machine).
+
+| carry | nominal (%) | 20 samples, combined data (%) | 20 samples, 0.93% per cell (%) |
+|---|---|---|---|
+| 0 to 1 | 0.3962 | 0.3953 to 0.3971 | 0.3916 to 0.4027 |
+| 1 to 2 | 0.3949 | 0.3932 to 0.3967 | 0.3845 to 0.4065 |
+| 3 to 4 | 0.3920 | 0.3906 to 0.3934 | 0.3831 to 0.4004 |
+| 7 to 8 | 0.3860 | 0.3844 to 0.3881 | 0.3760 to 0.3986 |
+| largest | 0.3962 | 0.3956 to 0.3971 | 0.3951 to 0.4065, 8 of 20 over 0.4 |
+
+With the combined data the largest step of any sample is 0.3971, 0.0029 points under the limit, and the nominal 1 to 2 carry is 6 sigma under it. With the model file's 0.93% per cell, 8 of 20 arrays step by more than 0.4%. The nominal step at tt sits only 1% under the limit because the span row holds x near the top of its window, so no pad gives the carries margin against that data set. The 0.93% figures come from a scratch copy of the deck that sets sw_mm_cmim = 0.0293 (0.93% for one cell), run with `signoff sim` on a configuration outside the project.
+
+## Power-down current
+
+We split the power-down current by block with a scratch copy of the sleep testbench at ff, 85 C, in which every block of `hinres`, `residue_path` and `sub_adc` reaches vdd, vrefp and vrefn through its own 0 V source. Each figure is the average over the last four clock periods, as in `benches/supply_current.py`. The vdd total of this deck is 12% to 14% lower than the testbench figure, which averages the written waveform instead of the simulator's own points. The reference pins draw 0.58 nA at vrefp and return 0.15 nA at vrefn, before and after.
+
+| block | vdd before (nA) | vdd after (nA) |
+|---|---|---|
+| CDAC, 16 half slices | 827.7 | 0.35 |
+| sequencer | 4.47 | 4.47 |
+| phase generator | 3.95 | 3.95 |
+| comparators, seven | 1.47 | 1.47 |
+| output buffers, eight | 1.15 | 1.06 |
+| residue amplifier | 0.69 | 0.69 |
+| bias generator | 0.16 | 0.16 |
+| pd inverter | 0.04 | 0.04 |
+| trim arrays, top switch, ladder | 0 | 0 |
+| total | 839.6 | 12.2 |
+
+The output buffers differ only because the comparators hold other decisions in the two runs.
+
+Nearly all of it was the 0.15 um pfets of the CDAC switch drivers. With them at 0.25 um, `signoff sim signoff/hinres.toml sleep --corner ff` gives sleep_ua = 0.0147 (it gave 0.955 before).
+
 ## Phase generator
+
+The timing and tracking figures of this section and the next were taken with 15-cell half slices and 0.15 um driver pfets, and have not been retaken since.
 
 `spice/phase_gen.spice` uses only sky130_fd_sc_hd cells. The first gate is NAND(clk, run). With run low its output is held high, so nothing behind it toggles, and phi1e, phi1, phi2 and lat stay low with their complements high.
 
@@ -105,13 +174,30 @@ The common-mode error is the top-plate common mode still settling towards vcmi a
 
 ## Results
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| trim.step_pct (%) | 0.3954 | 0.3971 | 0.3933 | <= 0.4 |
-| trim.span_pct (%) | 20.150 | 20.218 | 20.076 | >= 20 |
-| trim.att_mid | 0.77526 | 0.77632 | 0.77397 | |
+Every figure comes from the schematic netlists, since these blocks are not laid out.
 
-The trim figures come from `signoff sim signoff/hinres.toml trim --corner tt` (and ss, ff) on the schematics. The timing and tracking figures come from a scratch transient of `phase_gen` and the CDAC on the schematics with the kit's corner models, outside signoff. Margins on both trim rows are small (0.003 points on step at ss and 0.08 points on span at ff), so any change of the top-plate load must be followed by the trim testbench at all three corners.
+| figure | tt | ss | ff | limit | command |
+|---|---|---|---|---|---|
+| trim.step_pct (%) | 0.3962 | 0.3996 | 0.3918 | <= 0.4 | `signoff sim signoff/hinres.toml trim --corner C` |
+| trim.span_pct (%) | 20.179 | 20.319 | 20.016 | >= 20 | same |
+| trim.att_mid | 0.72821 | 0.73125 | 0.72447 | | same |
+| trim_carries.step_pct, 20 samples (%) | 0.3956 to 0.3971 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim_carries --corner tt -j 2` |
+| sleep.sleep_ua (uA) | | | 0.0147 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
+| stage_gain trim code | 38 | | | | `signoff sim signoff/hinres.toml stage_gain --corner tt` |
+| stage_gain.error_pct (%) | 0.130 | | | <= 0.39 | same |
+
+The crossings in the trim array section come from the same trim testbench, run with `signoff sim` on a copy of `signoff/hinres.toml` outside the project that adds the corners ss_low, ff_high, sf and fs.
+
+The stage_gain search at tt now picks code 38 (gain 3.9948), because the smaller Cs lowers the attenuation from about 0.96 to about 0.91. `trim_nominal` in `spice/hinres.spice` is still 57, so the benches that use it (function, settle, wake and power) run about 6% low in gain until it is set to 38. A scratch copy of the function testbench with the trim code at 38 gives residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
+
+## Design failures
+
+- **Plate loads with 15-cell half slices.** With Cs = 240 the metal3 plate loads added about 4.6 cell values to each top plate, and the pad was only 2.5 cells. With the pad cut to half a cell, x still read 0.003893 at tt (-2.11% from the middle, span 19.82%). No pad can reach the window, so we cut the half slices to 14 cells (Cs = 224) and grew the pad to 11 cells, which leaves room to centre x.
+- **Metal3 plates toward the switches.** With the metal3 plate of every trim cell on its switch node, the 0.67 fF sits in series with every off cell and the off residual grows from about 2.5% to about 6% of a cell. At a pad of 11 cells x read -2.95% at tt, -1.66% at ss and -4.47% at ff. That spread of 2.8% is wider than the whole window, so no pad can hold it. The metal3 plates now face the top plate.
+- **Two-finger trim switches.** Bits 1 to 6 with two fingers halve the drain junction per cell, but bit 0 must stay a single minimum device and keeps the larger residual. The 1 to 2 carry then stepped 0.4005% against 0.3978% for the 0 to 1 step at tt (pad 10.5), about 0.7% of x lost at every low carry, more than the narrower corner spread gained. Every switch has one finger again.
+- **One mismatch draw per bit.** `MF=64 m=64` without `mult` drew bit 6 as one cell's sample, 8 times too wide. Every cell is now its own instance. In the 20-sample run the sigma of the 63 to 64 carry is 0.0041 points, of the order of the 0.0055 expected from 127 independent cells at 0.149% and far from the 0.03 that a shared draw would give.
+- **Power-down current.** The sleep row read 0.955 uA at ff, 85 C against 1 uA, 0.83 uA of it from the CDAC drivers' 0.15 um pfets. At 0.25 um the whole stage draws 0.0147 uA.
+- **Crossings of transistor and passive corners (open).** At ss_low the span row reads 19.944% and at ff_high the step row reads 0.4008%. The non-tracking capacitance (trim residual, metal3 plates, top switch, amplifier input and wiring) moves x by 2.66% between them, against a window of about 2.1%. This stays open until the trim array is laid out with a shared metal3 plate and extracted at the cap corners.
 
 ## Later changes
 
@@ -124,10 +210,3 @@ The trim figures come from `signoff sim signoff/hinres.toml trim --corner tt` (a
 - The unused ports phi1_b and phi2 of `cdac_slice`, trk_b of `top_switch`, and the phase generator's
   outputs phi1e_b, phi1_b and phi2 with their buffers were removed. The phase generator's ports are
   vdd vss clk run phi1e phi1 phi2_b lat.
-- With the wider top switch the trim bench gives step_pct 0.392 and span_pct 20.027 at ff
-  (`signoff sim signoff/hinres.toml trim --corner ff`).
-- The full sign-off run gives 0.955 uA in power-down at ff, 85 C, against the 1 uA limit, nearly all
-  of it from vdd. The switch drivers of the 16 half slices use 0.15 um pfets, which leak about 48 nA
-  per um at ff, 85 C, and are the likely main part of it. The current has not been broken down by
-  block yet. Lengthening those pfets to 0.25 um, as in the comparator, is the first step if margin is
-  needed.
