@@ -190,6 +190,8 @@ The crossings in the trim array section come from the same trim testbench, run w
 
 The stage_gain search at tt now picks code 38 (gain 3.9948), because the smaller Cs lowers the attenuation from about 0.96 to about 0.91. `trim_nominal` in `spice/hinres.spice` is still 57, so the benches that use it (function, settle, wake and power) run about 6% low in gain until it is set to 38. A scratch copy of the function testbench with the trim code at 38 gives residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
 
+Other rows were rerun at ss on the new arrays with the stale code 57 (`signoff sim signoff/hinres.toml BENCH --corner ss`): settle gives error_mv = 0.047, function gives code_errors = 0 (with residue_error_mv = 10.0 from the gain error of the stale code) and wake gives wake_ns = 205, as before.
+
 ## Design failures
 
 - **Plate loads with 15-cell half slices.** With Cs = 240 the metal3 plate loads added about 4.6 cell values to each top plate, and the pad was only 2.5 cells. With the pad cut to half a cell, x still read 0.003893 at tt (-2.11% from the middle, span 19.82%). No pad can reach the window, so we cut the half slices to 14 cells (Cs = 224) and grew the pad to 11 cells, which leaves room to centre x.
