@@ -60,9 +60,7 @@ xamp vdd vss topn topp outp outn vbp pd residue_amp
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 
-* Every code solves a new operating point. At the default tolerances the solution was loose enough to
-* move the ratio between codes, which showed as a false 0.4045% step at ff (0.3919% with the
-* tolerances below).
+* Every code solves a new operating point, so the tolerances are as tight as in the trim testbench.
 * The open top plates float, so 1 Gohm to vcmi gives them an operating point.
 * It moves the ratio at 1 MHz by under 1e-9.
 rdcp topp vcmi 1g
