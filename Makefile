@@ -75,7 +75,6 @@ signoff: netlists layout
 	exit $$status
 
 # GENERATED SCHEMATICS
-# The leaf schematics of the amplifier, bias and capacitor arrays are written by these generators and committed
+# The capacitor-array schematics are written by this generator and committed
 draw:
-	$(PYTHON) xschem/draw/amp_bias.py xschem
 	$(PYTHON) xschem/draw/arrays.py xschem
