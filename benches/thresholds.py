@@ -43,15 +43,15 @@ def nominal(k, vref):
     return (k - 4) * vref / 4
 
 
-def sequence(points):
-    """Inputs of one run: all low, then the rising tests 1 to 7, all high, then the falling tests 7 to 1.
+def sequence(points, side):
+    """Inputs of one run: all low, then the rising tests 1 to 7, or all high, then the falling tests 7 to 1.
 
     Each rising test follows an input 75 mV below its threshold, so that comparator's previous decision
     is low, and each falling test follows one 75 mV above it."""
-    inputs = [LOW_V] + [points[("rise", k)] for k in range(1, COMPARATORS + 1)]
-    inputs += [HIGH_V] + [points[("fall", k)] for k in range(COMPARATORS, 0, -1)]
-    tests = [None] + [("rise", k) for k in range(1, COMPARATORS + 1)]
-    tests += [None] + [("fall", k) for k in range(COMPARATORS, 0, -1)]
+    order = range(1, COMPARATORS + 1) if side == "rise" else range(COMPARATORS, 0, -1)
+    start = LOW_V if side == "rise" else HIGH_V
+    inputs = [start] + [points[(side, k)] for k in order]
+    tests = [None] + [(side, k) for k in order]
     return inputs, tests
 
 
@@ -116,20 +116,31 @@ def search(run, vref_guess=0.3):
 
 
 def simulate(step, points, folder, vdd):
-    inputs, tests = sequence(points)
+    """One halving: the rising and the falling tests run side by side in two ngspice processes."""
     root = os.getcwd()
-    record = os.path.join(folder, f"thresholds_{step}.txt")
-    deck = os.path.join(folder, f"thresholds_{step}.sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(step=step, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                 root=root, record=record, positive=pwl(inputs, 1), negative=pwl(inputs, -1),
-                                 stop=f"{(len(inputs) * PERIOD_S + 1e-9) * 1e9:.4g}n"))
-    with open(os.path.join(folder, f"thresholds_{step}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise WaveformError(f"ngspice failed at step {step}")
+    runs = {}
+    for side in ("rise", "fall"):
+        inputs, tests = sequence(points, side)
+        name = os.path.join(folder, f"thresholds_{step}_{side}")
+        with open(name + ".sp", "w") as handle:
+            handle.write(DECK.format(step=f"{step} {side}", header=os.environ["SIGNOFF_HEADER"],
+                                     netlist=os.environ["SIGNOFF_NETLIST"], root=root, record=name + ".txt",
+                                     positive=pwl(inputs, 1), negative=pwl(inputs, -1),
+                                     stop=f"{(len(inputs) * PERIOD_S + 1e-9) * 1e9:.4g}n"))
+        log = open(name + ".log", "w")
+        runs[side] = (subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT), log, name, tests)
+    found, vrefs = {}, []
     columns = ["time", "clk", "vrefp", "vrefn"] + [f"d{k}" for k in range(1, COMPARATORS + 1)]
-    return decisions(load(record, columns), vdd, tests)
+    for side, (process, log, name, tests) in runs.items():
+        code = process.wait()
+        log.close()
+        if code != 0:
+            raise WaveformError(f"ngspice failed at step {step}, {side}")
+        decided, vref = decisions(load(name + ".txt", columns), vdd, tests)
+        found.update(decided)
+        vrefs.append(vref)
+    return found, float(np.mean(vrefs))
 
 
 def main():

@@ -102,3 +102,76 @@ a part not yet built stands in ``signoff/pending``.
      - Other (next-stage interface)
      - Bench settle measures (voutp + voutn)/2 8 ns into amplify at every corner.
      - The project's row output_common_mode (at most 100 mV from (vrefp + vrefn)/2, every corner).
+   * - 13
+     - At ss, lat rose 1.31 ns after the clock edge and comparator 4 decided at 2.36 ns with 1 mV of
+       overdrive, while phi2 began at 1.62 ns. The DAC first followed the decision still held from the
+       previous conversion and reversed, and the settle testbench, with its code on static sources,
+       could not see it.
+     - Risks settling and the truth of its figure
+     - lat leaves the node that drives phi1e, each DAC slice switches on its comparator's up or down
+       output, which stays low until the decision, and phi1 opens the bottom plates after the
+       decision. The settle testbench takes its code from the live sub-ADC with 1 mV of overdrive and
+       the previous decision opposite.
+     - Bench settle at every corner (settling, and the project's rows phi2_delay and aperture_skew).
+   * - 14
+     - 0.67 fF of metal3 to substrate per 3 x 3 um cell sits in series with every off trim cell and
+       moves x = Ct/C0 by about -4.7%, so trim_span falls to about 19.3%.
+     - Blocks trim_span
+     - Each trim cell's metal3 plate faces the top plate, so its parasitic is a fixed load. Plate and
+       wire estimates on the trim and CDAC plates. Half slices of 14 cells (Cs = 224 cells) and a pad
+       of 11 cells put x back in the window at tt, ss and ff.
+     - Bench trim at tt, ss and ff. The crossings of transistors with passives still miss (pending).
+   * - 15
+     - A mismatch run with ``MF=64 m=64`` and no ``mult`` drew trim bit 6 as one cell's sample. With
+       the cap_mim_m3_1 model's own 0.93% per cell, 9 to 37% of arrays stepped by more than 0.4% at
+       the low-code carries.
+     - Risks trim_step
+     - One instance per MIM cell in the CDAC and the trim arrays.
+     - The project's row trim_step_mismatch (20 fixed-seed samples of the combined library's data set).
+   * - 16
+     - At ss, ready rises at the 9th edge with the residue 0.47 mV from its final value.
+     - Blocks wake_up
+     - Not fixed. The tail is the common-mode loop that sets vbp slewing from vdd and then settling
+       with its 28 ns time constant. Eleven attempts are recorded in ``doc/design_failures.md``.
+     - Bench wake at every corner. The row stays in ``signoff/pending``.
+   * - 17
+     - The start-up guard accepted a final current within 30% of 1.9 mA, and fast transistors at
+       -40 C end at 2.42 mA (+27%), so a live core could give no value at a crossing.
+     - Other (a live block could fail, a dead one could pass)
+     - ``benches/startup_settle.py`` refuses a final current under a 1 mA floor written by the deck.
+       A live bias with its amplifier draws 1.60 to 2.42 mA, a core with its start-up removed under
+       5 uA.
+     - Own tests with the dead, half-started and fast cold cases, and bench startup at every corner.
+   * - 18
+     - Each comparator alone resolves its threshold within 4.4 mV, but in the whole stage inputs more
+       than 4 mV outward of +-75 and +-150 mV still took the lower code, and no testbench measured
+       comparators 1 to 3 and 5 to 7 in the stage.
+     - Risks function_corners and the sub-ADC budget
+     - The thresholds testbench bisects all fourteen thresholds, rising and falling, in the stage. The
+       outward shift is not removed yet (see ``doc/sub_adc_design.md``).
+     - The project's rows subadc_threshold (10 mV) and comparator_offset_budget (sigma 6 mV).
+   * - 19
+     - ``trim_nominal`` was 57 while the stage_gain search at tt picked 55, about 0.5% of gain.
+     - Other (function_typical margin)
+     - ``trim_nominal`` in ``spice/hinres.spice`` is taken from the stage_gain search at tt after the
+       last change to the residue path.
+     - function_typical and bench stage_gain at tt.
+   * - 20
+     - The 0.15 um pfets of the CDAC switch drivers leak 48 nA per um at ff, 85 C, 0.83 uA of the
+       0.955 uA in power-down.
+     - Risks sleep_current
+     - Driver pfets at 0.25 um (4.4 pA per um).
+     - Bench sleep at ff.
+   * - 21
+     - Extraction keeps net names but renumbers devices, so the amp_loop testbench's ``alter`` of the
+       loop test-point resistors finds nothing once a block is drawn.
+     - Blocks amp_stability and the bias loop rows on the extracted netlists
+     - The loop probes stay in series with the test-point resistors, each of which lies across its
+       probe source and so leaves the measured loop unchanged.
+     - Bench amp_loop on the extracted bias generator at tt, ss and ff.
+   * - 22
+     - Half slices of 14 cells (Cs = 224 cells, 4.4 pF per side) change the plan's CDAC of 240 cells.
+     - Other (architecture change)
+     - kT/C stays at about 43 uV differential, under the 100 uV budget. The DAC levels stay
+       (D - 3.5) Vref / 4 because every slice shrinks alike. The stage gain is re-trimmed.
+     - Benches trim, stage_gain and function at every corner.

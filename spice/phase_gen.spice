@@ -6,7 +6,9 @@ xgate clk run vss vss vdd vdd gated_b sky130_fd_sc_hd__nand2_1
 xhold gated_b run vss vss vdd vdd hold_b sky130_fd_sc_hd__nand2_1
 
 * NON-OVERLAP LOOP
-xtrack gated_b amplify_late vss vss vdd vdd track_early sky130_fd_sc_hd__nor2_4
+* With run low, track_early is held high, so the stage waits in track with lat low. A latched
+* comparator would leak about 0.2 uA at ff and 85 C through its off 0.15 um pfets.
+xtrack gated_b run amplify_late vss vss vdd vdd track_early sky130_fd_sc_hd__a21oi_4
 xdelay1 track_early vss vss vdd vdd track sky130_fd_sc_hd__clkdlybuf4s25_1
 xdelay2 track vss vss vdd vdd track_mid sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay3 track_mid vss vss vdd vdd track_late sky130_fd_sc_hd__clkdlybuf4s15_1
@@ -14,17 +16,15 @@ xamplify hold_b track_late vss vss vdd vdd amplify sky130_fd_sc_hd__nor2_1
 xdelay4 amplify vss vss vdd vdd amplify_late sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * OUTPUT BUFFERS
-* phi1 opens the bottom plates only after the comparators have decided. Its switches kick the input
-* pins by a charge that depends on the input, which moved every threshold outward while the
-* comparators were still resolving.
+* phi1 opens the bottom plates only after the comparators have decided, so the kick of the input
+* switches on the input pins comes after the decision.
 xphi1e track_early vss vss vdd vdd phi1e sky130_fd_sc_hd__buf_4
 xphi1 track_mid vss vss vdd vdd phi1 sky130_fd_sc_hd__buf_8
 xphi2_b amplify vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_4
 
 * COMPARATOR LATCH
 * lat rises with the falling phi1e from the same node, so the comparators and the top plates sample
-* together. One inverting stage of large drive matches the two stages of the phi1e buffer. lat stays
-* high while the clock is gated off, which holds the comparators latched and idle.
+* together. One inverting stage of large drive matches the two stages of the phi1e buffer.
 xlat track_early vss vss vdd vdd lat sky130_fd_sc_hd__inv_12
 
 .ends phase_gen

@@ -55,14 +55,14 @@ def test_threshold_beyond_the_bracket_gives_no_value():
         thresholds.search(stand_in({("fall", 1): 0.03}))
 
 
-def test_sequence_sets_the_previous_decision():
-    points = {(side, k): thresholds.nominal(k, VREF) for side in ("rise", "fall") for k in range(1, 8)}
-    inputs, tests = thresholds.sequence(points)
-    assert len(inputs) == len(tests) == 16
-    for index, test in enumerate(tests):
-        if test is None:
-            continue
-        side, k = test
+@pytest.mark.parametrize("side", ["rise", "fall"])
+def test_sequence_sets_the_previous_decision(side):
+    points = {(kind, k): thresholds.nominal(k, VREF) for kind in ("rise", "fall") for k in range(1, 8)}
+    inputs, tests = thresholds.sequence(points, side)
+    assert len(inputs) == len(tests) == 8
+    assert tests[0] is None
+    for index, test in enumerate(tests[1:], start=1):
+        assert test[0] == side
         assert (inputs[index - 1] < inputs[index]) == (side == "rise")
 
 

@@ -128,36 +128,19 @@ Nearly all of it was the 0.15 um pfets of the CDAC switch drivers. With them at 
 
 ## Phase generator
 
-The timing and tracking figures of this section and the next were taken with 15-cell half slices and 0.15 um driver pfets, and have not been retaken since.
+`spice/phase_gen.spice` uses only sky130_fd_sc_hd cells. The first gate is NAND(clk, run). With run low its output is held high, so nothing behind it toggles. track_early is an a21oi whose second input is run, so with run low the stage waits in track: phi1e and phi1 high, phi2 low and lat low. The comparators are then reset and idle, and the top plates sit on vcmi as soon as the bias is enabled, before run rises.
 
-`spice/phase_gen.spice` uses only sky130_fd_sc_hd cells. The first gate is NAND(clk, run). With run low its output is held high, so nothing behind it toggles, and phi1e, phi1, phi2 and lat stay low with their complements high.
-
-- phi1e is NOR(gated clock, delayed phi2) through buf_4, so it falls two gate delays after the clock and rises only after phi2 has fallen and a clkdlybuf4s25 delay has passed.
-- phi1 is phi1e's internal node after a clkdlybuf4s25 delay, through buf_8.
-- phi2 is NOR(hold_b, delayed phi1), where the delay is a clkdlybuf4s50 and a dlymetal6s6s. phi2_b comes from inv_4 on the same node.
-- lat is NOR(phi1e node, hold_b) through buf_4, so it rises after phi1e falls and falls as soon as the clock rises.
-
-A scratch transient at ff with run low and clk running keeps every output within 10 uV of its rail.
+- track_early is NOR(gated clock, delayed amplify) while run is high, in an a21oi_4. It falls two gate delays after the clock and rises only after amplify has fallen and a clkdlybuf4s25 delay has passed.
+- phi1e is track_early through buf_4, and lat is track_early through inv_12. The two paths leave the same node with about the same delay, so the comparators and the top plates sample together.
+- phi1 is track_early after a clkdlybuf4s25 and a clkdlybuf4s50, through buf_8. It opens the bottom plates only once the comparators have decided (see `doc/sub_adc_design.md`).
+- amplify is NOR(hold_b, delayed phi1), where the delay is one more clkdlybuf4s15. phi2_b comes from inv_4 on the same node.
+- The DAC does not follow phi2 alone. Each slice connects a plate to a reference only when phi2 is high and its comparator's up or down output has risen, so it never acts on the decision of the previous conversion.
 
 The dlygate4sd3 cell must not be used. Its hvt pfet bin has negative Dsub and Pclm at ss and -40 C, and ngspice stops with a fatal model error.
 
-Timing at the fifth clock period, clk through 50 ohm with 200 ps edges, loaded by the whole CDAC, both trim arrays, the top switch, 50 fF per top plate and 100 fF on lat. Times are taken at vdd / 2 and are in ps.
+Timing from the settle testbench (`signoff sim signoff/hinres.toml settle --corner C`, schematic), on the two stretched conversions with live decisions at 1 mV of overdrive. Times are from the falling clock edge to each signal's crossing of vdd / 2, in ns.
 
-| interval | tt | ss | ff | need |
-|---|---|---|---|---|
-| clk fall to phi1e fall | 305 | 405 | 257 | |
-| phi1e fall to phi1 fall | 291 | 384 | 237 | >= 150 |
-| clk fall to phi2 rise | 1275 | 1823 | 1007 | <= 2000, about 1200 at ss |
-| clk fall to phi2_b fall | 1327 | 1846 | 1069 | <= 2000 |
-| phi1 fall to phi2 rise | 679 | 1034 | 512 | >= 150 |
-| phi1 fall to reference switch gate rise | 845 | 1224 | 656 | >= 150 |
-| clk rise to phi2 fall | 295 | 400 | 242 | |
-| phi2 fall to phi1e rise | 417 | 603 | 337 | >= 150 |
-| phi2 fall to phi1 rise | 777 | 1136 | 655 | >= 150 |
-| phi1e fall to lat rise | 210 | 328 | 181 | |
-| clk rise to lat fall | 365 | 478 | 313 | |
-
-phi2 rises 1.0 ns after the edge at ff, earlier than 1.2 ns. The comparators' 1.2 ns is their ss figure, and a delay chain that gives 1.8 ns at ss cannot also give 1.2 ns at ff, because the cells are about 1.8 times faster there.
+TIMING_TABLE
 
 ## Tracking
 

@@ -6,17 +6,17 @@ The sub-ADC is a resistor ladder and seven dynamic latched comparators. The ladd
 
 | cell | ports, in order |
 |---|---|
-| `comparator` | vdd vss inp inn refp refn lat q |
+| `comparator` | vdd vss inp inn refp refn lat q up down |
 | `ladder` | vdd vss vrefp vrefn en t1 t2 t3 t4 t5 t6 t7 |
-| `sub_adc` | vdd vss inp inn vrefp vrefn en lat d1 d2 d3 d4 d5 d6 d7 |
+| `sub_adc` | vdd vss inp inn vrefp vrefn en lat d1 to d7, u1 to u7, n1 to n7 |
 
-q is 1 when (inp - inn) > (refp - refn) at the rising edge of lat, and it holds its value while lat is low. The ladder conducts while en is high. The ladder does not use vdd.
+q is 1 when (inp - inn) > (refp - refn) at the rising edge of lat, and it holds its value while lat is low. up and down are the decision itself: both are low while lat is low and until the latch resolves, and then one of them rises. They drive the DAC slices of their comparator (uk and nk in `sub_adc`), so a slice never switches on the previous conversion's q. The ladder conducts while en is high. The ladder does not use vdd.
 
 ## Comparator
 
 The comparator is a StrongARM latch with two input pairs on one clocked tail (M0). inp and refn drive the left side (M1, M2) and inn and refp the right side (M3, M4), so the left side wins when inp + refn > inn + refp. While lat is low, M9 to M12 pull the latch outputs and the pair drains to vdd and the tail is off, so the cell draws no static current. When the input and reference common modes are equal, both sides carry the same gate voltages at the trip point, so the large differentials of comparators 1 and 7 add no systematic threshold error.
 
-Each latch output drives one inverter (M13 to M16), and the inverters set a NOR SR latch (M17 to M24) that holds q through the reset phase. We use the inverters because an SR latch driven directly by outl and outr loads them by an amount that depends on its own state, which showed as hysteresis (see below).
+Each latch output drives one inverter (M13 to M16), whose outputs are up and down. They set a NOR SR latch (M17 to M24) that holds q through the reset phase, and each also drives two DAC slice inverters, an equal load on both sides. We use the inverters because an SR latch driven directly by outl and outr loads them by an amount that depends on its own state, which showed as hysteresis (see below).
 
 Four dummy nfets (M25 to M28) sit on inp, inn, refp and refn with their source and drain tied to lat. While lat is low their channels are on, and when lat rises the channel charge returns to the gate net at the same time as the input devices draw theirs. This cancels most of the charge kicked onto the ladder taps.
 
@@ -69,6 +69,14 @@ Kickback was measured as the trip point of one comparator inside the whole sub-A
 
 These errors include the static tap error of the ladder. The worst is 2.4 mV, against 5 mV for ladder and kickback together in the error budget. The comparators below comparator 4 were not run, and they are expected to mirror those above it (comparator 1 gave +1.0 mV at tt in an earlier run with 0.15 um pfets).
 
+## Thresholds in the stage
+
+The thresholds testbench (`benches/thresholds.py`, a command bench) finds every comparator's threshold inside the stage without the sequencer: residue path, bias, phase generator and sub-ADC, the input through 25 ohm per side, the references through 10 ohm. It bisects all fourteen thresholds at once, seven rising and seven falling, five halvings of a +-16 mV bracket about (k - 4) x Vref / 4, so the step at the end is 1 mV. Each halving is two ngspice runs side by side. The rising run starts from -300 mV and tests comparators 1 to 7 in order, so every tested comparator last decided low, and the falling run starts from +300 mV and goes down. The decision is read on d1 to d7 2 ns before the end of amplify, and an output between 10% and 90% of vdd fails the run. A threshold whose bracket never left one end gives no value. Vref is read at the pins. The project's row subadc_threshold holds the worst error to 10 mV: with three comparator sigmas (18 mV, held by the row comparator_offset_budget) it stays inside the sub-ADC's 28 mV share of the 37.5 mV redundancy.
+
+THRESHOLD_TABLE
+
+Every threshold sits outward of its nominal value, by an amount that grows with the distance from the middle, and the rising and falling thresholds agree within 2 mV. We ran the same stage by hand at tt with every tested input 5 mV outward of nominal, each time with one change, to find the cause. Moving phi1 later, stiff references (1 nF on each reference pin), a DAC held off and a slower lat edge (inv_4) changed no decision. 5 pF on each input pin brought comparators 1 and 7 inside 5 mV and left the others where they were. The shift therefore comes from the input pins' own impedance during the decision, most likely the common-mode kick on the pins at the sampling edge, which the input pairs see and the reference pairs do not, and it is not yet removed.
+
 ## Testbench
 
 comp_offset finds the trip point of comparator 4 (refp = refn = t4, taken from the ladder) by bisection on the differential input, in one ngspice run. The bracket is -50 to +50 mV and it is halved 10 times. The input is set with `alter` on two DC sources, so that the mismatch sample is never drawn again. Each transient first makes a decision at least 100 mV below the point under test, so that q starts at 0, and then reads q 9 ns after the second rising edge of lat.
@@ -78,6 +86,8 @@ The deck prints `offset_mv` only when q is below 10% of vdd at the low end of th
 Each sample takes about 16 CPU seconds, so the 30-sample row costs about 8 CPU minutes.
 
 ## Design failures
+
+- Late decision. lat came from NOR(track_early, hold_b) through buf_4, 0.97 ns after phi1e at ss, and comparator 4 decided 2.36 ns after the clock edge with 1 mV of overdrive while phi2 began at 1.62 ns. The DAC first followed the q that the output latch still held from the previous conversion and then reversed. lat now comes from the same node as phi1e through inv_12 (0.06 ns apart at ss), and the DAC slices switch on up and down, which stay low until the decision.
 
 - Hysteresis from the output latch. A NAND SR latch driven directly by outl and outr made the comparator keep its previous decision up to at least 5 mV of input. The input capacitance of the NAND gates depends on the state of the latch, so the latch outputs saw unequal loads. Inverters between the latch and a NOR SR latch removed it.
 - Kickback onto the ladder. Without the dummies, comparator 7 tripped at 199.9 mV instead of 225 mV at tt. At the rising edge of lat the input devices form their channels, and the device on the higher tap draws more charge (about Cox W L times the tap difference), which pulls t7 - t1 down by up to 20 mV within 200 ps. The dummies on every gate input cancel this. The error falls to about -1 mV at W = 2.6 um. Dummies of 4 and 8 um gave +13 and +53 mV, so the cancellation depends on the dummy width and must be checked again if the input devices change.
