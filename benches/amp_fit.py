@@ -33,7 +33,17 @@ def fit(vid, vod, voc):
         "beta_alpha": abs(cubic / alpha),
         "gain": alpha,
         "ocm_v": float(np.interp(0.0, vid, voc)),
+        "offset_mv": 1e3 * input_offset((cubic, square, alpha, offset)),
     }
+
+
+def input_offset(coefficients):
+    """Input-referred offset: the differential input at which the fitted output is zero, nearest to 0 V."""
+    roots = np.roots(coefficients)
+    real = roots[(np.abs(roots.imag) < 1e-12) & (np.abs(roots.real) <= FIT_RANGE + 1e-9)].real
+    if len(real) == 0:
+        raise ValueError(f"the output does not cross zero within +-{FIT_RANGE * 1e3:.0f} mV")
+    return float(real[np.argmin(np.abs(real))])
 
 
 def main(argv):

@@ -17,11 +17,10 @@ M1 carries a constant current, so a rise of inp lifts S1, pushes more current th
 | M5, M6 | 64/0.3, 32 fingers | 4 times the M3 current |
 | R_S | res_high_po 1.41/5.8 | gain |
 | R_L | res_high_po 1.41/5 | about 1.4 kohm, output pole R_L C_L under 0.9 ns at ss |
-| RG1, RG2 | res_high_po 5.73/0.5 | about 100 ohm test point between V_X and the M3/M5 gates |
+| RG1, RG2 | res_high_po 5.73/0.51 | about 100 ohm test point between V_X and the M3/M5 gates; 0.51 um is the shortest that passes DRC (see the schematic section) |
 | M9, M10 | 1/0.15 | pull V_X to vss while pd is high |
-| C1, C2 | 20 fF | wire estimate on outp and outn |
 
-Every matched device is drawn with fingers, never with m. The V_X net is split by RG1 (RG2) into vxm (M1, M7 drains) and gxm (M3, M5 gates). The resistor adds about 30 ps to the V_X node and lets the amp_loop testbench open the local loop, so it must keep its name through extraction.
+Every matched device is drawn with fingers, never with m. The V_X net is split by RG1 (RG2) into vxm (M1, M7 drains) and gxm (M3, M5 gates). The resistor adds about 30 ps to the V_X node and lets the amp_loop testbench open the local loop. The extraction renumbers it, so amp_loop finds it again by the two nets it joins (see the section on the loop break). The 20 fF wire estimates C1 and C2 on outp and outn left the schematic once the layout was drawn: the extraction gives 19 and 18 fF to vss, and 4.3 fF between the outputs.
 
 | port | direction | function |
 |---|---|---|
@@ -108,7 +107,7 @@ The drain voltage of M3 is a second knob. At L3 = 0.4 um and tt, R2 lengths of 1
 ## Open items
 
 - Wake-up at ss is slower than the 150 ns bias budget. In a hand run with en rising and both top plates (5 pF each) released from vrefn, the amplifier current is within 1% after 165 ns, the output common mode within 5 mV after 181 ns and vcmi within 1 mV after 252 ns. The follower slews the plates by 0.4 V, because vcmi is near 1.16 V and not 0.95 V.
-- The loop test points are opened by `alter` on r.xamp.xrg1, r.xamp.xrg2, r.xbias.xrt1 and r.xbias.xrt2, so amp_loop depends on those instance names.
+- The loop test points are opened by `alter` on the schematic names r.xamp.xrg1, r.xamp.xrg2, r.xbias.xrt1 and r.xbias.xrt2. `benches/amp_loop.py` finds each again by its two nets in the simulated netlist, so each test point must stay the only resistor between its two nets.
 
 ## Wake-up changes
 
@@ -127,3 +126,73 @@ bench.
 amp_loop now prints the common-mode loop and follower margins as `cm_phase_margin_deg` and
 `vcmi_phase_margin_deg`, held to 60 deg by the project's rows bias_cm_stability and
 vcmi_buffer_stability.
+
+## Amplifier schematic
+
+`xschem/residue_amp.sch` is drawn by hand: the signal path is wired, each pair is mirrored about the centre line (the inp half on the left), labels stand only for supplies, biases and ports (and name the wired inner nets vxm, vxp, gxm, gxp, s1, s2), and each size has its reason beside the device. The generator no longer writes it, and `make draw` would overwrite it. The kit's symbols write ad, as, pd and ps.
+
+The netlist equals the generated one device by device (nets, models and every parameter, compared line by line after `make netlists`) with two changes:
+
+- C1 and C2, the 20 fF wire estimates, are gone; the extraction gives the wiring.
+- RG1 and RG2 are 0.51 um long, not 0.5 um. Magic's generator draws a res_high_po body 0.16 um shorter than its L, and Magic's rules (P+ poly.1a) refuse a body under 0.35 um, so 0.5 um cannot be drawn clean. The change adds about 0.6 ohm to each 100 ohm test point. The bias generator's RT1 and RT2 (5.73/0.5) will meet the same rule when they are drawn.
+
+## Amplifier layout
+
+`layout/residue_amp.tcl` draws the block with Magic's own sky130 device generators (`magic::gencell_makecell`) and wires it with painted rectangles; `make layout` runs it and writes `build/layout/residue_amp.gds`. The block is 39.3 x 50.3 um and mirror-symmetric about x = 0. From the top:
+
+- M7/M8 in an n-well with a vdd tap ring: eight 2-finger units, common centroid ABBAABBA, a 1-finger dummy at each end with every terminal on vdd.
+- The resistors, all vertical: RG1, a dummy, RL1, R_S, RL2, a dummy, RG2. R_S sits on the centre line between the two loads; the dummies have both heads on the vss taps. A head meets its bus through a via on a metal1 tab beside it, because the generator covers the head with contacts.
+- M1/M2 in eight 2-finger units ABBAABBA with dummies, and M9 and M10 at the two ends.
+- M3/M4 in eight 2-finger units ABBAABBA with dummies.
+- M5/M6 in sixteen 4-finger units over two rows, interdigitated ABABBABA in the first row and BABAABAB in the second, so the pair is also crossed between the rows.
+
+Every nfet row lies between two vss tap strips of one ring, with its gate buses (metal2) above it and its drain buses below it. The m-side nets (vxm, s1, gxm, outp) run on metal3 trunks at the left edge and the p-side nets on mirrored trunks at the right. The order of the gxm/gxp and s1/s2 bus pairs alternates between rows, so each side gets the same wiring: outp and outn see 19.2 and 18.4 fF to vss, gxm and gxp 14.9 and 14.2 fF, and each gate node couples 5.7 (5.4) fF to its own output. The whole extracted wiring is 242 fF. Ports are labelled on metal in the top cell, vdd and vss on the rings, the inner nets on their trunks, so that benches can probe them.
+
+![layout](residue_amp_layout.png)
+
+The picture is made by `klayout -zz -rd GDS=build/layout/residue_amp.gds -rd PNG=doc/residue_amp_layout.png -r layout/picture.py`.
+
+`signoff run signoff/residue_amp.toml` passes drc (KLayout's deck and Magic's full rules), lvs (15 devices and 8 ports), pex and the planted fault `tests/faults/rs_contact.patch`, which drops the tab and via between R_S and the s1 bus and fails lvs. The row amp_linearity is met at every corner on the extracted amplifier but stays open (`signoff/pending`): the amp_dc bench also holds bias_gen, which has no layout yet, and signoff counts a row of kind analog only when every block of its bench is extracted. Once bias_gen is drawn, its `layout` key in `signoff/residue_amp.toml` closes it.
+
+## Extracted amplifier
+
+`signoff/hinres.toml` gives residue_amp its `layout` key, so every whole-stage row simulates the extracted amplifier (bias_gen is still its schematic). The figures, from `signoff sim signoff/hinres.toml amp_dc amp_loop --corner tt,ss,ff --samples 0`, with `--schematic` for the schematic column:
+
+| figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| beta/alpha (1/V^2) | +0.124 | +0.093 | +0.133 | +0.149 | +0.0083 | -0.088 |
+| gain A | 5.010 | 5.013 | 4.810 | 4.780 | 5.134 | 5.150 |
+| output common mode (V) | 0.873 | 0.866 | 0.831 | 0.842 | 0.891 | 0.868 |
+| local loop phase margin (deg) | 88.5 | 90.7 | 86.8 | 88.7 | 90.1 | 92.4 |
+| local loop unity gain (GHz) | 1.05 | 0.84 | 1.13 | 0.91 | 1.06 | 0.85 |
+| common-mode loop phase margin (deg) | 66.3 | 66.8 | 62.2 | 62.7 | 67.8 | 68.3 |
+| vcmi follower phase margin (deg) | 66.8 | 66.8 | 72.5 | 72.5 | 66.1 | 66.1 |
+
+The signs of beta/alpha come from a fit of the same runs' sweeps (a minus sign is compressive). The extraction keeps |beta/alpha| inside the architecture's budgets (1 at tt, 3 at ss and ff) at every corner, so M3/M4 were not retuned and the replica's R2 need not move: no tuning attempt was made. The wiring on the gate nodes lowers the local loop's unity gain by about 20% and adds 2 deg of margin. The function bench at tt (`signoff sim signoff/hinres.toml function --corner tt`) gives a worst residue error of 0.868 mV (0.839 mV on the schematic) and no wrong code.
+
+## Loop break on the extracted netlist
+
+The extraction renumbers devices (RG1 became X100), so the deck's `alter r.xamp.xrg1.rbody` found nothing. amp_loop is now a command bench, `benches/amp_loop.py`: it reads the deck unchanged, finds in the simulated netlist the one resistor that joins the two nets that each altered schematic resistor joins (gxm and vxm for xrg1), names it as that netlist does (r.xamp.x100.x0.rbody for the kit's fixed-width resistor), and runs ngspice on the deck with the netlist signoff gives. The same bench serves the schematic, the extracted amplifier and, later, the extracted bias generator, and no ideal element goes into the amplifier. `tests/test_amp_loop.py` covers it.
+
+## Amplifier mismatch
+
+Two rows of the project's own in `signoff/hinres.toml` draw 30 mismatch samples with fixed seeds at tt: amp_linearity_mismatch (every sample at most 4) and amp_offset (3 sigma about the mean at most 7 mV). amp_dc prints the input-referred offset as `offset_mv`, the differential input at which the fitted output crosses zero. Matched devices draw independently: the extracted netlist has each finger as its own device, and the schematic uses nf, never m. From `signoff sim signoff/hinres.toml amp_dc --corner tt --samples 30 -j 2` (12 minutes):
+
+| row | result | limit | status |
+|---|---|---|---|
+| amp_linearity_mismatch | 0.030 to 0.914 1/V^2 over 30 samples | 4, every sample | met |
+| amp_offset | -9.1 to 19.5 mV, sigma 6.73 mV, mean + 3 sigma 22.2 mV | 7 mV | missed, pending |
+| (output common mode) | 0.720 to 1.013 V, sigma 78 mV | | from the bias replica's mismatch |
+
+The offset misses by a factor of three. Hand runs on the schematic, each device's gate shifted by 1 mV (or one R_L raised by 10 ohm), give its weight at the input. The kit's matching constants give each device's sigma: 3.356 mV um for the nfet and 5.856 mV um for the pfet over the square root of the finger area, and for the nfet a further factor for short and narrow fingers (1.43 for a 2/0.3 um finger, 1.28 for 2.7/0.4), which the extracted netlist applies finger by finger; 2.06% um for the res_high_po body and 6.3% over the square root of the width for its head.
+
+| pair | weight at the input | sigma of one device | sigma at the input, pair |
+|---|---|---|---|
+| M1/M2 (16/0.3, 2 um fingers) | 1.00 mV/mV | 2.19 mV | 3.1 mV |
+| M3/M4 (21.6/0.4, 2.7 um fingers) | 1.80 mV/mV | 1.46 mV | 3.7 mV |
+| M5/M6 (64/0.3, 2 um fingers) | 1.83 mV/mV | 1.10 mV | 2.8 mV |
+| M7/M8 (48/1) | 1.50 mV/mV | 0.85 mV | 1.8 mV |
+| RL1/RL2 (1.41/5) | 0.109 mV/ohm | 15 ohm (1.06%) | 2.3 mV |
+| total | | | 6.3 mV |
+
+The sum, 6.3 mV, agrees with the 6.7 mV of the 30 samples (a 30-sample sigma is known to about 13%). 7 mV at 3 sigma allows 2.3 mV for the whole amplifier, and four of the five pairs are over it alone. Meeting the row needs every pair several times larger in area with wider fingers, R_L much wider (its head mismatch falls only with width), a lower weight for M3/M4 and M5/M6 (a smaller gm5 R_L for the same gain), or an offset trim. Each of these moves the bias replica, the gain and the settling, so the amplifier is left as designed and the row stands open in `signoff/pending` for the integrator to decide.
