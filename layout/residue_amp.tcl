@@ -200,12 +200,13 @@ foreach x {-1.2 1.2} {
     r m2 [expr {$x - 0.16}] [expr {$yr + 4.15}] [expr {$x + 0.16}] [expr {$nbot - 0.2}]
 }
 
-# Row 2: M1 (A) and M2 (B) common centroid, dummies, M9 and M10 at the ends
+# Row 2: M1 (A) and M2 (B) common centroid, dummies, M9 and M10 at the ends. The pd bus runs
+# between the input buses, which keeps inp and inn from coupling (each load is on a top plate)
 set A {n1 inp {s1 vxm s1}}
 set B {n1 inn {s2 vxp s2}}
 set D {n1d vss {vss vss}}
 set y [row p $pbot [list {n9 pd {vss vxm}} $D $A $B $B $A $A $B $B $A $D {n9 pd {vxp vss}}] \
-    {inp inn pd} {vxm vxp s1 s2}]
+    {inp pd inn} {vxm vxp s1 s2}]
 # Row 3: M3 (A) and M4 (B) common centroid
 set A {n3 gxm {vss s1 vss}}
 set B {n3 gxp {vss s2 vss}}
