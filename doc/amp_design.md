@@ -141,12 +141,12 @@ The netlist equals the generated one device by device (nets, models and every pa
 `layout/residue_amp.tcl` draws the block with Magic's own sky130 device generators (`magic::gencell_makecell`) and wires it with painted rectangles; `make layout` runs it and writes `build/layout/residue_amp.gds`. The block is 39.3 x 50.3 um and mirror-symmetric about x = 0. From the top:
 
 - M7/M8 in an n-well with a vdd tap ring: eight 2-finger units, common centroid ABBAABBA, a 1-finger dummy at each end with every terminal on vdd.
-- The resistors, all vertical: RG1, a dummy, RL1, R_S, RL2, a dummy, RG2. R_S sits on the centre line between the two loads; the dummies have both heads on the vss taps. A head meets its bus through a via on a metal1 tab beside it, because the generator covers the head with contacts.
+- The resistors, all vertical and side by side in one array: RG1, a dummy, RL1, R_S, RL2, a dummy, RG2. R_S sits on the centre line between the two loads, 2.4 um from each; the dummies have both heads on the vss taps. The loads are not split into parts, since each extra part would add a head resistance that the 32-unit replica load does not have. A head meets its bus through a via on a metal1 tab beside it, because the generator covers the head with contacts.
 - M1/M2 in eight 2-finger units ABBAABBA with dummies, and M9 and M10 at the two ends.
 - M3/M4 in eight 2-finger units ABBAABBA with dummies.
 - M5/M6 in sixteen 4-finger units over two rows, interdigitated ABABBABA in the first row and BABAABAB in the second, so the pair is also crossed between the rows.
 
-Every nfet row lies between two vss tap strips of one ring, with its gate buses (metal2) above it and its drain buses below it. The m-side nets (vxm, s1, gxm, outp) run on metal3 trunks at the left edge and the p-side nets on mirrored trunks at the right. The order of the gxm/gxp and s1/s2 bus pairs alternates between rows, so each side gets the same wiring: outp and outn see 19.2 and 18.4 fF to vss, gxm and gxp 14.9 and 14.2 fF, and each gate node couples 5.7 (5.4) fF to its own output. The whole extracted wiring is 242 fF. Ports are labelled on metal in the top cell, vdd and vss on the rings, the inner nets on their trunks, so that benches can probe them.
+Every nfet row lies between two vss tap strips of one ring, with its gate buses (metal2) above it and its drain buses below it. The m-side nets (vxm, s1, gxm, outp) run on metal3 trunks at the left edge and the p-side nets on mirrored trunks at the right. The order of the gxm/gxp and s1/s2 bus pairs alternates between rows, so each side gets the same wiring: outp and outn see 19.2 and 18.4 fF to vss, gxm and gxp 14.9 and 14.2 fF, and each gate node couples 5.7 (5.4) fF to its own output. The pd bus runs between the inp and inn buses: the inputs load the CDAC top plates, and with the buses side by side their 1.3 fF of coupling counted twice in the differential input and cut the ff trim span from 20.023% to 19.9997%. Apart, inp and inn couple by 0.5 fF, and each input sees about 4 fF of wiring in all. The whole extracted wiring is 242 fF. Ports are labelled on metal in the top cell, vdd and vss on the rings, the inner nets on their trunks, so that benches can probe them.
 
 ![layout](residue_amp_layout.png)
 
@@ -168,7 +168,24 @@ The picture is made by `klayout -zz -rd GDS=build/layout/residue_amp.gds -rd PNG
 | common-mode loop phase margin (deg) | 66.3 | 66.8 | 62.2 | 62.7 | 67.8 | 68.3 |
 | vcmi follower phase margin (deg) | 66.8 | 66.8 | 72.5 | 72.5 | 66.1 | 66.1 |
 
-The signs of beta/alpha come from a fit of the same runs' sweeps (a minus sign is compressive). The extraction keeps |beta/alpha| inside the architecture's budgets (1 at tt, 3 at ss and ff) at every corner, so M3/M4 were not retuned and the replica's R2 need not move: no tuning attempt was made. The wiring on the gate nodes lowers the local loop's unity gain by about 20% and adds 2 deg of margin. The function bench at tt (`signoff sim signoff/hinres.toml function --corner tt`) gives a worst residue error of 0.868 mV (0.839 mV on the schematic) and no wrong code.
+The signs of beta/alpha come from a fit of the same runs' sweeps (a minus sign is compressive). The extraction keeps |beta/alpha| inside the architecture's budgets (1 at tt, 3 at ss and ff) at every corner, so M3/M4 were not retuned and the replica's R2 need not move: no tuning attempt was made. The wiring on the gate nodes lowers the local loop's unity gain by about 20% and adds 2 deg of margin. The function bench at tt gives a worst residue error of 0.854 mV (0.839 mV on the schematic) and no wrong code.
+
+The whole stage with the extracted amplifier, from the full run `signoff run signoff/hinres.toml` of this commit (through `make test`, 1211 s on 8 shared cores; bias_gen, the arrays and the switches are still their schematics):
+
+| row | limit | tt | ss | ff | schematic run before (tt, ss, ff) |
+|---|---|---|---|---|---|
+| stage_gain_error (%) | <= 0.39 | 0.095 | 0.051 | 0.073 | 0.143, 0.071, 0.074 |
+| settling (mV at 8 ns) | <= 0.3 | 0.047 | 0.094 | 0.0023 | 0.016, 0.039, 0.0047 |
+| wake_up (ns) | <= 200 | 165.5 | 205 | 165.4 | 165.5, 205, 165.4 |
+| active_power (mW) | <= 5 at tt | 3.85 | | | 3.82 |
+| sleep_current (uA) | <= 1 at ff | | | 0.955 | 0.955 |
+| trim_step (%) | <= 0.4 | 0.3939 | 0.3958 | 0.3915 | 0.3942, 0.3962, 0.3919 |
+| trim_span (%) | >= 20 | 20.088 | 20.165 | 20.003 | 20.105, 20.179, 20.023 |
+| function_typical (mV) | <= 2.3 at tt | 0.854 | | | 0.839 |
+| function_corners | 0 | 0 | 0 | 0 | 0, 0, 0 |
+| output_common_mode (mV) | <= 100 | 35.7 | 58.3 | 34.6 | 28.7, 69.8, 11.4 |
+
+The amplifier's input wiring takes 0.02% from the trim span at every corner, and at ff the span keeps only 0.003% (20.0027%, printed as 20.003); it read 19.9997% before the pd bus was moved between the inputs, which the figure's three decimals printed as 20.000 and passed. Settling at ss rises from 0.039 to 0.094 mV with the wiring on the gate and output nodes.
 
 ## Loop break on the extracted netlist
 
