@@ -7,7 +7,7 @@ set mos {
     M4  pfet 8    2    1  {np np vdd vdd}
     M5  nfet 2    1    1  {nb nb vss vss}
     M6  nfet 8    1    4  {np nb nr vss}
-    M7  pfet 0.42 10   1  {su enb vdd vdd}
+    M7  pfet 0.42 4    1  {su enb vdd vdd}
     M8  nfet 4    0.5  1  {su nb vss vss}
     M9  nfet 1    0.5  1  {np su vss vss}
     M10 pfet 1    0.15 1  {np en vdd vdd}

@@ -187,7 +187,7 @@ T {R1 sets the unit current, about 4 uA} 720 -100 0 0 0.25 0.25 {}
 T {START-UP} 820 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M7
 W=0.42
-L=10
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1120 -200 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 -130 0 0 {name=l42 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1000 -100 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 -130 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {weak pull-up, off while en is low} 960 -390 0 0 0.25 0.25 {}
+T {weak pull-up, off while en is low; 4 um long so su rises within 30 ns of en at ss with its wiring} 960 -390 0 0 0.25 0.25 {}
 T {su falls once the core conducts} 1030 -290 0 0 0.25 0.25 {}
 T {M9 pulls np low to kick the core} 1160 -140 0 0 0.25 0.25 {}
 T {INPUT BRANCH REPLICA} 0 60 0 0 0.4 0.4 {}
