@@ -41,7 +41,7 @@ build/netlist/sequencer.spice: build/synth/sequencer.json rtl/gates_to_spice.py
 	$(PYTHON) rtl/gates_to_spice.py $< --top sequencer --cells $(SC_SPICE) --output $@
 
 # FUNCTION AT TT
-function: netlists
+function: netlists layout
 	@status=0; signoff sim signoff/hinres.toml function --corner tt || status=$$?; \
 	cat $(FUNCTION_LOG); exit $$status
 

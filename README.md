@@ -20,13 +20,19 @@ second stage's.
               vrefp vrefn                                   trim[6:0]
                  |    |                                        |
  vinp, vinn --+--|----|--> cdac (7 unit + 2 half slices) --> topp/topn --+--> residue_amp --> voutp, voutn
-              |  |    |        ^ phi1, phi2_b, d1..d7        trim_array x2 |      ^ vbp       (0.5 pF each)
-              |  +----+--> sub_adc (ladder, 7 comparators) -- d1..d7 --+  top_switch (vcmi)   |
-              |                 ^ lat                          d[6:0] <-+          ^           |
- clk ---------+--> phase_gen (phi1e, phi1, phi2_b, lat) <-- run --+           bias_gen (vcmi, vbp)
+              |  |    |        ^ phi1, phi2_b, u1..u7, n1..n7   trim_array x2 |      ^ vbp    (0.5 pF each)
+              |  +----+--> sub_adc (ladder, 7 comparators) -- up/down --+  top_switch (vcmi)   |
+              |                 ^ lat                  d[6:0] <-- q       ^ phi1e      |
+ clk ---------+--> phase_gen (phi1e, lat, phi1, phi2_b) <-- run --+           bias_gen (vcmi, vbp)
  pd ------------> sequencer (first clock gate, wake-up count) ---+-- bias_en --^
                                                                  +-- ready
 ```
+
+The comparators latch on lat, which leaves the same node as phi1e, so the comparators and the top
+plates sample together. Each comparator's up and down outputs stay low until it decides, and they,
+not the held code, select the reference of its two CDAC slices, so the DAC never acts on the
+previous conversion's decision. The residue amplifier and the bias generator are drawn in Magic
+(`layout/`), and every whole-stage bench simulates their extracted netlists.
 
 ## Ports
 
@@ -90,25 +96,35 @@ amplifier and the bias, three of the four planted faults, and the datasheet).
 ## Sign-off and tests
 
 The project needs the `signoff` command, which judges every row of the specification at the typical,
-slow and fast corners. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
+slow and fast corners, and the drawn blocks' DRC, LVS and extraction. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
+items, `signoff/pending`, which CI prints.
 
 ```
-make            # netlists, the synthesised sequencer, and the function bench at tt with its residue table
+make            # netlists, layouts, the synthesised sequencer, and the function bench at tt with its residue table
 make test       # the project's own tests, then signoff run on each configuration in signoff/
+make crossings  # each block's shortest bench at the crossed corners, outside CI (doc/crossings.md)
 ```
 
 `.ci/run` installs what it needs and calls `make test`. The tools come from the machine image:
-ngspice 45, xschem 3.4, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
+ngspice 45, xschem 3.4, Magic, Netgen, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
+
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/hinres.toml` | models | every row of the stage, with the amplifier and the bias extracted |
+| `signoff/residue_amp.toml` | analog | the drawn amplifier: DRC, LVS, extraction, amp_linearity, and the dropped R_S contact fault |
+| `signoff/bias_gen.toml` | analog | the drawn bias generator: DRC, LVS, extraction and bias_startup |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics, with `xschem/draw/` holding the generators that write the amplifier, bias and capacitor-array schematics |
+| `xschem/` | leaf schematics, with `xschem/draw/arrays.py` writing the capacitor-array schematics (the amplifier and the bias are drawn by hand) |
+| `layout/` | one Magic script per drawn block; `make layout` writes `build/layout/CELL.gds` |
 | `spice/` | composition above the leaf cells (`cdac`, `sub_adc`, `hinres`) and the phase generator of kit cells |
 | `rtl/` | the sequencer and its synthesis to kit cells |
 | `benches/` | ngspice decks and the measurements they use |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | the project's own tests, with `tests/cases` and `tests/fixtures` |
-| `doc/` | design notes, the design review table and notes on design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `crossings/` | the crossed corners, a configuration that `make crossings` runs outside CI |
+| `tests/` | the project's own tests, with `tests/cases`, `tests/fixtures` and `tests/faults` |
+| `doc/` | design notes, layout pictures, the design review table and notes on design failures |
