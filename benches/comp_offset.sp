@@ -31,10 +31,13 @@ Vlat lat_drive 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rlat lat_drive lat 50
 
 * COMPARATOR 4 AND ITS LOAD
-Xdut vdd vss inp inn t4 t4 lat q comparator
-Xslice q vss vss vdd vdd slice_out sky130_fd_sc_hd__inv_2
+Xdut vdd vss inp inn t4 t4 lat q up down comparator
 Xbuffer q vss vss vdd vdd buffer_out sky130_fd_sc_hd__inv_2
 Cwire q vss 10f $ wire estimate
+Xslice_up up vss vss vdd vdd slice_up sky130_fd_sc_hd__inv_2 $ about the two DAC slice inverters on each side
+Xslice_down down vss vss vdd vdd slice_down sky130_fd_sc_hd__inv_2
+Cwire_up up vss 10f
+Cwire_down down vss 10f
 
 .control
 set num_threads=1

@@ -119,7 +119,7 @@ a part not yet built stands in ``signoff/pending``.
      - Blocks trim_span
      - Each trim cell's metal3 plate faces the top plate, so its parasitic is a fixed load. Plate and
        wire estimates on the trim and CDAC plates. Half slices of 14 cells (Cs = 224 cells) and a pad
-       of 11 cells put x back in the window at tt, ss and ff.
+       of 10 and two thirds cells put x back in the window at tt, ss and ff.
      - Bench trim at tt, ss and ff. The crossings of transistors with passives still miss (pending).
    * - 15
      - A mismatch run with ``MF=64 m=64`` and no ``mult`` drew trim bit 6 as one cell's sample. With

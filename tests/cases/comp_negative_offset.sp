@@ -1,6 +1,6 @@
 * Ideal comparator that trips at a differential input of -12.4 mV
 
-.subckt comparator vdd vss inp inn refp refn lat q
+.subckt comparator vdd vss inp inn refp refn lat q up down
 Bdiff diff vss V = v(inp) - v(inn) - v(refp) + v(refn)
 Btrack track vss V = v(vdd) - v(lat)
 Shold diff held track vss hold_switch

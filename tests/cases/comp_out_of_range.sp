@@ -1,6 +1,6 @@
 * Ideal comparator whose trip point of +80 mV lies beyond the bisection bracket
 
-.subckt comparator vdd vss inp inn refp refn lat q
+.subckt comparator vdd vss inp inn refp refn lat q up down
 Bdiff diff vss V = v(inp) - v(inn) - v(refp) + v(refn)
 Btrack track vss V = v(vdd) - v(lat)
 Shold diff held track vss hold_switch

@@ -1,6 +1,6 @@
 * Comparator whose output is inverted, so that q is 1 below a trip point of +7.3 mV
 
-.subckt comparator vdd vss inp inn refp refn lat q
+.subckt comparator vdd vss inp inn refp refn lat q up down
 Bdiff diff vss V = v(inp) - v(inn) - v(refp) + v(refn)
 Btrack track vss V = v(vdd) - v(lat)
 Shold diff held track vss hold_switch

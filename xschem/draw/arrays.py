@@ -73,7 +73,7 @@ def cdac_slice(folder):
     s.write(f'{folder}/cdac_slice.sch', SOURCE)
 
 
-def trim_array(folder, pad=11):
+def trim_array(folder, pad=10, parts=(3, 3)):
     s = Sheet()
     for i, net in enumerate(['vdd', 'vss', 'top']):
         s.port('iopin', -400, -400 + 30 * i, net)
@@ -94,18 +94,23 @@ def trim_array(folder, pad=11):
     s.text('minimum switch keeps the off residual near 2% of a cell', -20, -40)
 
     # PAD
-    whole = int(pad)
-    if whole:
-        s.mim(f'Cpad[{whole - 1}:0]', 1500, -300, 'top', 'vss', 3, 3, 1)
-    if pad > whole:
-        s.mim('Chalf1', 1700, -300, 'half', 'top', 3, 3, 1)
-        s.mim('Chalf2', 1700, -200, 'half', 'vss', 3, 3, 1)
-        s.nfet('Mhalf', 1880, -250, 'half', 'vss', 'vss', 'vss', 0.42, 0.15, 1)
-        s.capa('Cbph', 1800, -420, 'top', 'vss', f'{num(PLATE_FF)}f')
-        s.text('two cells in series give the half, so the pad tracks the MIM corner', 1460, -430)
-        s.text('Mhalf is always off and gives the middle node a DC level, like an off trim bit', 1460, -400)
-    s.text(f'pad {num(pad)} cells, set by the trim testbench', 1460, -520)
+    if pad:
+        s.mim(f'Cpad[{pad - 1}:0]', 1500, -300, 'top', 'vss', 3, 3, 1)
+    for chain, series in enumerate(parts):
+        x = 1700 + 300 * chain
+        nodes = ['top'] + [f'part{chain}_{k}' for k in range(1, series)] + ['vss']
+        for k in range(series):
+            s.mim(f'Cpart{chain}_{k}', x, -300 + 100 * k, nodes[k + 1], nodes[k], 3, 3, 1)
+        for k in range(1, series):
+            s.nfet(f'Mpart{chain}_{k}', x + 180, -250 + 100 * k, nodes[k], 'vss', 'vss', 'vss', 0.42, 0.15, 1)
+            s.capa(f'Cbpm{chain}_{k}', x + 250, -250 + 100 * k, nodes[k], 'vss', f'{num(PLATE_FF)}f')
+        s.capa(f'Cbpp{chain}', x + 100, -420, 'top', 'vss', f'{num(PLATE_FF)}f')
+    fraction = ' + '.join(f'1/{series}' for series in parts)
+    s.text(f'pad {pad} + {fraction} cells, set by the trim testbench at tt, ss and ff', 1460, -520)
     s.text('the whole cells put their metal3 plate on vss, so it adds nothing', 1460, -490)
+    s.text('n cells in series give 1/n of a cell, so the pad tracks the MIM corner', 1460, -460)
+    s.text('each series cell faces its metal3 plate toward top, so every middle node carries one plate load', 1460, -430)
+    s.text('Mpart devices are always off and give the middle nodes a DC level, like an off trim bit', 1460, -400)
 
     # WIRE ESTIMATES
     s.capa('Cwt', 1500, -100, 'top', 'vss', '5f')
@@ -138,10 +143,10 @@ def top_switch(folder):
 
 
 def main(argv):
-    """Write the three schematics into a folder; a second argument sets the pad in cells, in halves."""
+    """Write the three schematics into a folder; a second argument sets the whole pad cells."""
     folder = argv[1]
     cdac_slice(folder)
-    trim_array(folder, *(float(value) for value in argv[2:3]))
+    trim_array(folder, *(int(value) for value in argv[2:3]))
     top_switch(folder)
 
 

@@ -50,48 +50,65 @@ previous conversion's decision. The residue amplifier and the bias generator are
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet), from the full sign-off run
-`signoff run signoff/hinres.toml` of this commit's design on the development machine, except the trim
-rows, which come from `signoff sim signoff/hinres.toml trim --corner C` after the bench's solver
-tolerances were tightened. CI repeats the full run at every landing and prints its own table.
+The figures come from `signoff sim signoff/hinres.toml BENCH --corner C` runs of this design on the
+development machine, every bench at tt, ss and ff, with the residue amplifier and the bias generator
+extracted from their layouts and every other block on its schematic netlist ("mixed" below). The rows
+marked extracted simulate only the two drawn blocks. The trim rows were run again after the trim
+pad went from 11 cells to 10 and two thirds, and the comparator offset rows after the comparator's
+testbench took its new up and down outputs. trim_step_mismatch is from the run before the pad
+change. CI repeats the whole run of every configuration at
+every landing and prints its own table.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
-| amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.124 | 0.133 | 0.0083 | schematic | met |
-| amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.124 | | | schematic | met |
-| stage_gain_error (%) | <= 0.39 | 0.143 | 0.071 | 0.074 | schematic | met |
-| settling (mV at 8 ns) | <= 0.3 | 0.016 | 0.039 | 0.0047 | schematic | met |
+| amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.107 | 0.163 | 0.070 | extracted | met |
+| amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.107 | | | extracted | met |
+| stage_gain_error (%) | <= 0.39 | 0.093 (code 38) | 0.093 (code 26) | 0.122 (code 45) | mixed | met |
+| settling (mV at 8 ns) | <= 0.3 | 0.077 | 0.135 | 0.019 | mixed | met |
 | comparator_offset, sigma of 30 (mV) | <= 10 | 4.76 | | | schematic | met |
-| wake_up (ns) | <= 200 | 165.5 | 205 | 165.4 | schematic | open at ss |
-| active_power (mW) | <= 5 at tt | 3.82 | | | schematic | met |
-| sleep_current (uA) | <= 1 at ff | | | 0.955 | schematic | met |
-| trim_step (%) | <= 0.4 | 0.3942 | 0.3962 | 0.3919 | schematic | met |
-| trim_span (%) | >= 20 | 20.105 | 20.179 | 20.023 | schematic | met |
-| function_typical (mV) | <= 2.3 at tt | 0.839 | | | schematic | met |
-| function_corners (conversions) | 0 | 0 | 0 | 0 | schematic | met |
-| amp_stability (deg) | >= 60 | 88.3 | 86.5 | 89.8 | schematic | met |
-| bias_startup (us) | <= 5 | 0 | 0 | 0 | schematic | met |
-| output_common_mode, own row (mV) | <= 100 | 28.7 | 69.8 | 11.4 | schematic | met |
-| bias_cm_stability, own row (deg) | >= 60 | 66.3 | 62.2 | 67.8 | schematic | met |
-| vcmi_buffer_stability, own row (deg) | >= 60 | 66.8 | 72.5 | 66.1 | schematic | met |
+| wake_up (ns) | <= 200 | 165.5 | 205 | 165.4 | mixed | open at ss |
+| active_power (mW) | <= 5 at tt | 3.83 | | | mixed | met |
+| sleep_current (uA) | <= 1 at ff | | | 0.012 | mixed | met |
+| trim_step (%) | <= 0.4 | 0.3961 | 0.3997 | 0.3916 | schematic | met |
+| trim_span (%) | >= 20 | 20.176 | 20.320 | 20.008 | schematic | met |
+| function_typical (mV) | <= 2.3 at tt | 1.19 | | | mixed | met |
+| function_corners (conversions) | 0 | 0 | 0 | 0 | mixed | met |
+| amp_stability (deg) | >= 60 | 90.7 | 88.7 | 92.4 | extracted | met |
+| bias_startup (us) | <= 5 | 0 | 0 | 0 | extracted | met |
+| output_common_mode, own row (mV) | <= 100 | 28.6 | 49.5 | 27.3 | mixed | met |
+| bias_cm_stability, own row (deg) | >= 60 | 63.6 | 61.0 | 64.8 | extracted | met |
+| vcmi_buffer_stability, own row (deg) | >= 60 | 70.2 | 73.7 | 70.1 | extracted | met |
+| subadc_threshold, own row (mV) | <= 10 | 9.62 | 9.61 | 8.64 | mixed | met |
+| comparator_offset_budget, own row, sigma (mV) | <= 6 | 4.76 | | | schematic | met |
+| phi2_delay, own row (ns) | <= 2.0 | 1.24 | 1.71 | 1.02 | mixed | met |
+| aperture_skew, own row (ns) | <= 0.1 | 0.010 | 0.067 | 0.010 | mixed | met |
+| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3966 worst | | | schematic | met, 11-cell pad |
+| amp_linearity_mismatch, own row, 30 samples (1/V^2) | <= 4 | 0.819 worst | | | extracted | met |
+| amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 25.6 | | | extracted | open |
 | model_agreement, model_sndr (stretch) | <= 2 mV, >= 50 dB | | | | | model not built |
 | logic_bench, logic_reset | 0, 0 | | | | | bench not built |
 | flow_setup, flow_hold, flow_routing | >= 0, >= 0, 0 | | | | | flow not built |
 
-The output common mode from the function bench is 0.871 to 0.872 V at tt, 0.828 to 0.830 V at ss and
-0.889 V at ff, against (vrefp + vrefn)/2 = 0.9 V. The function bench's worst residue error is 0.84 mV
-at tt, 4.64 mV at ss and 2.39 mV at ff, all with the tt trim code 57. Only tt is bound by
-function_typical. At ss and ff the stage_gain search picks that corner's own code.
+The drawn blocks' own configurations pass DRC, LVS and extraction, and their rows hold on the
+extracted netlists: amp_linearity 0.107, 0.163 and 0.070 (`signoff sim signoff/residue_amp.toml
+amp_dc`) and bias_startup 0 us at every corner (`signoff sim signoff/bias_gen.toml startup`). The
+amplifier measures 39.3 x 50.3 um and the bias generator 124 x 197 um.
 
-sleep_current has 4.5% of margin. The power-down current has not been broken down by block yet. The
-CDAC switch drivers' 0.15 um pfets are the likely main part (see `doc/cdac_design.md`).
-
-bias_startup reads 0 because the bias current follows vdd during the 10 us ramp and is already within
-1% of its final value when the ramp ends. That run took 1122 s of wall time on 8 cores. The check of `.ci/run` on a clean clone, with an empty HOME, took 939 s in all, 924 s of it for `signoff run`, and ended SIGNOFF OPEN.
-
-Open items are listed in `signoff/pending`: the wake-up row at ss, and the parts that are not built
-yet (the real-number model, the logic bench and reset test, the sequencer's flow, the layouts of the
-amplifier and the bias, three of the four planted faults, and the datasheet).
+- Wake-up at ss is 205 ns, 5 ns over. The residue settles one edge after ready, and the tail is the
+  bias generator's common-mode loop, which slews vbp from vdd at wake-up and then settles with a
+  time constant of about 28 ns. Eleven attempts are recorded in `doc/design_failures.md`.
+- The amplifier's input-referred offset has a sigma of 7.7 mV over 30 samples, against the 7 mV
+  3-sigma that the redundancy leaves after the sub-ADC. The amplifier needs larger devices, wider
+  loads or an offset trim (`doc/amp_design.md`).
+- Every comparator threshold in the stage sits outward of nominal, by up to 9.6 mV at tt. The cause
+  is not removed yet (`doc/sub_adc_design.md`).
+- The function bench's residue error follows the input, about 0.13% of Vin at tt, and is largest at
+  full scale. At ss and ff the error is 4.99 and 3.92 mV with the tt code, which only
+  function_corners judges there.
+- The output common mode is 0.870 to 0.872 V at tt, 0.845 to 0.851 V at ss and 0.872 to 0.873 V at
+  ff, against (vrefp + vrefn)/2 = 0.9 V.
+- The trim rows hold at the locked corners by a few hundredths of a percent and miss at the crossings
+  of transistors with passives (`doc/crossings.md`).
 
 ## Sign-off and tests
 

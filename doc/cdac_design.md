@@ -53,9 +53,10 @@ The metal3 plate of every trim cell faces the top plate (c1 on top) and the capm
 | Cbp0 to Cbp6 | 0.67 fF per cell, top to vss | metal3 plate to substrate, 0.13 fF of area and 0.54 fF of fringe for an isolated 3 x 3 um cell |
 | Cwb0 to Cwb6 | 0.1 fF per cell, bottom node to vss | via stack and strap from the capm plate to the switch |
 | Cwt | 5 fF, top to vss | route from the trim array to the CDAC top plate |
-| Cpad | 11 cells, top to vss | pad, metal3 plate on vss so that its substrate capacitance is shorted |
+| Cpad | 10 cells, top to vss | pad, metal3 plate on vss so that its substrate capacitance is shorted |
+| Cpart | two chains of three cells in series, top to vss | two thirds of a cell of pad that follows the MIM corner |
 
-The generator can also draw a half cell (two cells in series with an always-off minimum nfet on the middle node, which gives the node a DC level). The present pad of 11 whole cells does not use it.
+The partial cells are chains of cells in series, with an always-off minimum nfet on each middle node, which gives the node a DC level like an off trim bit, and one metal3 plate load on each middle node.
 
 We set the pad from x = Ct / C0, taken from the end points of the attenuation table as x = (att(0) / att(127) - 1) / 127. The step row holds while x / (1 + x) at code 0 is at most 0.4% and the span row while x is at least 0.003937. Bit 0 carries a slightly larger residual than the other bits, so the largest step is a little under x / (1 + x), and the step row closes near x = 0.00402 instead of 0.004016. Each cell of pad moves x by about -0.44%.
 
@@ -195,3 +196,8 @@ Other rows were rerun at ss on the new arrays with the stale code 57 (`signoff s
 - The unused ports phi1_b and phi2 of `cdac_slice`, trk_b of `top_switch`, and the phase generator's
   outputs phi1e_b, phi1_b and phi2 with their buffers were removed. The phase generator's ports are
   vdd vss clk run phi1e phi1 phi2_b lat.
+
+## Pad after the amplifier was drawn
+
+With the extracted amplifier on the top plates, trim_span at ff fell to 19.996% with the 11-cell pad. The pad is now 10 whole cells and two chains of three cells in series, 10 and two thirds cells, which raises x by about 0.13%. The trim testbench then gives a step of 0.3961, 0.3997 and 0.3916% and a span of 20.176, 20.320 and 20.008% at tt, ss and ff (`signoff sim signoff/hinres.toml trim`, schematic arrays, extracted amplifier and bias). Both rows hold by less than 0.1% of their limits, and one chain of three cells alone moved x the wrong way, because it adds to C0 where the two chains replace a whole cell.
+

@@ -106,3 +106,25 @@ during the wake-up count only. Both add a mode to the bias generator, and neithe
   the solution moved the ratio by enough to show as a step. With the follower tail back at 24 units
   the same run gave 0.392, and with the 48-unit tail and tight tolerances 0.3919.
 - Fix: `benches/trim.sp` sets reltol = 1e-6, vntol = 1 nV and abstol = 1 fA.
+
+## Comparators latched through power-down
+
+- Seen: with lat taken from track_early through inv_12, the sleep bench at ff read 1.52 uA against
+  1 uA.
+- Cause: with the clock gated, track_early sat low, so lat stayed high and every comparator stayed
+  latched. Each then leaks about 0.2 uA at ff, 85 C through its off 0.15 um pfets (the reset devices
+  M9 to M12 and one latch pfet).
+- Fix: track_early is an a21oi_4 with run on its second input, so the gated stage waits in track with
+  lat low. The same run then read 0.012 uA. A nor2_8 that gated lat itself was tried first and left
+  lat 0.79 ns behind phi1e at ss, so it was not kept.
+
+## Bias start-up slower once extracted
+
+- Seen: the wake bench at ss on the extracted bias generator gave 265 ns, and vbp stayed at vdd until
+  about 70 ns after pd fell, where the schematic had moved it within 45 ns.
+- Cause: the start-up node su carries 29 fF of extracted wiring, and its pull-up M7 (0.42/10 um)
+  gives about 1 uA at ss, so su took tens of ns to turn the start-up device M9 on.
+- Fix: M7 is 0.42/4 um. In hand runs of the same deck at ss, the amplifier output appeared two
+  periods earlier and the residue was settled 40 ns sooner. A 2 um M7 gained nothing more, because
+  the common-mode loop's tail then sets the figure. M8 still overpowers M7 by more than ten times once
+  the core runs.
