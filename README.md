@@ -53,17 +53,17 @@ previous conversion's decision. The residue amplifier and the bias generator are
 The figures come from `signoff sim signoff/hinres.toml BENCH --corner C` runs of this design on the
 development machine, every bench at tt, ss and ff, with the residue amplifier and the bias generator
 extracted from their layouts and every other block on its schematic netlist ("mixed" below). The rows
-marked extracted simulate only the two drawn blocks. The trim rows were run again after the trim
-pad went from 11 cells to 10 and two thirds, and the comparator offset rows after the comparator's
-testbench took its new up and down outputs. trim_step_mismatch is from the run before the pad
-change. CI repeats the whole run of every configuration at
-every landing and prints its own table.
+marked extracted simulate only the two drawn blocks. That run had a trim pad of 11 cells. The pad is now
+10 and two thirds cells (0.13% more gain), and only the trim rows and stage_gain at tt were run again
+after that change. The comparator offset rows were run again after its testbench took the comparator's
+new up and down outputs. CI repeats the whole run of every configuration at every landing and prints its
+own table.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
 | amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.107 | 0.163 | 0.070 | extracted | met |
 | amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.107 | | | extracted | met |
-| stage_gain_error (%) | <= 0.39 | 0.093 (code 38) | 0.093 (code 26) | 0.122 (code 45) | mixed | met |
+| stage_gain_error (%) | <= 0.39 | 0.168 (code 38) | 0.093 (code 26) | 0.122 (code 45) | mixed | met |
 | settling (mV at 8 ns) | <= 0.3 | 0.077 | 0.135 | 0.019 | mixed | met |
 | comparator_offset, sigma of 30 (mV) | <= 10 | 4.76 | | | schematic | met |
 | wake_up (ns) | <= 200 | 165.5 | 205 | 165.4 | mixed | open at ss |

@@ -150,13 +150,13 @@ Every nfet row lies between two vss tap strips of one ring, with its gate buses 
 
 ![layout](residue_amp_layout.png)
 
-The picture is made by `klayout -zz -rd GDS=build/layout/residue_amp.gds -rd PNG=doc/residue_amp_layout.png -r layout/picture.py`.
+The picture is made by `$PYTHON_EXE layout/picture.py build/layout/residue_amp.gds doc/residue_amp_layout.png`.
 
-`signoff run signoff/residue_amp.toml` passes drc (KLayout's deck and Magic's full rules), lvs (15 devices and 8 ports), pex and the planted fault `tests/faults/rs_contact.patch`, which drops the tab and via between R_S and the s1 bus and fails lvs. The row amp_linearity is met at every corner on the extracted amplifier but stays open (`signoff/pending`): the amp_dc bench also holds bias_gen, which has no layout yet, and signoff counts a row of kind analog only when every block of its bench is extracted. Once bias_gen is drawn, its `layout` key in `signoff/residue_amp.toml` closes it.
+`signoff run signoff/residue_amp.toml` passes drc (KLayout's deck and Magic's full rules), lvs (15 devices and 8 ports), pex and the planted fault `tests/faults/rs_contact.patch`, which drops the tab and via between R_S and the s1 bus and fails lvs. The amp_dc bench also holds bias_gen, and signoff counts a row of kind analog only when every block of its bench is extracted, so `signoff/residue_amp.toml` lists bias_gen with its layout too.
 
 ## Extracted amplifier
 
-`signoff/hinres.toml` gives residue_amp its `layout` key, so every whole-stage row simulates the extracted amplifier (bias_gen is still its schematic). The figures, from `signoff sim signoff/hinres.toml amp_dc amp_loop --corner tt,ss,ff --samples 0`, with `--schematic` for the schematic column:
+`signoff/hinres.toml` gives residue_amp its `layout` key, so every whole-stage row simulates the extracted amplifier. The figures of this section were taken while bias_gen was still its schematic. The figures, from `signoff sim signoff/hinres.toml amp_dc amp_loop --corner tt,ss,ff --samples 0`, with `--schematic` for the schematic column:
 
 | figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|

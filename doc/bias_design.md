@@ -49,9 +49,7 @@ The layout measures 124 x 197 um (bias_gen.area_um2 = 24455) with 691 fF of extr
 
 ## Sign-off
 
-`signoff/bias_gen.toml` (kind analog) includes the locked `signoff/bias_gen.limits.toml`, lists bias_gen with its layout and residue_amp with none, and holds the startup testbench. `signoff run signoff/bias_gen.toml` passes drc, lvs and pex, and settle_us is 0 us at tt, ss and ff on the extracted bias. The row bias_startup is still reported as met on the schematic, because residue_amp, which loads the bias in the startup testbench, has no layout yet.
-
-In `signoff/hinres.toml` bias_gen has its `layout` key, so every whole-stage row simulates the extracted bias. The extraction keeps net names but not device names, so RT1 and RT2 become unnamed res_high_po_5p73 devices between vbp and vbpo and between vfb and vcmi. `benches/amp_loop.sp` therefore no longer opens them. Each lies across its probe source, so it draws only that source's current under voltage injection and carries none under current injection. On the schematic at tt, the bench gives 66.261 deg for the common-mode loop with and without the `alter` lines.
+`signoff/bias_gen.toml` (kind analog) includes the locked `signoff/bias_gen.limits.toml`, lists bias_gen and residue_amp with their layouts, and holds the startup testbench. `signoff run signoff/bias_gen.toml` passes drc, lvs and pex, and settle_us is 0 us at tt, ss and ff on the extracted bias. In `signoff/hinres.toml` bias_gen has its `layout` key, so every whole-stage row simulates the extracted bias. The extraction keeps net names but not device names, so RT1 and RT2 become unnamed res_high_po_5p73 devices between vbp and vbpo and between vfb and vcmi. `benches/amp_loop.sp` therefore no longer opens them. Each lies across its probe source, so it draws only that source's current under voltage injection and carries none under current injection. On the schematic at tt, the bench gives 66.261 deg for the common-mode loop with and without the `alter` lines.
 
 ## Results
 

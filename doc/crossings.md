@@ -29,12 +29,14 @@ All figures come from one `make crossings` run of this design, with the residue 
 | output_common_mode (<= 100 mV) | 47.9 | 70.7 | 19.5 | 73.5 | 18.2 |
 | phi2_delay (<= 2.0 ns) | 1.65 | 1.19 | 0.97 | 1.71 | 1.02 |
 | aperture_skew (<= 0.1 ns) | 0.028 | 0.022 | 0.014 | 0.068 | 0.010 |
+| wake_up (<= 200 ns) | **205** | 165.5 | 165.4 | 165.7 | 185 |
 
-Bold figures miss their row, and a percentage in parentheses is the margin to a limit within 2%. The trim runs used the 11-cell pad of the run before the last re-centring. The ss_low_rc trim run did not finish within its 10 minute time-out while the machine was loaded, so it gave no figure. The thresholds testbench was not run at the crossings, and the wake testbench's figures are not in this table.
+Bold figures miss their row, and a percentage in parentheses is the margin to a limit within 2%. The trim runs used the 11-cell pad of the run before the last re-centring. The ss_low_rc trim run did not finish within its 10 minute time-out while the machine was loaded, so it gave no figure. The thresholds testbench was not run at the crossings.
 
 ## What failed
 
 - Settling at ss_hot is 0.360 mV against 0.3 mV, and 0.241 mV at ff_high_rc. Both crossings have hot, high-resistance loads, so the output pole R_L C_L is the slowest of all. It is not mended yet and stays in `signoff/pending` (crossing_settling_ss_hot).
 - trim_step is 0.4005% at ff_high_rc. The window of x = Ct/C0 is about 2% wide, and the capacitance that does not follow the MIM corner moves x by more than that between ff_high_rc and ss_low_rc (`doc/cdac_design.md`). The pad now sits at 10 and two thirds cells, which raises x by about 0.13% and makes the ff_high_rc step worse. It stays in `signoff/pending` (crossing_trim).
+- wake_up is 205 ns at ss_hot, the same miss as at ss, and 185 ns at ff_high_rc, where the residue settles one edge after ready. It stays in `signoff/pending` with the ss row.
 - The common-mode loop margin at ff_cold, 61.2 deg, is within 2% of its 60 deg row.
 - Every other figure holds with margin. None of these crossings is a row of the project's configuration yet, because res and cap move only with a corner, so `at` cannot express them.
