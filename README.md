@@ -126,6 +126,17 @@ make crossings  # each block's shortest bench at the crossed corners, outside CI
 `.ci/run` installs what it needs and calls `make test`. The tools come from the machine image:
 ngspice 45, xschem 3.4, Magic, Netgen, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 
+The last `.ci/run` on a clean clone with an empty HOME took 41.7 minutes on 8 cores, over the
+30 minute aim: 20 s for `signoff/bias_gen.toml`, 2409 s for `signoff/hinres.toml` and 52 s for
+`signoff/residue_amp.toml`. Other runs shared the machine for part of that time. The longest chains
+are the thresholds bench (five halvings, each two transients of eight conversions) and the trim
+bench, whose capacitor arrays are now one instance per MIM cell. That run ended with the faults
+check failing, because the short feedback length fault still patched the generated bias schematic.
+The patch was redrawn for the hand-drawn schematic and both layouts. Afterwards it was checked by
+hand only: it applies, both layouts build, and `signoff sim signoff/hinres.toml amp_dc --corner ss,tt`
+on the patched copy misses amp_linearity with 9.70 at ss. The faults check itself first reruns the
+whole specification, which did not fit the remaining time, so it was not run again.
+
 | configuration | kind | what it holds |
 |---|---|---|
 | `signoff/hinres.toml` | models | every row of the stage, with the amplifier and the bias extracted |
