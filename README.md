@@ -50,20 +50,17 @@ previous conversion's decision. The residue amplifier and the bias generator are
 
 ## Results
 
-The figures come from `signoff sim signoff/hinres.toml BENCH --corner C` runs of this design on the
-development machine, every bench at tt, ss and ff, with the residue amplifier and the bias generator
-extracted from their layouts and every other block on its schematic netlist ("mixed" below). The rows
-marked extracted simulate only the two drawn blocks. That run had a trim pad of 11 cells. The pad is now
-10 and two thirds cells (0.13% more gain), and only the trim rows and stage_gain at tt were run again
-after that change. The comparator offset rows were run again after its testbench took the comparator's
-new up and down outputs. CI repeats the whole run of every configuration at every landing and prints its
-own table.
+The figures come from the last `.ci/run` on a clean clone, which ran `signoff run` on every
+configuration of this design, with the residue amplifier and the bias generator extracted from their
+layouts and every other block on its schematic netlist ("mixed" below). The rows marked extracted
+simulate only the two drawn blocks. That run differs from this commit only in the planted fault (see
+below). CI repeats the whole run at every landing and prints its own table.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
 | amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.107 | 0.163 | 0.070 | extracted | met |
 | amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.107 | | | extracted | met |
-| stage_gain_error (%) | <= 0.39 | 0.168 (code 38) | 0.093 (code 26) | 0.122 (code 45) | mixed | met |
+| stage_gain_error (%) | <= 0.39 | 0.168 (code 38) | 0.008 (code 26) | 0.151 (code 46) | mixed | met |
 | settling (mV at 8 ns) | <= 0.3 | 0.077 | 0.135 | 0.019 | mixed | met |
 | comparator_offset, sigma of 30 (mV) | <= 10 | 4.76 | | | schematic | met |
 | wake_up (ns) | <= 200 | 165.5 | 205 | 165.4 | mixed | open at ss |
@@ -71,7 +68,7 @@ own table.
 | sleep_current (uA) | <= 1 at ff | | | 0.012 | mixed | met |
 | trim_step (%) | <= 0.4 | 0.3961 | 0.3997 | 0.3916 | schematic | met |
 | trim_span (%) | >= 20 | 20.176 | 20.320 | 20.008 | schematic | met |
-| function_typical (mV) | <= 2.3 at tt | 1.19 | | | mixed | met |
+| function_typical (mV) | <= 2.3 at tt | 1.27 | | | mixed | met |
 | function_corners (conversions) | 0 | 0 | 0 | 0 | mixed | met |
 | amp_stability (deg) | >= 60 | 90.7 | 88.7 | 92.4 | extracted | met |
 | bias_startup (us) | <= 5 | 0 | 0 | 0 | extracted | met |
@@ -82,7 +79,7 @@ own table.
 | comparator_offset_budget, own row, sigma (mV) | <= 6 | 4.76 | | | schematic | met |
 | phi2_delay, own row (ns) | <= 2.0 | 1.24 | 1.71 | 1.02 | mixed | met |
 | aperture_skew, own row (ns) | <= 0.1 | 0.010 | 0.067 | 0.010 | mixed | met |
-| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3966 worst | | | schematic | met, 11-cell pad |
+| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3971 worst | | | schematic | met |
 | amp_linearity_mismatch, own row, 30 samples (1/V^2) | <= 4 | 0.819 worst | | | extracted | met |
 | amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 25.6 | | | extracted | open |
 | model_agreement, model_sndr (stretch) | <= 2 mV, >= 50 dB | | | | | model not built |
@@ -103,7 +100,7 @@ amplifier measures 39.3 x 50.3 um and the bias generator 124 x 197 um.
 - Every comparator threshold in the stage sits outward of nominal, by up to 9.6 mV at tt. The cause
   is not removed yet (`doc/sub_adc_design.md`).
 - The function bench's residue error follows the input, about 0.13% of Vin at tt, and is largest at
-  full scale. At ss and ff the error is 4.99 and 3.92 mV with the tt code, which only
+  full scale. At ss and ff the error is 4.91 and 3.99 mV with the tt code, which only
   function_corners judges there.
 - The output common mode is 0.870 to 0.872 V at tt, 0.845 to 0.851 V at ss and 0.872 to 0.873 V at
   ff, against (vrefp + vrefn)/2 = 0.9 V.
