@@ -2,7 +2,7 @@ import os
 import subprocess
 import sys
 
-from waveform import WaveformError, crossings, load, sample
+from waveform import WaveformError, command_environment, crossings, load, sample
 
 TARGET_GAIN = 4.0
 CODES = 128
@@ -100,12 +100,8 @@ def simulate(code, folder, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("stage_gain needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST", file=sys.stderr)
-        return 1
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
+        folder, vdd = command_environment("stage_gain")
         code, gains = search(lambda code: simulate(code, folder, vdd))
     except WaveformError as error:
         print(f"stage gain measurement failed: {error}", file=sys.stderr)

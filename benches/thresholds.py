@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from waveform import WaveformError, crossings, load, sample
+from waveform import WaveformError, command_environment, crossings, load, sample
 
 COMPARATORS = 7
 BRACKET_V = 0.016  # either side of the nominal threshold
@@ -132,10 +132,12 @@ def simulate(step, points, folder, vdd):
                                        stderr=subprocess.STDOUT), log, name, tests)
     found, vrefs = {}, []
     columns = ["time", "clk", "vrefp", "vrefn"] + [f"d{k}" for k in range(1, COMPARATORS + 1)]
+    codes = {}
     for side, (process, log, name, tests) in runs.items():
-        code = process.wait()
+        codes[side] = process.wait()
         log.close()
-        if code != 0:
+    for side, (process, log, name, tests) in runs.items():
+        if codes[side] != 0:
             raise WaveformError(f"ngspice failed at step {step}, {side}")
         decided, vref = decisions(load(name + ".txt", columns), vdd, tests)
         found.update(decided)
@@ -144,12 +146,8 @@ def simulate(step, points, folder, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("thresholds needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST", file=sys.stderr)
-        return 1
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
+        folder, vdd = command_environment("thresholds")
         thresholds, errors, vref = search(lambda step, points: simulate(step, points, folder, vdd))
     except WaveformError as error:
         print(f"threshold measurement failed: {error}", file=sys.stderr)

@@ -67,6 +67,14 @@ def sample(time, value, at):
     return np.interp(at, time, value)
 
 
+def command_environment(bench):
+    """The run folder and supply of a command bench, from the variables that signoff sets."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        raise WaveformError(f"{bench} needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    return folder, float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
 def report(record, columns, measure, what):
     """Run a measurement on a record in $SIGNOFF_DIR and print its figures; 1 when it gives no value."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
