@@ -57,26 +57,40 @@ def secant_gain(wave, vdd):
 
 
 def search(measure):
-    """Trim code whose gain is nearest TARGET_GAIN; gain falls as the code rises."""
+    """Trim code whose gain is nearest TARGET_GAIN; gain falls as the code rises.
+
+    measure runs a list of codes side by side and returns their gains. Each round guesses the code
+    from 1/G, which is close to linear in the code for a shunt trim, and runs the two codes either
+    side of the guess, so the bracket usually closes in one round after the end points."""
     gains = {}
 
-    def gain(code):
-        if code not in gains:
-            gains[code] = measure(code)
-        return gains[code]
+    def run(codes):
+        wanted = sorted(code for code in set(codes) if code not in gains)
+        if not wanted:
+            return
+        found = measure(wanted)
+        if sorted(found) != wanted:
+            raise WaveformError(f"codes {wanted} were run but {sorted(found)} came back")
+        gains.update(found)
 
     low, high = 0, CODES - 1
-    if gain(low) <= TARGET_GAIN:
+    run([low, high])
+    if gains[low] <= TARGET_GAIN:
         return low, gains
-    if gain(high) >= TARGET_GAIN:
+    if gains[high] >= TARGET_GAIN:
         return high, gains
     while high - low > 1:
-        middle = (low + high) // 2
-        if gain(middle) > TARGET_GAIN:
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda code: abs(gain(code) / TARGET_GAIN - 1))
+        inverse_low, inverse_high = 1 / gains[low], 1 / gains[high]
+        guess = low + (high - low) * (1 / TARGET_GAIN - inverse_low) / (inverse_high - inverse_low)
+        below = min(max(int(guess), low + 1), high - 1)
+        candidates = [code for code in (below, below + 1) if low < code < high]
+        run(candidates)
+        for code in candidates:
+            if gains[code] > TARGET_GAIN:
+                low = max(low, code)
+            else:
+                high = min(high, code)
+    best = min((low, high), key=lambda code: abs(gains[code] / TARGET_GAIN - 1))
     return best, gains
 
 
@@ -84,25 +98,35 @@ def error_pct(gain):
     return 100 * abs(gain / TARGET_GAIN - 1)
 
 
-def simulate(code, folder, vdd):
+def simulate(codes, folder, vdd):
+    """One ngspice process for each code, run side by side."""
     root = os.getcwd()
-    record = os.path.join(folder, f"gain_{code}.txt")
-    deck = os.path.join(folder, f"gain_{code}.sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                 root=root, record=record, low_half=VIN_LOW / 2, low_neg=-VIN_LOW / 2,
-                                 high_half=VIN_HIGH / 2, high_neg=-VIN_HIGH / 2))
-    with open(os.path.join(folder, f"gain_{code}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise WaveformError(f"ngspice failed at trim code {code}")
-    return secant_gain(load(record, COLUMNS), vdd)
+    runs = {}
+    for code in codes:
+        record = os.path.join(folder, f"gain_{code}.txt")
+        deck = os.path.join(folder, f"gain_{code}.sp")
+        with open(deck, "w") as handle:
+            handle.write(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
+                                     netlist=os.environ["SIGNOFF_NETLIST"], root=root, record=record,
+                                     low_half=VIN_LOW / 2, low_neg=-VIN_LOW / 2,
+                                     high_half=VIN_HIGH / 2, high_neg=-VIN_HIGH / 2))
+        log = open(os.path.join(folder, f"gain_{code}.log"), "w")
+        runs[code] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT),
+                      log, record)
+    status = {}
+    for code, (process, log, record) in runs.items():
+        status[code] = process.wait()
+        log.close()
+    failed = [code for code, value in status.items() if value != 0]
+    if failed:
+        raise WaveformError(f"ngspice failed at trim code {', '.join(map(str, failed))}")
+    return {code: secant_gain(load(record, COLUMNS), vdd) for code, (process, log, record) in runs.items()}
 
 
 def main():
     try:
         folder, vdd = command_environment("stage_gain")
-        code, gains = search(lambda code: simulate(code, folder, vdd))
+        code, gains = search(lambda codes: simulate(codes, folder, vdd))
     except WaveformError as error:
         print(f"stage gain measurement failed: {error}", file=sys.stderr)
         return 1

@@ -13,17 +13,58 @@ def gain_curve(at_zero, at_end):
     return lambda code: at_zero / (1 + x * code)
 
 
+def straight_curve(at_zero, at_end):
+    """A gain that falls linearly with the code, which the 1/G guess does not fit."""
+    return lambda code: at_zero + (at_end - at_zero) * code / 127
+
+
+def rounds(curve):
+    """A measure that counts its calls, each call one round of runs side by side."""
+    calls = []
+
+    def measure(codes):
+        calls.append(list(codes))
+        return {code: curve(code) for code in codes}
+    return measure, calls
+
+
+def nearest(curve):
+    return min(range(128), key=lambda code: abs(curve(code) / 4 - 1))
+
+
 def test_search_finds_the_nearest_code():
     curve = gain_curve(5.0, 3.3)
-    code, gains = stage_gain.search(curve)
-    best = min(range(128), key=lambda k: abs(curve(k) - 4))
-    assert code == best
-    assert len(gains) <= 10
+    measure, calls = rounds(curve)
+    code, gains = stage_gain.search(measure)
+    assert code == nearest(curve)
+    assert len(calls) <= 3
+    assert len(gains) <= 4
+
+
+def test_search_off_the_guess():
+    for curve in (straight_curve(5.0, 3.3), straight_curve(4.9, 3.95), straight_curve(6.2, 3.1)):
+        code, gains = stage_gain.search(rounds(curve)[0])
+        assert code == nearest(curve)
+
+
+def test_search_takes_either_neighbour():
+    sides = set()
+    for step in range(40):
+        curve = gain_curve(4.6 + 0.01 * step, 3.1)
+        code = stage_gain.search(rounds(curve)[0])[0]
+        assert code == nearest(curve)
+        sides.add(curve(code) > 4)
+    assert sides == {True, False}
 
 
 def test_search_at_either_end():
-    assert stage_gain.search(gain_curve(3.9, 3.0))[0] == 0
-    assert stage_gain.search(gain_curve(6.0, 4.2))[0] == 127
+    assert stage_gain.search(rounds(gain_curve(3.9, 3.0))[0])[0] == 0
+    assert stage_gain.search(rounds(gain_curve(6.0, 4.2))[0])[0] == 127
+
+
+def test_search_refuses_missing_codes():
+    with pytest.raises(WaveformError):
+        stage_gain.search(lambda codes: {code: 4.5 for code in codes[:-1]})
 
 
 def test_error_pct():
