@@ -2,9 +2,10 @@
 # Run by `make layout` in build/layout/; writes residue_amp.gds there. Sizes and their reasons:
 # doc/amp_design.md. Lengths in um; x = 0 is the centre line and the layout is mirror-symmetric
 # about it. Rows from the top: M7/M8 in an n-well with a vdd ring, the resistors, M1/M2 (with
-# M9/M10 at the ends), M3/M4, and M5/M6 in two rows, inside one vss tap ring. Each row has its
-# gate buses (metal2) above it and its drain buses below it; metal3 trunks outside the rows join
-# the buses of one net, the m-side nets on the left and the p-side nets on the right.
+# M9/M10 at the ends), M3/M4, and M5/M6 in two rows, inside one vss tap ring, and CS1/CS2 below
+# the ring. Each row has its gate buses (metal2) above it and its drain buses below it; metal3
+# trunks outside the rows join the buses of one net, the m-side nets on the left and the p-side
+# nets on the right.
 
 drc off
 snap internal
@@ -17,6 +18,7 @@ proc r {layer x1 y1 x2 y2} {
 }
 proc via1 {x y} { r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
 proc via2 {x y} { r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
+proc via3 {x y} { r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
 # A tap strip (kind p: ptap to vss, n: ntap to vdd) from (x1, y1) to (x2, y2), 0.5 wide, its
 # contacts stopping `inset` short of its ends (0.5 where it meets the ring's sides)
@@ -222,6 +224,32 @@ set y [row p $y [list $D $B $A $B $A $A $B $A $B $D] {gxp gxm} {outn outp}]
 set pend $y
 tap p [expr {-$XR - 0.25}] $pend [expr {-$XR + 0.25}] $ptop
 tap p [expr {$XR - 0.25}] $pend [expr {$XR + 0.25}] $ptop
+
+# Row C: CS1 (bottom plate s1) on the left and CS2 (bottom plate s2) mirrored on the right, below
+# the ring. Each top plate reaches the far trunk on a metal4 rail, CS1's above the pair and CS2's
+# below it, so that the rails never cross. The generator's bottom-plate strip on metal4 stays unused
+set yc [expr {$pend - 7.55}]
+set ya [expr {$yc + 6.0}]
+set yb [expr {$yc - 6.0}]
+set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10 l 10 guard 0]
+load residue_amp
+foreach {x flip} {-7 0 7 1} {
+    box values 0 0 0 0
+    getcell $mim child 0 0 parent [format %.3fum $x] [format %.3fum $yc]
+    if {$flip} { sideways }
+}
+# bottom plates to their own trunks
+r m3 [expr {$TRUNK(s1) - 0.2}] [expr {$yc - 1.0}] -12.8 [expr {$yc + 1.0}]
+r m3 12.8 [expr {$yc - 1.0}] [expr {$TRUNK(s2) + 0.2}] [expr {$yc + 1.0}]
+lappend TY(s1) $yb
+lappend TY(s2) $yc
+# top plates across to the other trunk
+r m4 -8.0 [expr {$yc + 4.0}] -6.0 [expr {$ya + 0.3}]
+r m4 -8.0 [expr {$ya - 0.3}] [expr {$TRUNK(s2) + 0.3}] [expr {$ya + 0.3}]
+via3 $TRUNK(s2) $ya
+r m4 6.0 [expr {$yb - 0.3}] 8.0 [expr {$yc - 4.0}]
+r m4 [expr {$TRUNK(s1) - 0.3}] [expr {$yb - 0.3}] 8.0 [expr {$yb + 0.3}]
+via3 $TRUNK(s1) $yb
 
 # BUSES AND TRUNKS
 foreach key [array names BUS] {

@@ -263,6 +263,12 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -330 0 1 {name=l23 sig_type=std_logic lab=vss}
+N -30 -400 -30 -350 {}
+N 30 -400 30 -350 {}
+N -30 -430 -30 -400 {}
+N 30 -430 30 -400 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 1 0 {name=CS1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -430 3 0 {name=CS2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {M7, M8: 48/1, 8 fingers} -110 -745 0 0 0.25 0.25 {}
 T {about 180 uA; 1 um long against CLM,} -110 -725 0 0 0.2 0.2 {}
 T {so the replica current ratio holds} -110 -710 0 0 0.2 0.2 {}
@@ -273,6 +279,9 @@ T {moderate inversion,} -110 -462 0 0 0.2 0.2 {}
 T {small input capacitance} -110 -449 0 0 0.2 0.2 {}
 T {R_S: 1.41/5.8, sets the gain} -110 -322 0 0 0.25 0.25 {}
 T {A close to 2 K R_L / R_S} -110 -305 0 0 0.2 0.2 {}
+T {CS1, CS2: MIM 10/10} 45 -412 0 0 0.25 0.25 {}
+T {0.41 pF across R_S, its} 45 -394 0 0 0.2 0.2 {}
+T {zero near R_L C_L} 45 -380 0 0 0.2 0.2 {}
 T {M3, M4: 21.6/0.4, 8 fingers} -110 -270 0 0 0.25 0.25 {}
 T {local feedback: L sets the loop gain} -110 -250 0 0 0.2 0.2 {}
 T {g_m3 (r_O3 || R_S/2) and so the cubic} -110 -235 0 0 0.2 0.2 {}

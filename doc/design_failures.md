@@ -128,3 +128,51 @@ during the wake-up count only. Both add a mode to the bias generator, and neithe
   periods earlier and the residue was settled 40 ns sooner. A 2 um M7 gained nothing more, because
   the common-mode loop's tail then sets the figure. M8 still overpowers M7 by more than ten times once
   the core runs.
+
+## Residue settling missed at the hot high-resistance crossings
+
+- Seen: `make crossings` gave a settle error of 0.360 mV at ss_hot (ss, 1.7 V, 85 C, high res and
+  cap) and 0.241 mV at ff_high_rc against 0.3 mV, with the amplifier extracted. A repeat with
+  `signoff sim crossings/hinres.toml settle --corner ss_hot` gave 0.361 mV.
+- Cause: the amplifier's output pole. The error fell by 2.5 times per ns, a 1.08 ns time constant,
+  of which R_L C_L is about 0.75 ns and the stage-1 poles the rest. R_L is hot and high there, and
+  it cannot be lowered without moving the output common mode and the replica's 32 load units.
+- Fix: CS1 and CS2, two 10/10 um MIM capacitors, put 0.41 pF across R_S, whose zero cancels most
+  of the output pole. The settle bench with the extracted amplifier then gives 0.0269 mV at ss_hot,
+  0.0231 mV at ff_high_rc and 0.0094, 0.0077 and 0.0061 mV at tt, ss and ff. The local loop's
+  phase margin falls from about 90 deg to 73.5 deg at ss. `doc/amp_design.md` (Output settling)
+  gives the choice of C_S and the other corners.
+
+The value was chosen with hand runs of the extracted amplifier alone (a 60 mV step, ideal C_S), and
+the landed pair was checked with the settle bench.
+
+| attempt | change | error at 8 ns, ss_hot (mV) | error at 8 ns, ff_high_rc (mV) | kept |
+|---|---|---|---|---|
+| 1 | C_S 0.30 pF, hand run | 0.156 (0.471 without) | 0.113 (0.349 without) | no, a smaller margin than 2 |
+| 2 | C_S 0.45 pF, hand run | 0.050 | 0.031 | led to 3 |
+| 3 | CS1, CS2 10/10 um (0.41 pF), settle bench, extracted | 0.0269 | 0.0231 | yes |
+
+## Amplifier offset out of reach
+
+- Seen: amp_offset reads 26.6 mV at 3 sigma against 7 mV (sigma 8.88 mV, 30 samples at tt,
+  extracted amplifier, `signoff sim signoff/hinres.toml amp_dc --corner tt --samples 30 -j 1`). The
+  landed schematic gives a sigma of 9.06 mV over 10 samples.
+- Cause: every matched pair of the amplifier gives a few mV at the input, and no single pair
+  dominates (`doc/amp_design.md`, Amplifier mismatch).
+- Fix: none within this amplifier. The attempts below were 10-sample runs on scratch copies, with
+  the replica's fingers in the bias generator changed with the amplifier,
+  `signoff sim signoff/hinres.toml amp_dc --corner tt --samples 10 --schematic -j 1`. None was kept,
+  and the row stays open. The costs of each are in `doc/amp_design.md`.
+
+| attempt | change | 3 sigma (mV) | gain | why dropped |
+|---|---|---|---|---|
+| 0 | landed schematic, for reference | 27.2 | 5.01 | |
+| 1 | M1/M2 4/0.6 um fingers, four times the area | 24.7 | 4.96 | 1 mV less sigma for 24 fF more on each top plate |
+| 2 | R_L 2.82/10, four times the area | 25.3 | 4.52 | little gain in offset, gain and current moved by 10% |
+| 3 | 1 and 2, and M5/M6 4/0.6 um fingers | 15.0 | 6.99 | still twice the limit, gain off by 40%, step error 2.3 mV at ss_hot |
+| 4 | 3, and M3/M4 5.4/0.8 um, M7/M8 12/2 um fingers | 14.2 | 4.74 | still twice the limit, step error 60 times larger |
+| 5 | M5/M6 4/0.6 um fingers alone, R_S 1.41/9.7 | 23.8 | 5.69 | \|beta/alpha\| 6.0 at tt, the cubic terms no longer cancel |
+
+Four times the area everywhere halves sigma, so the limit would need about sixteen times the area of
+every matched device, about 140 fF on each top plate from the input pair alone. The path left is an
+offset trim, which the stage has no pins for.
