@@ -147,8 +147,9 @@ a part not yet built stands in ``signoff/pending``.
        than 4 mV outward of +-75 and +-150 mV still took the lower code, and no testbench measured
        comparators 1 to 3 and 5 to 7 in the stage.
      - Risks function_corners and the sub-ADC budget
-     - The thresholds testbench bisects all fourteen thresholds, rising and falling, in the stage. The
-       outward shift is not removed yet (see ``doc/sub_adc_design.md``).
+     - The thresholds testbench bisects all fourteen thresholds, rising and falling, in the stage. Most
+       of the shift was the input pins' kick at lat, and the inp and inn dummies are now 4.8 um; a
+       smaller outward shift remains (see ``doc/sub_adc_design.md``).
      - The project's rows subadc_threshold (10 mV) and comparator_offset_budget (sigma 6 mV).
    * - 19
      - ``trim_nominal`` was 57 while the stage_gain search at tt picked 55, about 0.5% of gain.

@@ -90,7 +90,7 @@ C {lab_pin.sym} 720 500 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {long L for matching} 40 580 0 0 0.3 0.3 {}
 T {KICKBACK DUMMIES} -60 820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M25
-W=2.6
+W=4.8
 L=0.6
 nf=1
 mult=1
@@ -144,7 +144,7 @@ C {lab_pin.sym} 520 1030 0 1 {name=l34 sig_type=std_logic lab=lat}
 C {lab_pin.sym} 480 1000 0 0 {name=l35 sig_type=std_logic lab=refp}
 C {lab_pin.sym} 520 1000 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=M28
-W=2.6
+W=4.8
 L=0.6
 nf=1
 mult=1
@@ -162,7 +162,7 @@ C {lab_pin.sym} 720 1030 0 1 {name=l38 sig_type=std_logic lab=lat}
 C {lab_pin.sym} 680 1000 0 0 {name=l39 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 720 1000 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {channel returns charge as lat rises} 40 1080 0 0 0.3 0.3 {}
-T {W set by sub-ADC trip runs} 40 1110 0 0 0.3 0.3 {}
+T {W set by trip runs: 2.6 on the ladder taps, 4.8 on the 25 ohm input pins} 40 1110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 700 0 0 {name=M0
 W=4
 L=0.15

@@ -176,3 +176,9 @@ the landed pair was checked with the settle bench.
 Four times the area everywhere halves sigma, so the limit would need about sixteen times the area of
 every matched device, about 140 fF on each top plate from the input pair alone. The path left is an
 offset trim, which the stage has no pins for.
+
+## Sub-ADC thresholds pushed outward in the stage
+
+- Seen: every comparator threshold in the stage sat outward of nominal, up to 9.6 mV at tt and 10.6 mV at the ss_hot crossing, against the project's 10 mV row.
+- Cause: at the rising edge of lat the input devices of all seven comparators draw channel charge from vinp and vinn in proportion to the gate voltage, so the input difference dips by about 3% during the decision. The 2.6 um dummies, sized for the ladder taps, return only a third of it.
+- Fix: the inp and inn dummies are 4.8 um, while the ladder-side dummies stay at 2.6 um. The worst threshold at tt fell to 7.62 mV. A smaller outward shift remains.

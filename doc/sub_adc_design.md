@@ -31,7 +31,8 @@ Four dummy nfets (M25 to M28) sit on inp, inn, refp and refn with their source a
 | M14, M16 inverter nfets | 0.5 / 0.15 | equal loads on outl and outr |
 | M17, M18, M21, M22 latch pfets | 3 / 0.25 | low leakage at ff, 85 C |
 | M19, M20, M23, M24 latch nfets | 1 / 0.15 | |
-| M25 to M28 dummies | 2.6 / 0.6 | set by sub-ADC trip runs (see below) |
+| M26, M27 dummies (refn, refp) | 2.6 / 0.6 | set by sub-ADC trip runs on the ladder taps (see below) |
+| M25, M28 dummies (inp, inn) | 4.8 / 0.6 | set by the input-pin kick in the stage (see Thresholds in the stage) |
 
 The comparator has no long internal net, so its schematic carries no wire estimate.
 
@@ -75,7 +76,9 @@ The thresholds testbench (`benches/thresholds.py`, a command bench) finds every 
 
 THRESHOLD_TABLE
 
-Every threshold sits outward of its nominal value, by an amount that grows with the distance from the middle, and the rising and falling thresholds agree within 2 mV. We ran the same stage by hand at tt with every tested input 5 mV outward of nominal, each time with one change, to find the cause. Moving phi1 later, stiff references (1 nF on each reference pin), a DAC held off and a slower lat edge (inv_4) changed no decision. 5 pF on each input pin brought comparators 1 and 7 inside 5 mV and left the others where they were. The shift therefore comes from the input pins' own impedance during the decision, most likely the common-mode kick on the pins at the sampling edge, which the input pairs see and the reference pairs do not, and it is not yet removed.
+With 2.6 um dummies on all four gate inputs every threshold sat outward of its nominal value, by up to 9.6 mV at tt and ss and 8.6 mV at ff, and 10.6 mV at the ss_hot crossing. Hand runs at tt had ruled out phi1, the references, the DAC and the lat edge, and 5 pF on each input pin had moved comparators 1 and 7 inward. A hand run of the thresholds deck at tt with the input pins saved showed the cause. As lat rises, vinp - vinn dips by about 3% of its value (4.8 mV at 159 mV, 7.3 mV at 232 mV) and recovers within 0.6 ns. The input devices draw channel charge in proportion to their gate voltage when the tail turns on, and the 2.6 um dummies return only about a third of it. The ladder taps were balanced by the trip runs of the comparator alone, but the input pins see the seven comparators at once through 25 ohm, so they need more.
+
+The inp and inn dummies (M25, M28) are now 4.8 um, and the ladder-side dummies stay at 2.6 um. In the same hand run the differential dip 0.2 ns after lat fell from 0.93 to 0.14 mV at 159 mV. 8 um gave the same dip there and a larger swing later in the decision. The thresholds testbench then gives a worst error of 7.62 mV at tt (`signoff sim signoff/hinres.toml thresholds --corner tt`, amplifier and bias extracted, before the amplifier's settling capacitors were added, which sit on the top plates and not on the sub-ADC inputs). What remains, 5.6 mV at comparators 3 and 5 and 7.6 mV at 2 and 6, is still outward and still grows away from the middle. The common-mode kick on the pins at the same edge, about -3 to -12 mV, is the likely remainder and is not removed.
 
 ## Testbench
 
