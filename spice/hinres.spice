@@ -2,7 +2,7 @@
 .include spice/sub_adc.spice
 
 * Nominal trim code, from the stage_gain trim search at tt
-.param trim_nominal = 38
+.param trim_nominal = 39
 
 * RESIDUE PATH
 * voutp is the stage-2 drain on the topn side, so voutp - voutn = +G (Vin - Vdac)

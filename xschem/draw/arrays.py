@@ -10,7 +10,13 @@ SWITCH_W = 3
 SLICE_CELLS = 14
 DRIVER_PL = 0.25  # driver pfet length
 PLATE_FF = 0.67  # metal3 plate to substrate per 3 x 3 um cell, 0.13 fF area and 0.54 fF fringe
+SHARED_PLATE_FF = 0.26  # per trim cell on one metal3 plate, 0.2 fF area at a 4 um pitch and 0.06 fF of edge
 STRAP_FF = 0.1  # capm via stack and strap to the trim switch, per cell
+
+
+def field(femto):
+    """Metal estimate in fF, scaled with the field capacitance of the cap corner."""
+    return f"'{num(femto)}e-15*sw_fox_cap'"
 
 
 def cdac_slice(folder):
@@ -63,17 +69,18 @@ def cdac_slice(folder):
     s.text('pfets at 0.25 um, because at 0.15 um they leak 48 nA per um at ff and 85 C in power-down', -20, 80)
 
     # WIRE ESTIMATES
-    s.capa('Cwtp', 1200, -560, 'topp', 'vss', '1f')
-    s.capa('Cwtn', 1300, -560, 'topn', 'vss', '1f')
-    s.capa('Cwph', 1200, -300, 'phi1', 'vss', '3f')
-    s.capa('Cbpp', 1400, -560, 'botp', 'vss', f'{num(SLICE_CELLS * PLATE_FF)}f')
-    s.capa('Cbpn', 1500, -560, 'botn', 'vss', f'{num(SLICE_CELLS * PLATE_FF)}f')
+    s.capa('Cwtp', 1200, -560, 'topp', 'vss', field(1))
+    s.capa('Cwtn', 1300, -560, 'topn', 'vss', field(1))
+    s.capa('Cwph', 1200, -300, 'phi1', 'vss', field(3))
+    s.capa('Cbpp', 1400, -560, 'botp', 'vss', field(SLICE_CELLS * PLATE_FF))
+    s.capa('Cbpn', 1500, -560, 'botn', 'vss', field(SLICE_CELLS * PLATE_FF))
     s.text('wire estimates', 1160, -640)
     s.text('Cbpp and Cbpn are the metal3 plates of the cells to substrate, absent from the MIM model', 1160, -610)
+    s.text('every estimate follows sw_fox_cap, the field capacitance of the cap corner (+-19%)', 1160, -580)
     s.write(f'{folder}/cdac_slice.sch', SOURCE)
 
 
-def trim_array(folder, pad=10, parts=(3, 3)):
+def trim_array(folder, pad=13, parts=(4,)):
     s = Sheet()
     for i, net in enumerate(['vdd', 'vss', 'top']):
         s.port('iopin', -400, -400 + 30 * i, net)
@@ -86,11 +93,13 @@ def trim_array(folder, pad=10, parts=(3, 3)):
         cells = 2 ** bit
         s.mim(f'Ct{bit}[{cells - 1}:0]', x, -300, f'b{bit}', 'top', 3, 3, 1)
         s.nfet(f'Mt{bit}', x - 20, -200, f'b{bit}', f't{bit}', 'vss', 'vss', round(0.42 * cells, 2), 0.15, 1)
-        s.capa(f'Cbp{bit}', x + 80, -420, 'top', 'vss', f'{num(cells * PLATE_FF)}f')
-        s.capa(f'Cwb{bit}', x + 80, -120, f'b{bit}', 'vss', f'{num(cells * STRAP_FF)}f')
-    s.text('bit i is 2^i cells, switch 2^i x 0.42 um, one instance per cell', -20, -520)
-    s.text('The metal3 plates face top, so their substrate load is fixed and the off residual holds only the switch.', -20, -490)
-    s.text('Cbp: metal3 plates to substrate, 0.67 fF per cell. Cwb: via stack and strap to the switch, 0.1 fF per cell', -20, -460)
+        s.capa(f'Cbp{bit}', x + 80, -420, 'top', 'vss', field(cells * SHARED_PLATE_FF))
+        s.capa(f'Cwb{bit}', x + 80, -120, f'b{bit}', 'vss', field(cells * STRAP_FF))
+    s.text('bit i is 2^i cells, switch 2^i x 0.42 um, one instance per cell', -20, -580)
+    s.text('The metal3 plates face top, so their substrate load is fixed and the off residual holds only the switch.', -20, -550)
+    s.text('All 127 cells sit on one metal3 plate with the capm plates at a 4 um pitch.', -20, -520)
+    s.text('Cbp: that plate to substrate, 0.26 fF per cell. Cwb: via stack and strap to the switch, 0.1 fF per cell', -20, -490)
+    s.text('Metal estimates follow sw_fox_cap, the field capacitance of the cap corner, as the MIM follows its own.', -20, -460)
     s.text('minimum switch keeps the off residual near 2% of a cell', -20, -40)
 
     # PAD
@@ -103,17 +112,17 @@ def trim_array(folder, pad=10, parts=(3, 3)):
             s.mim(f'Cpart{chain}_{k}', x, -300 + 100 * k, nodes[k + 1], nodes[k], 3, 3, 1)
         for k in range(1, series):
             s.nfet(f'Mpart{chain}_{k}', x + 180, -250 + 100 * k, nodes[k], 'vss', 'vss', 'vss', 0.42, 0.15, 1)
-            s.capa(f'Cbpm{chain}_{k}', x + 250, -250 + 100 * k, nodes[k], 'vss', f'{num(PLATE_FF)}f')
-        s.capa(f'Cbpp{chain}', x + 100, -420, 'top', 'vss', f'{num(PLATE_FF)}f')
+            s.capa(f'Cbpm{chain}_{k}', x + 250, -250 + 100 * k, nodes[k], 'vss', field(PLATE_FF))
+        s.capa(f'Cbpp{chain}', x + 100, -420, 'top', 'vss', field(PLATE_FF))
     fraction = ' + '.join(f'1/{series}' for series in parts)
-    s.text(f'pad {pad} + {fraction} cells, set by the trim testbench at tt, ss and ff', 1460, -520)
+    s.text(f'pad {pad} + {fraction} cells, set by the trim testbench at tt, ss, ff and the crossed cap corners', 1460, -520)
     s.text('the whole cells put their metal3 plate on vss, so it adds nothing', 1460, -490)
     s.text('n cells in series give 1/n of a cell, so the pad tracks the MIM corner', 1460, -460)
     s.text('each series cell faces its metal3 plate toward top, so every middle node carries one plate load', 1460, -430)
     s.text('Mpart devices are always off and give the middle nodes a DC level, like an off trim bit', 1460, -400)
 
     # WIRE ESTIMATES
-    s.capa('Cwt', 1500, -100, 'top', 'vss', '5f')
+    s.capa('Cwt', 1500, -100, 'top', 'vss', field(5))
     s.text('top-plate route to the CDAC', 1460, -40)
     s.write(f'{folder}/trim_array.sch', SOURCE)
 

@@ -1,6 +1,6 @@
 # Capacitor arrays and phase generator
 
-The schematics of `cdac_slice`, `trim_array` and `top_switch` are written by `xschem/draw/arrays.py` (`make draw`), which holds their sizes. `python3 xschem/draw/arrays.py xschem PAD` redraws them with another trim pad, given in cells and halves.
+The schematics of `cdac_slice`, `trim_array` and `top_switch` are written by `xschem/draw/arrays.py` (`make draw`), which holds their sizes. `python3 xschem/draw/arrays.py xschem PAD` redraws them with another count of whole pad cells.
 
 ## CDAC
 
@@ -46,44 +46,61 @@ The CDAC cells face their metal3 plate toward the bottom plate (c1 on botp and b
 
 Bit i of `trim_array` is 2^i unit cells in series with an nfet_01v8 switch of 2^i x 0.42 um to vss, so each residual scales with its bit. A set bit adds its cells to the top plate and lowers the gain, so code 127 is the lowest gain. Every cell is its own instance (`Ct6[63:0]` and so on), so each draws its own mismatch.
 
-The metal3 plate of every trim cell faces the top plate (c1 on top) and the capm plate faces the switch. The metal3 plate's capacitance to substrate is then a fixed load on the top plate and is not in series with an off cell. The off residual holds only the switch junction and the via and strap to the switch. The estimates are plain capacitors scaled with the bit.
+The metal3 plate of every trim cell faces the top plate (c1 on top) and the capm plate faces the switch. The metal3 plate's capacitance to substrate is then a fixed load on the top plate and is not in series with an off cell. The off residual holds only the switch junction and the via and strap to the switch. Since every cell of a side has its metal3 plate on the same net, the 127 cells share one metal3 plate, with the capm plates at a 4 um pitch. The estimates are capacitors scaled with the bit and with the field capacitance of the cap corner (below).
 
 | device | value | what it stands for |
 |---|---|---|
-| Cbp0 to Cbp6 | 0.67 fF per cell, top to vss | metal3 plate to substrate, 0.13 fF of area and 0.54 fF of fringe for an isolated 3 x 3 um cell |
+| Cbp0 to Cbp6 | 0.26 fF per cell, top to vss | the shared metal3 plate to substrate, 16 um^2 of area per cell at the 4 um pitch (0.20 fF) and the edge of a plate of about 48 x 44 um (0.06 fF per cell) |
 | Cwb0 to Cwb6 | 0.1 fF per cell, bottom node to vss | via stack and strap from the capm plate to the switch |
 | Cwt | 5 fF, top to vss | route from the trim array to the CDAC top plate |
-| Cpad | 10 cells, top to vss | pad, metal3 plate on vss so that its substrate capacitance is shorted |
-| Cpart | two chains of three cells in series, top to vss | two thirds of a cell of pad that follows the MIM corner |
+| Cpad | 13 cells, top to vss | pad, metal3 plate on vss so that its substrate capacitance is shorted |
+| Cpart | one chain of four cells in series, top to vss | a quarter cell of pad that follows the MIM corner |
+| Cbpp0, Cbpm0_1 to Cbpm0_3 | 0.67 fF each | the isolated metal3 plates of the chain's cells |
 
 The partial cells are chains of cells in series, with an always-off minimum nfet on each middle node, which gives the node a DC level like an off trim bit, and one metal3 plate load on each middle node.
 
+### Estimates at the cap corners
+
+The combined library moves the MIM by +18% and -16% between the cap corners, and it scales field-oxide capacitance by sw_fox_cap, 1.19 at cap high and 0.81 at cap low, which the kit applies to its poly-to-substrate parasitic. A metal plate or wire couples to the substrate through the same field oxide and the dielectrics above it, and the kit's older interconnect corners (`libs.tech/ngspice/parameters`) move metal3 to field by -19% and +29% in area and by -13% and +17% in fringe. Every metal estimate of `cdac_slice` and `trim_array` (plates, straps and wires) is therefore written as its typical value times sw_fox_cap. At tt the values are unchanged. If the fringe moved only by the older -13% at cap low, the estimates on one top plate would be about 4 fF larger at ss_low_rc, which lowers x by at most 0.1%.
+
+### Setting the pad
+
 We set the pad from x = Ct / C0, taken from the end points of the attenuation table as x = (att(0) / att(127) - 1) / 127. The step row holds while x / (1 + x) at code 0 is at most 0.4% and the span row while x is at least 0.003937. Bit 0 carries a slightly larger residual than the other bits, so the largest step is a little under x / (1 + x), and the step row closes near x = 0.00402 instead of 0.004016. Each cell of pad moves x by about -0.44%.
 
-The fixed non-MIM load on each top plate is now about 7.2 cell values at tt: 4.3 from the trim array's metal3 plates, 1.0 from the top switch, 0.8 from the amplifier input, 0.8 from the CDAC top-plate wire estimates and 0.25 from the trim route. The residual of an off cell is about 2.5% of the cell. Both move x with the cap corner, because the MIM moves by +18% and -16% while they do not. The table below gives the trim testbench at every corner, with x against the middle of the window, 0.003977.
+What still does not follow the MIM corner is about 1.8 cell values on each top plate (1.0 from the top switch and 0.8 from the amplifier input) and the off residual of the trim switches, about 2.5% of a cell per cell. These move x by about 1.25% between cap low and cap high. Fast, hot transistors raise x and slow, cold ones lower it by about another 0.4%. The table gives the trim testbench (`signoff sim signoff/hinres.toml trim --corner C`, and `crossings/hinres.toml` for the crossed corners), with the schematic arrays and the extracted amplifier and bias. x is given against the middle of the window, 0.003977.
 
-| corner | process, res and cap, vdd, temp | x | x from the middle | step_pct | span_pct |
-|---|---|---|---|---|---|
-| tt | tt, typical, 1.8 V, 27 C | 0.003981 | +0.11% | 0.3962 | 20.179 |
-| ss | ss, high, 1.7 V, -40 C | 0.004016 | +0.98% | 0.3996 | 20.319 |
-| ff | ff, low, 1.9 V, 85 C | 0.003941 | -0.91% | 0.3918 | 20.016 |
-| ss_low | ss, low, 1.7 V, -40 C | 0.003923 | -1.35% | 0.3903 | 19.944 |
-| ff_high | ff, high, 1.9 V, 85 C | 0.004029 | +1.31% | 0.4008 | 20.372 |
-| sf | sf, typical, 1.8 V, 27 C | 0.004001 | +0.60% | 0.3980 | 20.259 |
-| fs | fs, typical, 1.8 V, 27 C | 0.003963 | -0.35% | 0.3942 | 20.105 |
+| corner | process, res and cap, vdd, temp | x from the middle | step_pct | span_pct |
+|---|---|---|---|---|
+| tt | tt, typical, 1.8 V, 27 C | +0.12% | 0.3962 | 20.182 |
+| ss | ss, high, 1.7 V, -40 C | +0.54% | 0.3979 | 20.250 |
+| ff | ff, low, 1.9 V, 85 C | -0.29% | 0.3943 | 20.116 |
+| ss_hot | ss, high, 1.7 V, 85 C | +0.29% | 0.3971 | 20.209 |
+| ff_hot_low | ff, low, 1.7 V, 85 C | -0.23% | 0.3943 | 20.125 |
+| ff_cold | ff, low, 1.9 V, -40 C | -0.04% | 0.3956 | 20.155 |
+| ss_low_rc | ss, low, 1.7 V, -40 C | -0.74% | 0.3927 | 20.043 |
+| ff_high_rc | ff, high, 1.9 V, 85 C | +0.92% | 0.3991 | 20.311 |
 
-x moves by 1.89% between ss and ff and by 2.66% between ff_high and ss_low, against a window of about 2.1%. Fast, hot transistors raise x and slow, cold ones lower it, on top of the cap corner. The pad of 11 cells is the only whole or half count that holds tt, ss and ff, and it does so by 0.0004 points of step at ss and 0.016 points of span at ff. The crossing of fast transistors with high passives misses the step row by 0.0008 points and the crossing of slow transistors with low passives misses the span row by 0.056 points, while sf and fs hold. No pad holds both crossings. The margin that the trim rows need is therefore not there, and this is an open item of this block.
-
-We measured the share of the top switch and the amplifier by running the ss and ss_low corners without each, with the shared-plate estimate below. Removing the top switch narrows the ss to ss_low spread by 0.14 points of x and removing the amplifier by 0.11 points, so most of the spread comes from the trim array's own residual and metal3 load. Two things can buy the margin back, and both need the layout:
-
-- One shared metal3 plate under all trim cells of a side, which this orientation allows because every trim cell has its metal3 plate on the top plate. With the capm plates at a 4 um pitch the estimate falls to about 0.26 fF per cell (area at the pitch plus the fringe of the outer edge). With that estimate the ss to ss_low spread falls from 2.33% to 2.0%. That is not enough alone for ff_high and ss_low together.
-- The kit's older interconnect corners (`libs.tech/ngspice/parameters`) move metal capacitance with the cap corner, metal3 to field from 10.2 to 16.3 aF/um^2 between fast and slow. The plain capacitors used here do not move, which is pessimistic if the metal3 and MIM dielectrics move together. An extraction of the drawn array at the cap corners would settle this.
+x moves by 0.83% between ss and ff and by 1.66% between ss_low_rc and ff_high_rc, against a window of about 2.1%. The pad of 13 and a quarter cells centres the two crossings. The span at ss_low_rc is then 0.043 points over its limit and the step at ff_high_rc 0.0009 points under its own, each about 0.25% of x from the edge of the window. The corners sf and fs, which held with the earlier pad, were not run again.
 
 ## Trim testbench
 
 `benches/trim.sp` holds the bottom plates on the inputs (phi1 high) with the top switch open, so the AC ratio (topp - topn) / (vinp - vinn) at 1 MHz is Cs over the whole top-plate capacitance. The real `residue_amp` with `bias_gen` loads the plates, with 0.5 pF on each output. A 1 Gohm resistor from each plate to vcmi gives the open plates their operating point and changes the ratio by under 1e-9. The deck writes the ratio at all 128 codes to `trim_att.txt`, and `benches/trim_steps.py` prints step_pct, span_pct and att_mid (the ratio at code 64). The script fails on a table with missing rows, a non-positive or non-finite ratio, or a gain that rises from code 0 to code 127.
 
-Every operating point of this testbench needs gmin stepping, so a corner takes about 2 minutes at tt and 4 minutes at ss and ff.
+Every operating point of this testbench needs gmin stepping, because the extracted amplifier and bias generator do not converge from ngspice's initial guess. The deck therefore solves few of them. Each trim bit is a branch from a top plate to AC ground, and both arrays take the same code, so the differential admittance (vinp - vinn) / (topp - topn) is the sum of a term for code 0 and one term per set bit. The deck solves code 0 and each bit alone, builds the other 120 codes from them and solves code 127 directly as a check. If the built code 127 misses the direct one by more than 1 ppm, the deck prints closure_ppm and writes no table, so the row fails. The same holds for `benches/trim_carries.sp`, which builds its 13 codes from the same 9 operating points. Both decks use ngspice's KLU solver, which factors them about three times faster than the default solver.
+
+We checked the built tables against solved ones. At tt with the earlier pad, 24 codes solved one by one (the bits, the carries and ten others) agree with the built values to 0.003 ppm, and the 128-code table of the earlier deck, which wrote each ratio with six digits, agrees to 0.8 ppm. The KLU tables agree with the default solver's to 0.0002 ppm at tt, ss, ff, ss_low_rc and ff_high_rc. For two mismatch samples (seeds 1 and 16) the largest step agrees with the earlier deck to 0.0001 points, the rounding of its six digits.
+
+The CPU time of one `signoff sim` call (user time, including signoff's own preparation) on the shared machine:
+
+| bench and corner | earlier deck (s) | 9 operating points (s) | and KLU (s) |
+|---|---|---|---|
+| trim, tt | 497 | 46 | 29 |
+| trim, ss | | 44 | 27 |
+| trim, ff | | 44 | 22 |
+| trim, ss_low_rc | did not finish in 10 minutes | 54 | 22 |
+| trim_carries, tt, 20 samples | 1065 | 698 | 389 |
+
+The earlier deck solved 129 operating points per corner and trim_carries 14 per sample. It was not run again at ss and ff.
 
 ## Trim mismatch
 
@@ -94,17 +111,17 @@ The kit holds two MIM mismatch data sets:
 - the combined library's sw_mm_cmim of 0.47% um (labelled as charge-based capacitance measurement data), 0.149% for one 3 x 3 um cell;
 - the `sky130_fd_pr__cap_mim_m3_1` model file outside the combined library, 2.8% / sqrt(W L MF), about 0.93% for one cell.
 
-The row `trim_step_mismatch` uses the first, because sign-off simulates the combined library and its mismatch switch draws from that data set alone. The row runs `benches/trim_carries.sp` at tt over 20 samples with signoff's fixed seeds, and every sample must hold trim_step <= 0.4%. The step of a carry of bit j is the same at every code that makes it, and the gain falls as the code rises, so the largest step of each carry is at its lowest code (2^j - 1 to 2^j). The deck therefore measures 13 codes instead of 128 and gives the same largest step as the full testbench. The 20 samples took 371 CPU seconds (3.3 minutes of wall time with `-j 2`, on a shared machine).
+The row `trim_step_mismatch` uses the first, because sign-off simulates the combined library and its mismatch switch draws from that data set alone. The row runs `benches/trim_carries.sp` at tt over 20 samples with signoff's fixed seeds, and every sample must hold trim_step <= 0.4%. The step of a carry of bit j is the same at every code that makes it, and the gain falls as the code rises, so the largest step of each carry is at its lowest code (2^j - 1 to 2^j). The deck therefore measures 13 codes instead of 128 and gives the same largest step as the full testbench. It builds them from 9 operating points as described under the trim testbench. The 20 samples took 389 CPU seconds (6.8 minutes of wall time with `-j 1`, on a shared machine).
 
-| carry | nominal (%) | 20 samples, combined data (%) | 20 samples, 0.93% per cell (%) |
-|---|---|---|---|
-| 0 to 1 | 0.3962 | 0.3953 to 0.3971 | 0.3916 to 0.4027 |
-| 1 to 2 | 0.3949 | 0.3932 to 0.3967 | 0.3845 to 0.4065 |
-| 3 to 4 | 0.3920 | 0.3906 to 0.3934 | 0.3831 to 0.4004 |
-| 7 to 8 | 0.3860 | 0.3844 to 0.3881 | 0.3760 to 0.3986 |
-| largest | 0.3962 | 0.3956 to 0.3971 | 0.3951 to 0.4065, 8 of 20 over 0.4 |
+| carry | nominal (%) | 20 samples, combined data (%) |
+|---|---|---|
+| 0 to 1 | 0.3962 | 0.3953 to 0.3973 |
+| 1 to 2 | 0.3950 | 0.3936 to 0.3967 |
+| 3 to 4 | 0.3921 | 0.3903 to 0.3944 |
+| 7 to 8 | 0.3861 | 0.3816 to 0.3885 |
+| largest | 0.3962 | 0.3957 to 0.3973 |
 
-With the combined data the largest step of any sample is 0.3971, 0.0029 points under the limit, and the nominal 1 to 2 carry is 6 sigma under it. With the model file's 0.93% per cell, 8 of 20 arrays step by more than 0.4%. The nominal step at tt sits only 1% under the limit because the span row holds x near the top of its window, so no pad gives the carries margin against that data set. The 0.93% figures come from a scratch copy of the deck that sets sw_mm_cmim = 0.0293 (0.93% for one cell), run with `signoff sim` on a configuration outside the project.
+These come from `signoff sim signoff/hinres.toml trim_carries --corner tt` and the nominal trim run at tt (schematic arrays, extracted amplifier and bias). The largest step of any sample is 0.3973, 0.0027 points under the limit, and the nominal 1 to 2 carry is 5 sigma under it. With the model file's 0.93% per cell, an earlier run with the 11-cell pad stepped by more than 0.4% in 8 of 20 arrays (largest 0.4065). The nominal step at tt sits only 1% under the limit because the span row holds x near the top of its window, so no pad gives the carries margin against that data set. That run used a scratch copy of the deck that sets sw_mm_cmim = 0.0293 (0.93% for one cell), run with `signoff sim` on a configuration outside the project, and it was not repeated for the present pad.
 
 ## Power-down current
 
@@ -158,21 +175,19 @@ The common-mode error is the top-plate common mode still settling towards vcmi a
 
 ## Results
 
-Every figure comes from the schematic netlists, since these blocks are not laid out.
+The arrays and the top switch are simulated from their schematics, since they are not laid out, and the amplifier and bias generator from their extracted layouts.
 
 | figure | tt | ss | ff | limit | command |
 |---|---|---|---|---|---|
-| trim.step_pct (%) | 0.3962 | 0.3996 | 0.3918 | <= 0.4 | `signoff sim signoff/hinres.toml trim --corner C` |
-| trim.span_pct (%) | 20.179 | 20.319 | 20.016 | >= 20 | same |
-| trim.att_mid | 0.72821 | 0.73125 | 0.72447 | | same |
-| trim_carries.step_pct, 20 samples (%) | 0.3956 to 0.3971 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim_carries --corner tt -j 2` |
+| trim.step_pct (%) | 0.3962 | 0.3979 | 0.3943 | <= 0.4 | `signoff sim signoff/hinres.toml trim --corner C` |
+| trim.span_pct (%) | 20.182 | 20.250 | 20.116 | >= 20 | same |
+| trim.att_mid | 0.72830 | 0.72932 | 0.72726 | | same |
+| trim_carries.step_pct, 20 samples (%) | 0.3957 to 0.3973 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim_carries --corner tt -j 2` |
 | sleep.sleep_ua (uA) | | | 0.0147 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
-| stage_gain trim code | 38 | | | | `signoff sim signoff/hinres.toml stage_gain --corner tt` |
-| stage_gain.error_pct (%) | 0.130 | | | <= 0.39 | same |
+| stage_gain trim code | 39 | | | | `signoff sim signoff/hinres.toml stage_gain --corner tt` |
+| stage_gain.error_pct (%) | 0.148 | | | <= 0.39 | same |
 
-The crossings in the trim array section come from the same trim testbench, run with `signoff sim` on a copy of `signoff/hinres.toml` outside the project that adds the corners ss_low, ff_high, sf and fs.
-
-The stage_gain search at tt now picks code 38 (gain 3.9948), because the smaller Cs lowers the attenuation from about 0.96 to about 0.91. `trim_nominal` in `spice/hinres.spice` is still 57, so the benches that use it (function, settle, wake and power) run about 6% low in gain until it is set to 38. A scratch copy of the function testbench with the trim code at 38 gives residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
+The stage_gain search at tt picks code 39 (gain 3.9941, error_pct 0.148), where code 38 gives 4.0080. The pad of 13 and a quarter cells raised the attenuation at tt by 0.03%, which moved the nearest code from 38 to 39, and `trim_nominal` in `spice/hinres.spice` is 39. When Cs went from 240 to 224 cells the attenuation fell from about 0.96 to about 0.91 and the code moved from 57 to 38. A scratch copy of the function testbench with the trim code at 38 then gave residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
 
 Other rows were rerun at ss on the new arrays with the stale code 57 (`signoff sim signoff/hinres.toml BENCH --corner ss`): settle gives error_mv = 0.047, function gives code_errors = 0 (with residue_error_mv = 10.0 from the gain error of the stale code) and wake gives wake_ns = 205, as before.
 
@@ -183,7 +198,7 @@ Other rows were rerun at ss on the new arrays with the stale code 57 (`signoff s
 - **Two-finger trim switches.** Bits 1 to 6 with two fingers halve the drain junction per cell, but bit 0 must stay a single minimum device and keeps the larger residual. The 1 to 2 carry then stepped 0.4005% against 0.3978% for the 0 to 1 step at tt (pad 10.5), about 0.7% of x lost at every low carry, more than the narrower corner spread gained. Every switch has one finger again.
 - **One mismatch draw per bit.** `MF=64 m=64` without `mult` drew bit 6 as one cell's sample, 8 times too wide. Every cell is now its own instance. In the 20-sample run the sigma of the 63 to 64 carry is 0.0041 points, of the order of the 0.0055 expected from 127 independent cells at 0.149% and far from the 0.03 that a shared draw would give.
 - **Power-down current.** The sleep row read 0.955 uA at ff, 85 C against 1 uA, 0.83 uA of it from the CDAC drivers' 0.15 um pfets. At 0.25 um the whole stage draws 0.0147 uA.
-- **Crossings of transistor and passive corners (open).** At ss_low the span row reads 19.944% and at ff_high the step row reads 0.4008%. The non-tracking capacitance (trim residual, metal3 plates, top switch, amplifier input and wiring) moves x by 2.66% between them, against a window of about 2.1%. This stays open until the trim array is laid out with a shared metal3 plate and extracted at the cap corners.
+- **Crossings of transistor and passive corners.** With fixed metal estimates the span row read 19.936% at ss_low_rc and the step row 0.4009% at ff_high_rc. The non-tracking capacitance (trim residual, metal3 plates, top switch, amplifier input and wiring) moved x by 2.77% between them, against a window of about 2.1%. The metal estimates now follow the cap corner, the trim cells share one metal3 plate and the pad is 13 and a quarter cells, which narrows the spread to 1.66%. The attempts are listed in `doc/design_failures.md`. An extraction of the drawn array at the cap corners is still needed to confirm the estimates.
 
 ## Later changes
 
@@ -199,5 +214,5 @@ Other rows were rerun at ss on the new arrays with the stale code 57 (`signoff s
 
 ## Pad after the amplifier was drawn
 
-With the extracted amplifier on the top plates, trim_span at ff fell to 19.996% with the 11-cell pad. The pad is now 10 whole cells and two chains of three cells in series, 10 and two thirds cells, which raises x by about 0.13%. The trim testbench then gives a step of 0.3961, 0.3997 and 0.3916% and a span of 20.176, 20.320 and 20.008% at tt, ss and ff (`signoff sim signoff/hinres.toml trim`, schematic arrays, extracted amplifier and bias). Both rows hold by less than 0.1% of their limits, and one chain of three cells alone moved x the wrong way, because it adds to C0 where the two chains replace a whole cell.
+With the extracted amplifier on the top plates, trim_span at ff fell to 19.996% with the 11-cell pad. The pad is now 10 whole cells and two chains of three cells in series, 10 and two thirds cells, which raises x by about 0.13%. The trim testbench then gives a step of 0.3961, 0.3997 and 0.3916% and a span of 20.176, 20.320 and 20.008% at tt, ss and ff (`signoff sim signoff/hinres.toml trim`, schematic arrays, extracted amplifier and bias). Both rows hold by less than 0.1% of their limits, and one chain of three cells alone moved x the wrong way, because it adds to C0 where the two chains replace a whole cell. The pad has since become 13 and a quarter cells, with the shared metal3 plate and the estimates that follow the cap corner (see the trim array section).
 

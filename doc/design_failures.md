@@ -128,3 +128,66 @@ during the wake-up count only. Both add a mode to the bias generator, and neithe
   periods earlier and the residue was settled 40 ns sooner. A 2 um M7 gained nothing more, because
   the common-mode loop's tail then sets the figure. M8 still overpowers M7 by more than ten times once
   the core runs.
+
+## Trim rows missed at the crossed cap corners
+
+- Seen: with the metal estimates as fixed capacitors, the trim testbench gave step_pct 0.4009 at
+  ff_high_rc and span_pct 19.936 at ss_low_rc (`signoff sim crossings/hinres.toml trim --corner C`,
+  schematic arrays, extracted amplifier and bias), while tt, ss and ff held by under 0.1%.
+- Cause: x = Ct / C0 must stay within a window of about 2.1% (0.003937 to 0.004016), and it moved by
+  2.77% between ss_low_rc and ff_high_rc. The MIM moves by +18% and -16% with the cap corner, while
+  the metal3 plate loads (4.3 cell values), the wiring, the top switch, the amplifier input and the
+  off residual of the trim switches were all fixed.
+- Fix: every metal estimate of `cdac_slice` and `trim_array` follows the kit's field-capacitance
+  factor sw_fox_cap (0.81 to 1.19 over the cap corners), and the 127 trim cells of a side share one
+  metal3 plate (0.26 fF per cell instead of 0.67). The pad is re-centred at 13 and a quarter cells.
+  x then moves by 1.66% between the two crossings, and all five crossings and tt, ss and ff hold
+  both rows (figures in `doc/cdac_design.md`).
+
+Attempts 1 to 5 were hand runs of sign-off's trim deck at each corner with the trim array and slice
+netlists edited, on the extracted amplifier and bias. x is given against the middle of the window,
+0.003977. The span row needs x above -1.0% and the step row below about +1.08%.
+
+| attempt | change | x at ss_low_rc | x at ff_high_rc | step at ff_high_rc (%) | span at ss_low_rc (%) | kept |
+|---|---|---|---|---|---|---|
+| reference | plates 0.67 fF per cell, fixed estimates, pad 10 and two thirds | -1.40% | +1.37% | 0.4009 | 19.936 | no |
+| 1 | one shared metal3 plate, 0.26 fF per cell, fixed estimates | -0.14% | +2.30% | 0.4045 | 20.140 | no, spread 2.44% |
+| 2 | plates 0.67 fF, every metal estimate times sw_fox_cap | -0.74% | +0.88% | 0.3990 | 20.042 | no, see below |
+| 3 | shared plate and sw_fox_cap, pad unchanged | +0.29% | +1.98% | 0.4033 | 20.209 | no, pad off centre (tt step 0.4003) |
+| 4 | as 3, pad 13 and one sixth (a chain of six cells) | -0.72% | +0.95% | 0.3992 | 20.046 | no |
+| 5 | as 3, pad 13 and a quarter (a chain of four cells) | -0.74% | +0.92% | 0.3991 | 20.043 | yes |
+
+Attempt 2 holds the crossings by about as much as attempt 5, but 85 fF of each side's load then
+rests on the corner factor of the plate estimate. Should the plates move less than sw_fox_cap says
+(the kit's older interconnect corners move metal3 fringe to field by only -13% at the fast end),
+attempt 2 loses up to about 0.2% of x at ss_low_rc and attempt 5 up to about 0.1%, so the shared plate was kept.
+Shrinking the top switch was not tried, because its size is set by the residue memory and wake-up
+(see the sections above).
+
+## Trim testbenches too slow for CI
+
+- Seen: `signoff sim signoff/hinres.toml trim --corner tt` took 497 s of CPU and trim_carries at tt
+  1065 s for its 20 samples, on the shared machine. The trim run at ss_low_rc did not finish within
+  its 10 minute time-out.
+- Cause: the extracted amplifier and bias generator do not converge from ngspice's initial guess, so
+  every operating point needs dynamic gmin stepping, about 880 Newton iterations on 3022 equations
+  (4 s at tt). The trim deck solved 129 operating points and trim_carries 14 per sample.
+- Fix: both decks solve code 0, each bit alone and code 127, and build the other codes from the
+  bits, since each bit adds its own term to the plates' admittance. Code 127 checks the built
+  values to 1 ppm. Both decks also use the KLU solver. The trim run then takes 22 to 29 s per corner
+  and gives the same attenuations to 0.003 ppm.
+
+| attempt | change | result | kept |
+|---|---|---|---|
+| 1 | ngspice options on the full deck: itl1 = 1000, noopiter, source stepping instead of gmin stepping, gminfactor 30 and 100 | 753 to 1047 iterations per operating point, no faster | no |
+| 2 | nodesets on the bench nets (vcmi, vbp, outp, outn, topp, topn) | still gmin stepping | no |
+| 3 | nodesets at the tt values on vbp and the amplifier's labelled nets (s1, s2, gxp, gxm, vxp, vxm) | 20 to 39 iterations at tt, but gmin stepping again at ss, and at tt the attenuation at code 0 read 110 ppm high although every node voltage agreed to 1 uV | no |
+| 4 | 9 operating points per corner, other codes built from the bits | 46 s at tt, built codes within 0.003 ppm of solved ones | yes |
+| 5 | as 4, with the KLU solver | 29 s at tt, within 0.0002 ppm of the default solver at tt, ss, ff, ss_low_rc and ff_high_rc | yes |
+
+The 110 ppm of attempt 3 falls from code 0 to 0.6 ppm at code 127, so it sits in the off trim
+switches, whose drain nodes float at 0 V with only leakage to hold them. The directly converged
+operating point left them at about -1e-20 V, where the gmin-stepped one leaves exactly 0 V, and the
+AC divider of bit 0 showed an off residual about 1% smaller. We did not trace it further. The figures
+of the row move by 0.0002 points of step and 0.005 points of span between the two, and the
+testbench keeps gmin stepping.
