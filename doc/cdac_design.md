@@ -32,6 +32,8 @@ All six bottom-plate switches are native nfets (nfet_03v3_nvt). A transmission g
 | Cwtp, Cwtn | 1 fF | wire estimate on each top plate |
 | Cwph | 3 fF | wire estimate on phi1 |
 
+The estimates are typical values, and each is multiplied by sw_fox_cap so that it follows the cap corner (see the trim array section).
+
 The gates `one` = NOR(phi2_b, d_b) and `zero` = NOR(phi2_b, d) drive the reference switches. The port list is vdd vss vinp vinn vrefp vrefn topp topn phi1 phi2_b d, since the native switches need no complementary phases, so every reference switch turns on one gate delay after phi2_b falls.
 
 Every pfet of the slice is 0.25 um long. At 0.15 um the kit's pfet_01v8 leaks 48 nA per um of width at ff and 85 C with Vgs = 0, while at 0.25 um it leaks 4.4 pA per um (a DC operating point of one device, `ngspice` on the kit's ff models). In power-down phi2_b is held high, so one 2 um pull-up of every half slice sits off across the full supply.
@@ -67,7 +69,7 @@ The combined library moves the MIM by +18% and -16% between the cap corners, and
 
 We set the pad from x = Ct / C0, taken from the end points of the attenuation table as x = (att(0) / att(127) - 1) / 127. The step row holds while x / (1 + x) at code 0 is at most 0.4% and the span row while x is at least 0.003937. Bit 0 carries a slightly larger residual than the other bits, so the largest step is a little under x / (1 + x), and the step row closes near x = 0.00402 instead of 0.004016. Each cell of pad moves x by about -0.44%.
 
-What still does not follow the MIM corner is about 1.8 cell values on each top plate (1.0 from the top switch and 0.8 from the amplifier input) and the off residual of the trim switches, about 2.5% of a cell per cell. These move x by about 1.25% between cap low and cap high. Fast, hot transistors raise x and slow, cold ones lower it by about another 0.4%. The table gives the trim testbench (`signoff sim signoff/hinres.toml trim --corner C`, and `crossings/hinres.toml` for the crossed corners), with the schematic arrays and the extracted amplifier and bias. x is given against the middle of the window, 0.003977.
+What still does not follow the MIM corner is about 1.8 cell values on each top plate (1.0 from the top switch and 0.8 from the amplifier input) and the off residual of the trim switches, about 2.5% of a cell per cell. These move x by about 1.25% between cap low and cap high. By our estimate the off residual weighs about four times more than the top switch and amplifier, because it lowers every bit's step as well as adding to C0, so a further gain needs a smaller residual per cell on every bit, bit 0 included. With the earlier fixed estimates, runs at ss and ss_low without the top switch or without the amplifier narrowed the cap-corner spread by only 0.14 and 0.11 points of x. Fast, hot transistors raise x and slow, cold ones lower it by about another 0.4%. The table gives the trim testbench (`signoff sim signoff/hinres.toml trim --corner C`, and `crossings/hinres.toml` for the crossed corners), with the schematic arrays and the extracted amplifier and bias. x is given against the middle of the window, 0.003977.
 
 | corner | process, res and cap, vdd, temp | x from the middle | step_pct | span_pct |
 |---|---|---|---|---|
@@ -95,12 +97,12 @@ The CPU time of one `signoff sim` call (user time, including signoff's own prepa
 | bench and corner | earlier deck (s) | 9 operating points (s) | and KLU (s) |
 |---|---|---|---|
 | trim, tt | 497 | 46 | 29 |
-| trim, ss | | 44 | 27 |
-| trim, ff | | 44 | 22 |
+| trim, ss | 430, ngspice alone | 44 | 27 |
+| trim, ff | 415, ngspice alone | 44 | 22 |
 | trim, ss_low_rc | did not finish in 10 minutes | 54 | 22 |
 | trim_carries, tt, 20 samples | 1065 | 698 | 389 |
 
-The earlier deck solved 129 operating points per corner and trim_carries 14 per sample. It was not run again at ss and ff.
+The earlier deck solved 129 operating points per corner and trim_carries 14 per sample. At ss and ff it was run by hand on the netlists of the present design, so its figure there is ngspice alone, and it gave the same table as the new deck to within its six digits (0.8 ppm). The step figures of the two decks differ by 0.00004 points there, which that rounding explains.
 
 ## Trim mismatch
 
@@ -187,7 +189,7 @@ The arrays and the top switch are simulated from their schematics, since they ar
 | stage_gain trim code | 39 | | | | `signoff sim signoff/hinres.toml stage_gain --corner tt` |
 | stage_gain.error_pct (%) | 0.148 | | | <= 0.39 | same |
 
-The stage_gain search at tt picks code 39 (gain 3.9941, error_pct 0.148), where code 38 gives 4.0080. The pad of 13 and a quarter cells raised the attenuation at tt by 0.03%, which moved the nearest code from 38 to 39, and `trim_nominal` in `spice/hinres.spice` is 39. When Cs went from 240 to 224 cells the attenuation fell from about 0.96 to about 0.91 and the code moved from 57 to 38. A scratch copy of the function testbench with the trim code at 38 then gave residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
+The stage_gain search at tt picks code 39 (gain 3.9941, error_pct 0.148), where code 38 gives 4.0080. The pad of 13 and a quarter cells raised the attenuation at tt by 0.03%, which moved the nearest code from 38 to 39, and `trim_nominal` in `spice/hinres.spice` is 39. With it the function testbench at tt gives residue_error_mv = 1.32 and code_errors = 0 (`signoff sim signoff/hinres.toml function --corner tt`). When Cs went from 240 to 224 cells the attenuation fell from about 0.96 to about 0.91 and the code moved from 57 to 38. A scratch copy of the function testbench with the trim code at 38 then gave residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
 
 Other rows were rerun at ss on the new arrays with the stale code 57 (`signoff sim signoff/hinres.toml BENCH --corner ss`): settle gives error_mv = 0.047, function gives code_errors = 0 (with residue_error_mv = 10.0 from the gain error of the stale code) and wake gives wake_ns = 205, as before.
 

@@ -144,9 +144,10 @@ during the wake-up count only. Both add a mode to the bias generator, and neithe
   x then moves by 1.66% between the two crossings, and all five crossings and tt, ss and ff hold
   both rows (figures in `doc/cdac_design.md`).
 
-Attempts 1 to 5 were hand runs of sign-off's trim deck at each corner with the trim array and slice
-netlists edited, on the extracted amplifier and bias. x is given against the middle of the window,
-0.003977. The span row needs x above -1.0% and the step row below about +1.08%.
+Attempts 1 to 4 were hand runs of sign-off's trim deck at each corner with the trim array and slice
+netlists edited, on the extracted amplifier and bias, and attempt 5 is the committed design, run with
+`signoff sim`. x is given against the middle of the window, 0.003977. The span row needs x above
+-1.0% and the step row below about +1.08%.
 
 | attempt | change | x at ss_low_rc | x at ff_high_rc | step at ff_high_rc (%) | span at ss_low_rc (%) | kept |
 |---|---|---|---|---|---|---|
@@ -160,7 +161,8 @@ netlists edited, on the extracted amplifier and bias. x is given against the mid
 Attempt 2 holds the crossings by about as much as attempt 5, but 85 fF of each side's load then
 rests on the corner factor of the plate estimate. Should the plates move less than sw_fox_cap says
 (the kit's older interconnect corners move metal3 fringe to field by only -13% at the fast end),
-attempt 2 loses up to about 0.2% of x at ss_low_rc and attempt 5 up to about 0.1%, so the shared plate was kept.
+attempt 2 loses up to about 0.2% of x at ss_low_rc and attempt 5 up to about 0.1%, so the shared
+plate was kept.
 Shrinking the top switch was not tried, because its size is set by the residue memory and wake-up
 (see the sections above).
 
