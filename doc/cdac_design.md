@@ -186,8 +186,8 @@ The arrays and the top switch are simulated from their schematics, since they ar
 | trim.att_mid | 0.72830 | 0.72932 | 0.72726 | | same |
 | trim_carries.step_pct, 20 samples (%) | 0.3957 to 0.3973 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim_carries --corner tt -j 2` |
 | sleep.sleep_ua (uA) | | | 0.0147 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
-| stage_gain trim code | 39 | | | | `signoff sim signoff/hinres.toml stage_gain --corner tt` |
-| stage_gain.error_pct (%) | 0.148 | | | <= 0.39 | same |
+| stage_gain trim code | 39 | 25 | 47 | | `signoff sim signoff/hinres.toml stage_gain --corner C` |
+| stage_gain.error_pct (%) | 0.148 | 0.039 | 0.028 | <= 0.39 | same |
 
 The stage_gain search at tt picks code 39 (gain 3.9941, error_pct 0.148), where code 38 gives 4.0080. The pad of 13 and a quarter cells raised the attenuation at tt by 0.03%, which moved the nearest code from 38 to 39, and `trim_nominal` in `spice/hinres.spice` is 39. With it the function testbench at tt gives residue_error_mv = 1.32 and code_errors = 0 (`signoff sim signoff/hinres.toml function --corner tt`). When Cs went from 240 to 224 cells the attenuation fell from about 0.96 to about 0.91 and the code moved from 57 to 38. A scratch copy of the function testbench with the trim code at 38 then gave residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
 
