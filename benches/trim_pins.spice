@@ -65,6 +65,6 @@ cloadn outn vss 0.5p
 rdcp topp vcmi 1g
 rdcn topn vcmi 1g
 
-* KLU factors this deck about three times faster than the default solver, with the same ratios
-* to 1e-3 ppm at tt, ss, ff and the crossed cap corners.
+* KLU takes about 40% less CPU time than the default solver on these decks, and gives the same
+* ratios to 1e-3 ppm at tt, ss, ff and the crossed cap corners.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu

@@ -88,7 +88,7 @@ x moves by 0.83% between ss and ff and by 1.66% between ss_low_rc and ff_high_rc
 
 `benches/trim.sp` holds the bottom plates on the inputs (phi1 high) with the top switch open, so the AC ratio (topp - topn) / (vinp - vinn) at 1 MHz is Cs over the whole top-plate capacitance. The real `residue_amp` with `bias_gen` loads the plates, with 0.5 pF on each output. A 1 Gohm resistor from each plate to vcmi gives the open plates their operating point and changes the ratio by under 1e-9. The deck writes the ratio at all 128 codes to `trim_att.txt`, and `benches/trim_steps.py` prints step_pct, span_pct and att_mid (the ratio at code 64). The script fails on a table with missing rows, a non-positive or non-finite ratio, or a gain that rises from code 0 to code 127.
 
-Every operating point of this testbench needs gmin stepping, because the extracted amplifier and bias generator do not converge from ngspice's initial guess. The deck therefore solves few of them. Each trim bit is a branch from a top plate to AC ground, and both arrays take the same code, so the differential admittance (vinp - vinn) / (topp - topn) is the sum of a term for code 0 and one term per set bit. The deck solves code 0 and each bit alone, builds the other 120 codes from them and solves code 127 directly as a check. If the built code 127 misses the direct one by more than 1 ppm, the deck prints closure_ppm and writes no table, so the row fails. The same holds for `benches/trim_carries.sp`, which builds its 13 codes from the same 9 operating points. Both decks use ngspice's KLU solver, which factors them about three times faster than the default solver.
+Every operating point of this testbench needs gmin stepping, because the extracted amplifier and bias generator do not converge from ngspice's initial guess. The deck therefore solves few of them. Each trim bit is a branch from a top plate to AC ground, and both arrays take the same code, so the differential admittance (vinp - vinn) / (topp - topn) is the sum of a term for code 0 and one term per set bit. The deck solves code 0 and each bit alone, builds the other 120 codes from them and solves code 127 directly as a check. If the built code 127 misses the direct one by more than 1 ppm, the deck prints closure_ppm and writes no table, so the row fails. The same holds for `benches/trim_carries.sp`, which builds its 13 codes from the same 9 operating points. Both decks use ngspice's KLU solver, which saves about 40% of their CPU time (table below).
 
 We checked the built tables against solved ones. At tt with the earlier pad, 24 codes solved one by one (the bits, the carries and ten others) agree with the built values to 0.003 ppm, and the 128-code table of the earlier deck, which wrote each ratio with six digits, agrees to 0.8 ppm. The KLU tables agree with the default solver's to 0.0002 ppm at tt, ss, ff, ss_low_rc and ff_high_rc. For two mismatch samples (seeds 1 and 16) the largest step agrees with the earlier deck to 0.0001 points, the rounding of its six digits.
 
