@@ -74,7 +74,19 @@ These errors include the static tap error of the ladder. The worst is 2.4 mV, ag
 
 The thresholds testbench (`benches/thresholds.py`, a command bench) finds every comparator's threshold inside the stage without the sequencer: residue path, bias, phase generator and sub-ADC, the input through 25 ohm per side, the references through 10 ohm. It bisects all fourteen thresholds at once, seven rising and seven falling, five halvings of a +-16 mV bracket about (k - 4) x Vref / 4, so the step at the end is 1 mV. Each halving is two ngspice runs side by side. The rising run starts from -300 mV and tests comparators 1 to 7 in order, so every tested comparator last decided low, and the falling run starts from +300 mV and goes down. The decision is read on d1 to d7 2 ns before the end of amplify, and an output between 10% and 90% of vdd fails the run. A threshold whose bracket never left one end gives no value. Vref is read at the pins. The project's row subadc_threshold holds the worst error to 10 mV: with three comparator sigmas (18 mV, held by the row comparator_offset_budget) it stays inside the sub-ADC's 28 mV share of the 37.5 mV redundancy.
 
-THRESHOLD_TABLE
+Threshold errors in mV from nominal, with the 4.8 um input dummies, from `signoff sim signoff/hinres.toml thresholds --corner C` (amplifier and bias extracted, other blocks from their schematics, before the amplifier's settling capacitors and the trim pad change). The bisection step is 1 mV, so each figure is the middle of a 1 mV bracket.
+
+| comparator | nominal (mV) | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall |
+|---|---|---|---|---|---|---|---|
+| 1 | -225 | -1.69 | -3.69 | -1.67 | -3.67 | -1.71 | -2.71 |
+| 2 | -150 | -7.62 | -7.62 | -7.61 | -8.61 | -6.64 | -6.64 |
+| 3 | -75 | -5.56 | -5.56 | -5.56 | -5.56 | -4.57 | -4.57 |
+| 4 | 0 | -0.50 | -0.50 | +0.50 | +0.50 | +0.50 | +0.50 |
+| 5 | +75 | +5.56 | +5.56 | +5.56 | +5.56 | +4.57 | +4.57 |
+| 6 | +150 | +7.62 | +7.62 | +8.61 | +7.61 | +6.64 | +6.64 |
+| 7 | +225 | +3.69 | +1.69 | +3.67 | +1.67 | +2.71 | +1.71 |
+
+The worst errors are 7.62, 8.61 and 6.64 mV at tt, ss and ff, against the row's 10 mV. The rising and falling thresholds agree within 2 mV, so the comparators carry no hysteresis in the stage.
 
 With 2.6 um dummies on all four gate inputs every threshold sat outward of its nominal value, by up to 9.6 mV at tt and ss and 8.6 mV at ff, and 10.6 mV at the ss_hot crossing. Hand runs at tt had ruled out phi1, the references, the DAC and the lat edge, and 5 pF on each input pin had moved comparators 1 and 7 inward. A hand run of the thresholds deck at tt with the input pins saved showed the cause. As lat rises, vinp - vinn dips by about 3% of its value (4.8 mV at 159 mV, 7.3 mV at 232 mV) and recovers within 0.6 ns. The input devices draw channel charge in proportion to their gate voltage when the tail turns on, and the 2.6 um dummies return only about a third of it. The ladder taps were balanced by the trip runs of the comparator alone, but the input pins see the seven comparators at once through 25 ohm, so they need more.
 
