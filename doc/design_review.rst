@@ -131,9 +131,11 @@ a part not yet built stands in ``signoff/pending``.
    * - 16
      - At ss, ready rises at the 9th edge with the residue 0.47 mV from its final value.
      - Blocks wake_up
-     - Not fixed. The tail is the common-mode loop that sets vbp slewing from vdd and then settling
-       with its 28 ns time constant. Eleven attempts are recorded in ``doc/design_failures.md``.
-     - Bench wake at every corner. The row stays in ``signoff/pending``.
+     - The follower tail is mirrored from vbp, so the follower stays off and vcmi waits near vrefp until
+       the loop has pulled vbp down. The follower pair is driven from its own copy of the replica, so
+       the plate recharge stays out of the loop, and its tail is twice as strong. The tail no longer
+       hangs on the core's nb. Attempts 12 to 21 are in ``doc/design_failures.md``.
+     - Bench wake at tt, ss and ff and at the crossings ss_hot and ff_high_rc (wake_up).
    * - 17
      - The start-up guard accepted a final current within 30% of 1.9 mA, and fast transistors at
        -40 C end at 2.42 mA (+27%), so a live core could give no value at a crossing.
@@ -175,3 +177,10 @@ a part not yet built stands in ``signoff/pending``.
      - kT/C stays at about 43 uV differential, under the 100 uV budget. The DAC levels stay
        (D - 3.5) Vref / 4 because every slice shrinks alike. The stage gain is re-trimmed.
      - Benches trim, stage_gain and function at every corner.
+   * - 23
+     - With ready at the 9th rising edge, the residue at ss, 85 C was still 0.41 mV from its final value
+       when ready rose.
+     - Blocks wake_up
+     - ready rises at the 10th rising edge (``READY_EDGE`` in ``rtl/sequencer.sv``), 185.7 ns after pd
+       falls, and the function testbench applies its inputs 20 ns later.
+     - Bench wake at every corner and crossing (ready_ns against settled_ns), bench function.

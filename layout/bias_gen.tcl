@@ -3,12 +3,12 @@
 set mos {
     M1  pfet 1    0.15 1  {enb en vdd vdd}
     M2  nfet 0.5  0.15 1  {enb en vss vss}
-    M3  pfet 8    2    1  {nb np vdd vdd}
-    M4  pfet 8    2    1  {np np vdd vdd}
+    M3  pfet 4    1    1  {nb np vdd vdd}
+    M4  pfet 4    1    1  {np np vdd vdd}
     M5  nfet 2    1    1  {nb nb vss vss}
     M6  nfet 8    1    4  {np nb nr vss}
-    M7  pfet 0.42 4    1  {su enb vdd vdd}
-    M8  nfet 4    0.5  1  {su nb vss vss}
+    M7  pfet 0.42 1    1  {su enb vdd vdd}
+    M8  nfet 16   0.5  4  {su nb vss vss}
     M9  nfet 1    0.5  1  {np su vss vss}
     M10 pfet 1    0.15 1  {np en vdd vdd}
     M11 pfet 1    0.15 1  {vbp en vdd vdd}
@@ -33,11 +33,18 @@ set mos {
     M30 nfet 4    1    1  {sb1 nb vss vss}
     M31 nfet 4    1    1  {sa2 nb vss vss}
     M32 nfet 4    1    1  {sb2 nb vss vss}
-    M33 pfet 40   0.5  8  {bm bm vdd vdd}
-    M34 pfet 40   0.5  8  {vcmi bm vdd vdd}
-    M35 nfet 20   0.5  2  {bm g bt vss}
+    M33 pfet 80   0.5  16 {bm bm vdd vdd}
+    M34 pfet 80   0.5  16 {vcmi bm vdd vdd}
+    M35 nfet 20   0.5  2  {bm gf bt vss}
     M36 nfet 20   0.5  2  {vcmi vfb bt vss}
-    M37 nfet 96   1    48 {bt nb vss vss}
+    M37 nfet 96   1    48 {bt nt vss vss}
+    M38 pfet 6    1    1  {nt vbp vdd vdd}
+    M39 nfet 6    1    3  {nt nt vss vss}
+    M40 nfet 1    0.15 1  {nt enb vss vss}
+    M41 pfet 6    1    1  {gf vbp vdd vdd}
+    M42 nfet 2    0.3  1  {xf gf s1f vss}
+    M43 nfet 2.7  0.4  1  {s1f xf vss vss}
+    M44 nfet 1    0.15 1  {gf enb vss vss}
 }
 
 # res_high_po: body width and length, units in series, nets at the two ends
@@ -49,6 +56,7 @@ set res {
     RT1 5p73 5.73 0.51 1 {vbp vbpo}
     RT2 5p73 5.73 0.51 1 {vfb vcmi}
     RL  1p41 1.41 5   32 {outr vdd}
+    R37 0p35 0.35 16  1  {gf xf}
 }
 
 # MIM arrays of 3 x 3 um units: columns, rows, top plate, bottom plate
@@ -60,12 +68,12 @@ set mim {
 # FLOORPLAN
 # Each row starts with the edge its devices line up on
 set rows {
-    {bottom M19 M23 M24 M33 M34 M1 M10 M11 M12 M13 M7 M3 M4}
-    {bottom M17 M20 M16 M21 M22 M25 M26 M28 M27 M2 M14 M15 M18}
+    {bottom M19 M23 M24 M33 M34 M1 M10 M11 M12 M13 M7 M3 M4 M38 M41}
+    {bottom M17 M20 M16 M21 M22 M25 M26 M28 M27 M2 M14 M15 M18 M44 M42 M43}
     {top R2 M35 M36 RL RT1 RT2}
-    {bottom M29 M30 M31 M32 M37}
+    {bottom M29 M30 M31 M32 M39 M37 M40}
     {bottom M9 M8 M5 M6}
-    {bottom R1 R35 R36}
+    {bottom R1 R35 R36 R37}
 }
 # The common-mode pairs are turned so that outr meets M22 and the replica load in one channel
 set turned {M25 M26 M27 M28}

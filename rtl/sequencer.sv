@@ -7,7 +7,7 @@ module sequencer (
     output logic ready
 );
 
-    localparam int unsigned READY_EDGE = 9;
+    localparam int unsigned READY_EDGE = 10;
 
     logic       clock_gated;
     logic [1:0] run_sync;

@@ -55,8 +55,8 @@ C {lab_pin.sym} 120 -200 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {follows en at once} 140 -360 0 0 0.25 0.25 {}
 T {CONSTANT-GM CORE} 300 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 1 {name=M3
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,8 +69,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M4
-W=8
-L=2
+W=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,13 +181,13 @@ C {lab_pin.sym} 380 -200 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -200 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -80 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 -110 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {8/2 mirror, long} 360 -380 0 0 0.25 0.25 {}
+T {4/1 mirror, small on np so the core settles fast} 360 -380 0 0 0.25 0.25 {}
 T {M6 four units of 2/1, the gm ratio} 720 -230 0 0 0.25 0.25 {}
 T {R1 sets the unit current, about 4 uA} 720 -100 0 0 0.25 0.25 {}
 T {START-UP} 820 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M7
 W=0.42
-L=4
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,9 +200,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=M8
-W=4
+W=16
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -261,8 +261,8 @@ C {lab_pin.sym} 1120 -200 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 -130 0 0 {name=l42 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1000 -100 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 -130 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {weak pull-up, off while en is low; 4 um long so su rises within 30 ns of en at ss with its wiring} 960 -390 0 0 0.25 0.25 {}
-T {su falls once the core conducts} 1030 -290 0 0 0.25 0.25 {}
+T {weak pull-up, off while en is low; 1 um long so the core starts within 15 ns of en at ss} 960 -390 0 0 0.25 0.25 {}
+T {su falls once the core conducts; M8 16/0.5 keeps ten times the pull of M7} 1030 -290 0 0 0.25 0.25 {}
 T {M9 pulls np low to kick the core} 1160 -140 0 0 0.25 0.25 {}
 T {INPUT BRANCH REPLICA} 0 60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 150 0 0 {name=M19
@@ -684,9 +684,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2000 150 0 1 {name=M33
-W=40
+W=80
 L=0.5
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -698,9 +698,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2200 150 0 0 {name=M34
-W=40
+W=80
 L=0.5
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -798,8 +798,8 @@ C {lab_wire.sym} 1980 325 0 0 {name=l110 sig_type=std_logic lab=bt}
 N 2220 310 2220 340 {}
 N 2220 340 2100 340 {}
 C {lab_pin.sym} 2740 220 0 1 {name=l111 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1940 280 0 0 {name=l112 sig_type=std_logic lab=g}
-C {lab_pin.sym} 2060 400 0 0 {name=l113 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1940 280 0 0 {name=l112 sig_type=std_logic lab=gf}
+C {lab_pin.sym} 2060 400 0 0 {name=l113 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 1860 150 0 0 {name=l114 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1900 120 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 150 0 1 {name=l116 sig_type=std_logic lab=vdd}
@@ -816,10 +816,168 @@ C {lab_pin.sym} 2500 280 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2610 250 0 0 {name=l127 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2650 280 0 1 {name=l128 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 2650 250 0 1 {name=l129 sig_type=std_logic lab=vss}
-T {40/0.5 in 8 fingers, headroom at 50 uA} 1900 90 0 0 0.25 0.25 {}
+T {80/0.5 in 16 fingers, so M34 stays saturated at 150 uA at ss, -40 C} 1900 90 0 0 0.25 0.25 {}
 T {20/0.5 pair and 48 tail units} 2000 460 0 0 0.25 0.25 {}
 T {recharge the top plates within a track phase} 2000 480 0 0 0.25 0.25 {}
 T {RT2 loop test point} 2300 330 0 0 0.25 0.25 {}
 T {C2 25 MIM units} 2480 350 0 0 0.25 0.25 {}
 T {vcmi waits at vrefp, near its working level} 2580 150 0 0 0.25 0.25 {}
 T {g is held at vss, since at vrefp R2 would draw 40 uA} 0 560 0 0 0.25 0.25 {}
+T {TAIL MIRROR} 1880 560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 650 0 0 {name=M38
+W=6
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 770 0 0 {name=M39
+W=6
+L=1
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 770 0 0 {name=M40
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1980 680 1980 710 {}
+N 1980 710 1980 740 {}
+N 1980 710 1920 710 {}
+N 1920 710 1920 770 {}
+N 1920 770 1940 770 {}
+N 1980 710 2100 710 {}
+N 2100 710 2180 710 {}
+N 2180 710 2180 740 {}
+C {lab_pin.sym} 2100 710 0 1 {name=l130 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 1940 650 0 0 {name=l131 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1980 620 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 650 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 770 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 800 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 770 0 0 {name=l136 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2180 770 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 800 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {M38 copies M19, so the tail is off until vbp leaves vdd} 1880 590 0 0 0.25 0.25 {}
+T {M39 three 2/1 units, 16 times below the tail, so vcmi recharges the plates fast} 1880 830 0 0 0.25 0.25 {}
+T {With the tail on nb, vcmi followed gf down to 0.6 V at wake-up and its gate-drain} 1880 860 0 0 0.25 0.25 {}
+T {overlap kicked the core. Now vcmi waits near vrefp until the replica conducts.} 1880 880 0 0 0.25 0.25 {}
+T {M40 holds nt at vss in power-down} 2100 830 0 0 0.25 0.25 {}
+T {FOLLOWER REPLICA} 1880 960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 1050 0 0 {name=M41
+W=6
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 2000 1160 0 0 {name=R37
+W=0.35
+L=16
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 1250 0 0 {name=M42
+W=2
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1350 0 1 {name=M43
+W=2.7
+L=0.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1130 0 0 {name=M44
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2000 1080 2000 1100 {}
+N 2000 1100 2000 1130 {}
+N 2000 1100 1920 1100 {}
+N 1920 1100 1920 1250 {}
+N 1920 1250 1960 1250 {}
+N 2000 1100 2180 1100 {}
+N 2180 1100 2260 1100 {}
+N 2000 1190 2000 1205 {}
+N 2000 1205 2000 1220 {}
+N 2000 1205 2080 1205 {}
+N 2080 1205 2080 1350 {}
+N 2040 1350 2080 1350 {}
+N 2000 1280 2000 1320 {}
+C {lab_pin.sym} 2260 1100 0 1 {name=l139 sig_type=std_logic lab=gf}
+C {lab_wire.sym} 2000 1197 0 0 {name=l140 sig_type=std_logic lab=xf}
+C {lab_wire.sym} 2000 1300 0 0 {name=l141 sig_type=std_logic lab=s1f}
+C {lab_pin.sym} 1960 1050 0 0 {name=l142 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2000 1020 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 1050 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 1160 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1250 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1380 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1350 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 1130 0 0 {name=l149 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2180 1160 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 1130 0 1 {name=l151 sig_type=std_logic lab=vss}
+T {M41, R37, M42 and M43 copy M19, R2, M20 and M21} 1880 990 0 0 0.25 0.25 {}
+T {The follower pair is driven from this copy. On g, the plate recharge} 1880 1440 0 0 0.25 0.25 {}
+T {kicked through the pair's gates moved the loop for 100 ns after wake-up.} 1880 1460 0 0 0.25 0.25 {}
+T {M44 holds gf at vss in power-down, as M17 holds g} 1880 1480 0 0 0.25 0.25 {}

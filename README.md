@@ -46,7 +46,7 @@ previous conversion's decision. The residue amplifier and the bias generator are
 | trim[6:0] | in | CMOS, static | stage-gain trim, 127 is the lowest gain |
 | voutp, voutn | out | about 0.9 V +- 150 mV | residue, voutp - voutn = 4 (Vin - Vdac), valid at the end of amplify |
 | d[6:0] | out | CMOS | thermometer code, valid during amplify |
-| ready | out | CMOS | high from the 9th rising clock edge after pd falls |
+| ready | out | CMOS | high from the 10th rising clock edge after pd falls |
 
 ## Results
 

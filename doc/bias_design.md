@@ -4,11 +4,30 @@ The bias generator (`bias_gen`) holds the residue amplifier on a replica of one 
 
 ## Schematic
 
-`xschem/bias_gen.sch` is drawn by hand in six groups: enable, constant-gm core, start-up, input branch replica, common-mode loop and vcmi buffer. The signal path is wired. Labels are used for supplies, ports and the bias nets that cross groups (en, enb, np, nb, vbp, g, outr). Each mirror and pair is drawn symmetrically, and the short text beside a device gives its reason.
+`xschem/bias_gen.sch` is drawn by hand in eight groups: enable, constant-gm core, start-up, input branch replica, common-mode loop, vcmi buffer, tail mirror and follower replica. The signal path is wired. Labels are used for supplies, ports and the bias nets that cross groups (en, enb, np, nb, vbp, g, gf, nt, outr). Each mirror and pair is drawn symmetrically, and the short text beside a device gives its reason.
 
-The 32 R_L units of the replica are one vector instance, `RL[1:32]`, whose chain nodes are rl[1] to rl[31]. The netlist was compared with the generated sheet device by device. The 77 devices have the same names, nets and parameters, apart from the R_L instances (XRL[1] to XRL[32] for XR3 to XR34) and their chain node names.
+The 32 R_L units of the replica are one vector instance, `RL[1:32]`, whose chain nodes are rl[1] to rl[31]. The netlist was compared with the generated sheet device by device. The 77 devices have the same names, nets and parameters, apart from the R_L instances (XRL[1] to XRL[32] for XR3 to XR34) and their chain node names. The tail mirror and the follower replica (M38 to M44 and R37, 85 devices in all) were added to the drawn sheet later.
 
 RT1 and RT2 are res_high_po 5.73/0.51 um, not 5.73/0.5 um. Magic's generator draws the body of a 0.5 um resistor 0.34 um long, which breaks Magic's 0.35 um rule (P+ poly.1a), and 0.51 um is the shortest length that passes. The test points stay at about 100 ohm.
+
+## Wake-up
+
+In power-down every node of the bias generator sits at a rail and vcmi waits at vrefp. When en rises, the start-up kicks the core, the common-mode loop pulls vbp down from vdd until the replica conducts, and the follower brings vcmi and both top plates to the replica's input level (about 1.17 V at ss). The residue is settled once vcmi is, and the plates then close the last error by about half at every track phase. Four parts of the bias serve this sequence.
+
+| part | devices | normal operation | at wake-up |
+|---|---|---|---|
+| core mirror | M3, M4 4/1 | sets the 4 uA unit current | a quarter of the former gate area on np, so the core settles sooner after the start-up kick |
+| start-up | M7 0.42/1, M8 16/0.5 | M8 holds su near vss | the core starts about 15 ns sooner at ss |
+| tail mirror | M38 6/1 on vbp, M39 three 2/1 units, M40 | follower tail of 48 units at 16 times the current of one replica finger | the follower stays off until vbp leaves vdd, so vcmi waits near vrefp instead of falling to about 0.6 V |
+| follower replica | M41, R37, M42, M43 (copies of M19, R2, M20, M21), M44 | gf equals g, and gf drives the follower pair | the plate recharge kicked through the pair's gates stays out of the common-mode loop |
+
+The follower tail no longer mirrors nb. On nb its 48 gates added about 1 pF to the core, and the tail's gate-drain overlap kicked nb by about 30 mV whenever vcmi slewed. The core then took about 45 ns to recover, and because the balance point of the lvt pairs depends on their tail current, vbp and vcmi followed it. With the pair's gates on g, each plate recharge also moved the loop's own replica node. The follower tail now draws 296 uA at ss, -40 C, against 137 uA before (operating point of the extracted bias with the amplifier), because the residue follows vcmi's error at the end of each track phase and the stronger follower reduces that error faster. M33 and M34 went from 40/0.5 to 80/0.5 um with it, so that M34 stays saturated, and vcmi sits 20 mV below g at ss, -40 C.
+
+M8 was made four times wider together with the shorter M7, so that M8 still pulls su down with about ten times the strength of M7 once the core conducts. M7 at 1 um with the old M8 left su at 0.7 V at ss, -40 C, and M9 then kept kicking np.
+
+In power-down M38 and M41 are off because vbp is at vdd, M40 holds nt at vss and M44 holds gf at vss, so the new parts draw only leakage.
+
+The sequencer raises ready at the 10th rising clock edge after pd falls, one edge later than before. At ss, 85 C the residue is 0.41 mV from its final value at the 9th edge and 0.19 mV at the 10th.
 
 ## Start-up guard
 
@@ -43,9 +62,9 @@ Matching is kept as follows:
 - The common-mode pairs are placed M25, M26, M28, M27, all four turned, with the tails M29 to M32 side by side in one row and R35 beside R36.
 - The replica uses the amplifier's finger geometry: M19 is one 6/1 finger, M20 2/0.3, M21 2.7/0.4, M22 2/0.3, and the load is 32 units of res_high_po 1.41/5 in one guard ring, joined alternately at their heads.
 
-The rows are ordered for the common-mode loop, whose margin depends most on the capacitance of outr and g. In hand runs at ss that dropped the extracted capacitance of one net at a time, removing it from outr gave +3.6 deg and from g +2.4 deg, while the capacitance on vbp, vbpo and the degeneration nodes helps. For this reason the follower pair and R2 share the row under the replica devices, that row hangs from its top edge, and the common-mode pairs are turned so that outr meets M22 and the replica load in one channel.
+The rows are ordered for the common-mode loop, whose margin depends most on the capacitance of outr and g. In hand runs at ss that dropped the extracted capacitance of one net at a time, removing it from outr gave +3.6 deg and from g +2.4 deg, while the capacitance on vbp, vbpo and the degeneration nodes helps. For this reason the follower pair and R2 share the row under the replica devices, that row hangs from its top edge, and the common-mode pairs are turned so that outr meets M22 and the replica load in one channel. The parts added for wake-up sit at the ends of the rows: M38 and M41 after M4, M44, M42 and M43 after M18, M39 and M40 on either side of M37, and R37 after R36.
 
-The layout measures 124 x 197 um (bias_gen.area_um2 = 24455) with 691 fF of extracted wiring capacitance. `doc/bias_gen_layout.png` is made by `$PYTHON_EXE layout/picture.py build/layout/bias_gen.gds doc/bias_gen_layout.png`.
+The layout measures 124 x 205 um (bias_gen.area_um2 = 25500) with 777 fF of extracted wiring capacitance. `doc/bias_gen_layout.png` is made by `$PYTHON_EXE layout/picture.py build/layout/bias_gen.gds doc/bias_gen_layout.png`.
 
 ## Sign-off
 

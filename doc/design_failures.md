@@ -50,7 +50,7 @@ in that block's note (`doc/amp_design.md`, `doc/cdac_design.md`, `doc/sub_adc_de
   residue settled 145 ns after pd fell (full sign-off run, schematic). The loop compensation went from 20 to 26 MIM units, because
   the faster loop had 58.9 deg of margin at ss.
 
-Wake-up at ss is still open. Attempts 1 to 3 were checked with the wake bench, attempt 4 with hand runs of the bias alone.
+Attempts 1 to 3 were checked with the wake bench, attempt 4 with hand runs of the bias alone. Wake-up at ss was fixed by attempt 21 and a later ready, described below.
 
 | attempt | change | wake_ns tt | wake_ns ss |
 |---|---|---|---|
@@ -76,7 +76,7 @@ slews vbp from vdd to about 0.3 V with the 16 uA of its tails into about 1.4 pF 
 M8), which takes about 75 ns at ss, and then recovers from a 20 mV undershoot with a time constant of about
 28 ns. That time constant is the loop's crossover, which the 60 deg margin row holds.
 
-Attempts 5 to 12 were hand runs of the same deck at ss, each with one change to the bias or the top switch.
+Attempts 5 to 11 were hand runs of the same deck at ss, each with one change to the bias or the top switch.
 The figures are the residue error at the end of the amplify phases 145, 165 and 185 ns after pd falls.
 
 | attempt | change | 145 ns | 165 ns | 185 ns |
@@ -97,6 +97,37 @@ settled, and the 250 units of MIM would add about 5 pF to vcmi. That margin is t
 crossings and the extracted layout, so attempt 8 was not kept either. Attempt 11 rings, because the faster
 slew comes with less phase margin. What remains is a loop that does not slew from vdd, or a faster loop
 during the wake-up count only. Both add a mode to the bias generator, and neither is built yet.
+
+### Fix
+
+Attempts 12 to 21 were hand runs of the same deck at ss with the extracted bias edited in a scratch copy. A reduced deck (bias, amplifier and top switch with 5 pF per plate) was used to find the causes. The figures are the residue error in mV at the ends of the amplify phases 145, 165 and 185 ns after pd falls.
+
+| attempt | change | 145 ns | 165 ns | 185 ns | wake_ns |
+|---|---|---|---|---|---|
+| reference | as in attempt 3 | 3.675 | 1.439 | 0.615 | 205 |
+| 12 | follower tail on its own diode nt, fed by a 16/2 pfet from np | 6.116 | 2.517 | 1.170 | 225 |
+| 13 | 12 with M7 0.42/1 and M8 16/0.5 | 4.149 | 1.826 | 0.872 | 225 |
+| 14 | diagnostic, 13 with the amplifier's vbp on an ideal source | 0.912 | 0.441 | 0.217 | 185 |
+| 15 | diagnostic, 13 with the top switch's vcmi on an ideal source | -0.006 | -0.003 | -0.001 | 165.7 |
+| 16 | 12 with the core mirror at 4/1, the nt pfet at 8/1 and the follower pair on its own replica | 12.895 | 4.369 | 1.881 | 245 |
+| 17 | 16 with the start-up of 13 | 5.115 | 2.157 | 1.006 | 225 |
+| 18 | 16 with the nt pfet at 6/1 on vbp and nt at six 2/1 units | 2.521 | 1.135 | 0.537 | 205 |
+| 19 | 18 with the start-up of 13 | 1.054 | 0.503 | 0.245 | 185 |
+| 20 | 19 with C2 at 250 units | 0.951 | 0.419 | 0.189 | 185 |
+| 21 | 19 with nt at three units, so the follower tail is twice as strong | 0.516 | 0.201 | 0.079 | 165.7 |
+
+In attempts 19 and 20 ready rose one edge before the residue settled.
+
+- The 48 tail gates of the follower hung on nb. Each time vcmi slewed, their gate-drain overlap kicked nb by about 30 mV, and the core took about 45 ns to recover. The balance point of the lvt pairs depends on their tail current, so vbp followed nb. Attempt 12 moved the tail to its own diode, and the core's nb settled, but the whole stage got slower.
+- Diagnostics 14 and 15 show that the residue follows vcmi and hardly vbp. With vcmi ideal, the residue settled 85 ns after pd fell.
+- With the follower pair's gates on g, each plate recharge kicked g inside the loop. In the reduced deck a copy of the replica for the pair (gf) cut vcmi's error 125 ns after pd fell from 6.6 to 1.3 mV. In the whole stage, attempts 16 and 17 were still slower, because the follower now came up with the fast core long before the replica conducted, and pulled vcmi and the plates down by about 0.54 V.
+- Attempt 18 mirrors the follower tail from vbp, so the follower stays off, and vcmi waits near vrefp with the plates, until the loop has pulled vbp down.
+- The residue follows vcmi's error at the end of each track phase, when the plates are still being recharged. Attempt 21 doubles the follower tail and brought the 165 ns error to 0.2 mV. A fourfold C2 (attempt 20) gave less.
+- M7 at 1 um with M8 at 4/0.5 left su at 0.7 V at ss, -40 C in the reduced deck, and M9 kept kicking np. M8 is 16/0.5 with the shorter M7.
+
+Attempt 21 was drawn and extracted. `signoff sim signoff/hinres.toml wake --corner ss` then gave 165.74 ns with the residue 0.244 mV off at the 9th edge, but at ss_hot (`signoff sim crossings/hinres.toml wake --corner ss_hot`) the residue was 0.413 mV off at the 9th edge and 0.188 mV at the 10th, so ready rose one edge early. The sequencer now raises ready at the 10th edge, and the function testbench applies its inputs 20 ns later to match. The same ss_hot run then gave 185.72 ns and ff_high_rc 185.44 ns, with the residue settled at the 7th edge.
+
+With the doubled tail, the follower's mirror M33/M34 (40/0.5) left M34 at the edge of saturation at ss, -40 C, and vcmi sat 31 mV below g, against 16 mV before (operating point of the extracted bias with the amplifier). At 80/0.5 in 16 fingers vcmi is 20 mV below g.
 
 ## False trim step at ff
 
