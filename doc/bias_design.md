@@ -27,11 +27,11 @@ M8 was made four times wider together with the shorter M7, so that M8 still pull
 
 In power-down M38 and M41 are off because vbp is at vdd, M40 holds nt at vss and M44 holds gf at vss, so the new parts draw only leakage.
 
-The sequencer raises ready at the 10th rising clock edge after pd falls, one edge later than before. At ss, 85 C the residue is 0.41 mV from its final value at the 9th edge and 0.19 mV at the 10th.
+The sequencer raises ready at the 10th rising clock edge after pd falls, one edge later than before, because at ss, 85 C the residue is 0.40 mV from its final value at the 9th edge and 0.18 mV at the 10th (`signoff sim crossings/hinres.toml wake --corner ss_hot`, extracted bias and amplifier).
 
 ## Start-up guard
 
-`benches/startup_settle.py` prints settle_us only when the final current (the mean over the last 0.5 us) is at least the floor that the deck writes in the third column of `startup.txt`. The deck sets `ifloor = 1m`. A started bias with its amplifier draws 1.6 to 2.4 mA at every corner and crossing we ran, and a core whose start-up is disabled draws under 5 uA, so the floor is 1.6 times below the lowest live current and about 300 times above the highest dead one. A core that starts while the amplifier stays off draws the bias current alone, 0.2 mA at most, which the floor also refuses.
+`benches/startup_settle.py` prints settle_us only when the final current (the mean over the last 0.5 us) is at least the floor that the deck writes in the third column of `startup.txt`. The deck sets `ifloor = 1m`. A started bias with its amplifier draws 1.6 to 2.7 mA at every corner and crossing we ran, and a core whose start-up is disabled draws under 5 uA, so the floor is 1.6 times below the lowest live current and about 300 times above the highest dead one. A core that starts while the amplifier stays off draws the bias current alone, 0.6 mA at ff, 85 C (operating point of the extracted bias), which the floor also refuses.
 
 | corner | live final current (mA), schematic | live final current (mA), extracted | dead core (uA) |
 |---|---|---|---|
@@ -41,7 +41,7 @@ The sequencer raises ready at the 10th rising clock edge after pd falls, one edg
 | ff, -40 C | 2.423 | 2.417 | 0.15 |
 | ss, 85 C | 1.598 | | |
 
-The live figures come from `signoff sim signoff/hinres.toml startup --corner C` (with `--at temp=-40` or `--at temp=85` for the crossings), run on the schematic before the layout key was added and on the extracted bias after it. The dead core is a hand run of the same deck and sign-off's start-up file, with the gate of M9 tied to vss in a scratch copy of the netlist. The dead-core peak is 3.6 uA at ff.
+The live figures come from `signoff sim signoff/hinres.toml startup --corner C` (with `--at temp=-40` or `--at temp=85` for the crossings), run on the schematic before the layout key was added and on the extracted bias after it, both before the wake-up parts were added. With them, `signoff sim signoff/bias_gen.toml startup` on the extracted bias gives 2.148, 1.806 and 2.658 mA at tt, ss and ff, and settle_us stays 0 us, as in `signoff run signoff/bias_gen.toml`, which passes drc, lvs, pex and bias_startup. The crossings were not rerun. The dead core is a hand run of the same deck and sign-off's start-up file, with the gate of M9 tied to vss in a scratch copy of the netlist. The dead-core peak is 3.6 uA at ff.
 
 The tests keep the dead (0.24 uA) and half-started (0.867 mA) cases, which must give no value. They add a live case at 2.42 mA, the fast and cold figure, which must settle as the 1.734 mA case does, and a file with a zero floor, which must fail.
 
@@ -77,15 +77,27 @@ The layout measures 124 x 205 um (bias_gen.area_um2 = 25500) with 777 fF of extr
 | settle_us, schematic | 0 | 0 | 0 | startup |
 | settle_us, extracted | 0 | 0 | 0 | startup in `signoff run signoff/bias_gen.toml` |
 | common-mode loop phase margin (deg), schematic | 66.3 | 62.2 | 67.8 | amp_loop, `--schematic` |
-| common-mode loop phase margin (deg), extracted | 63.1 | 60.5 | 64.3 | amp_loop |
-| common-mode loop unity gain (MHz), extracted | 25.7 | 20.9 | 29.6 | amp_loop |
+| common-mode loop phase margin (deg), extracted | 70.2 | 68.7 | 71.4 | amp_loop |
+| common-mode loop unity gain (MHz), extracted | 24.0 | 19.9 | 27.5 | amp_loop |
 | vcmi follower phase margin (deg), schematic | 66.8 | 72.5 | 66.1 | amp_loop, `--schematic` |
-| vcmi follower phase margin (deg), extracted | 70.3 | 73.7 | 70.2 | amp_loop |
-| local loop phase margin (deg), extracted bias | 88.3 | 86.6 | 89.8 | amp_loop |
+| vcmi follower phase margin (deg), extracted | 75.9 | 78.2 | 75.6 | amp_loop |
+| local loop phase margin (deg), extracted bias | 90.7 | 88.7 | 92.4 | amp_loop |
 | output common mode (V), schematic / extracted bias | 0.873 / 0.880 | | | amp_dc |
 | \|beta/alpha\| (1/V^2), schematic / extracted bias | 0.124 / 0.138 | | | amp_dc |
 
-The amp_loop and amp_dc figures come from `signoff sim signoff/hinres.toml BENCH --corner C`, with `--schematic` for the schematic rows. Wire resistance is not extracted, so the small DC shifts come from the extracted devices, whose fingers are separate devices.
+The amp_loop and amp_dc figures come from `signoff sim signoff/hinres.toml BENCH --corner C`, with `--schematic` for the schematic rows. Wire resistance is not extracted, so the small DC shifts come from the extracted devices, whose fingers are separate devices. The extracted amp_loop rows are from the bias with the wake-up parts. The schematic rows and the amp_dc row are from before them and were not rerun. At the crossings (`signoff sim crossings/hinres.toml amp_loop`) the common-mode loop has 68.7 deg at ff_cold and 71.8 deg at ss_hot, and the follower 75.5 and 76.3 deg.
+
+The wake-up figures below come from `signoff sim signoff/hinres.toml wake --corner C` and, for the crossings, `signoff sim crossings/hinres.toml wake --corner C`, with the bias and the amplifier extracted and every other block on its schematic. settled_ns is the amplify edge from which the residue stays within 0.3 mV of its final value.
+
+| corner | wake_ns | ready_ns | settled_ns | residue error at the 9th edge (mV) |
+|---|---|---|---|---|
+| tt | 185.53 | 185.53 | 125 | 0.018 |
+| ss | 185.74 | 185.74 | 165 | 0.202 |
+| ff | 185.44 | 185.44 | 105 | 0.001 |
+| ss_hot | 185.72 | 185.72 | 185 | 0.401 |
+| ff_high_rc | 185.44 | 185.44 | 145 | 0.058 |
+
+sleep_current at ff is 0.0123 uA (`signoff sim signoff/hinres.toml sleep --corner ff`). Active power at tt is 4.199 mW (`signoff sim signoff/hinres.toml power --corner tt`), 0.37 mW more than before, most of it in the stronger follower. With ready at the 10th edge, `signoff sim signoff/hinres.toml function --corner tt` gives residue_error_mv 1.443 (1.27 before) with no code errors.
 
 ## Design failures
 
@@ -97,6 +109,7 @@ The amp_loop and amp_dc figures come from `signoff sim signoff/hinres.toml BENCH
 ## Open items
 
 - The row bias_startup stays met on the schematic until residue_amp is drawn.
-- At ss the extracted common-mode loop keeps only 0.5 deg above its 60 deg row. Any change to the compensation or the tail units for wake-up must be checked on the extracted bias.
+- vcmi sits about 4 mV lower at ss, -40 C than before the wake-up parts (1.168 V against 1.172 V at the operating point of the extracted bias with its amplifier), which moves the plates' common mode. amp_dc, settle (output_common_mode), stage_gain, trim and the function bench at ss and ff were not rerun.
+- At ss, 85 C the residue settles at the 10th edge, the edge at which ready rises, with 0.18 mV against the 0.3 mV band.
 - `make draw` still writes `xschem/bias_gen.sch` from the old generator and would overwrite the drawn schematic.
 - amp_loop still opens RG1 and RG2 of the amplifier by name. When residue_amp is drawn, those alter lines must go the same way as RT1 and RT2.

@@ -125,9 +125,9 @@ In attempts 19 and 20 ready rose one edge before the residue settled.
 - The residue follows vcmi's error at the end of each track phase, when the plates are still being recharged. Attempt 21 doubles the follower tail and brought the 165 ns error to 0.2 mV. A fourfold C2 (attempt 20) gave less.
 - M7 at 1 um with M8 at 4/0.5 left su at 0.7 V at ss, -40 C in the reduced deck, and M9 kept kicking np. M8 is 16/0.5 with the shorter M7.
 
-Attempt 21 was drawn and extracted. `signoff sim signoff/hinres.toml wake --corner ss` then gave 165.74 ns with the residue 0.244 mV off at the 9th edge, but at ss_hot (`signoff sim crossings/hinres.toml wake --corner ss_hot`) the residue was 0.413 mV off at the 9th edge and 0.188 mV at the 10th, so ready rose one edge early. The sequencer now raises ready at the 10th edge, and the function testbench applies its inputs 20 ns later to match. The same ss_hot run then gave 185.72 ns and ff_high_rc 185.44 ns, with the residue settled at the 7th edge.
+Attempt 21 was drawn and extracted. `signoff sim signoff/hinres.toml wake --corner ss` then gave 165.74 ns with the residue 0.244 mV off at the 9th edge, but at ss_hot (`signoff sim crossings/hinres.toml wake --corner ss_hot`) the residue was 0.413 mV off at the 9th edge and 0.188 mV at the 10th, so ready rose one edge early. The sequencer now raises ready at the 10th edge, and the function testbench applies its inputs 20 ns later to match. With ready at the 10th edge, ss_hot then gave 185.72 ns, and ff_high_rc 185.44 ns with the residue settled at the 8th edge.
 
-With the doubled tail, the follower's mirror M33/M34 (40/0.5) left M34 at the edge of saturation at ss, -40 C, and vcmi sat 31 mV below g, against 16 mV before (operating point of the extracted bias with the amplifier). At 80/0.5 in 16 fingers vcmi is 20 mV below g.
+With the doubled tail, the follower's mirror M33/M34 (40/0.5) left M34 at the edge of saturation at ss, -40 C, and vcmi sat 31 mV below g, against 16 mV before (operating point of the extracted bias with the amplifier). At 80/0.5 in 16 fingers vcmi is 20 mV below g. With these mirrors the wake bench gives 185.74 ns at ss (residue 0.202 mV off at the 9th edge) and 185.72 ns at ss_hot (0.401 and 0.180 mV at the 9th and 10th edges). The figures at every corner are in `doc/bias_design.md`.
 
 ## False trim step at ff
 
