@@ -885,9 +885,9 @@ C {lab_pin.sym} 2180 770 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 800 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {M38 copies M19, so the tail is off until vbp leaves vdd} 1880 590 0 0 0.25 0.25 {}
 T {M39 three 2/1 units, 16 times below the tail, so vcmi recharges the plates fast} 1880 830 0 0 0.25 0.25 {}
-T {With the tail on nb, vcmi followed gf down to 0.6 V at wake-up and its gate-drain} 1880 860 0 0 0.25 0.25 {}
+T {With the tail on nb, vcmi followed g down to 0.6 V at wake-up, and the tail's gate-drain} 1880 860 0 0 0.25 0.25 {}
 T {overlap kicked the core. Now vcmi waits near vrefp until the replica conducts.} 1880 880 0 0 0.25 0.25 {}
-T {M40 holds nt at vss in power-down} 2100 830 0 0 0.25 0.25 {}
+T {M40 holds nt at vss in power-down} 2240 760 0 0 0.25 0.25 {}
 T {FOLLOWER REPLICA} 1880 960 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 1050 0 0 {name=M41
 W=6
@@ -979,5 +979,5 @@ C {lab_pin.sym} 2180 1160 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 1130 0 1 {name=l151 sig_type=std_logic lab=vss}
 T {M41, R37, M42 and M43 copy M19, R2, M20 and M21} 1880 990 0 0 0.25 0.25 {}
 T {The follower pair is driven from this copy. On g, the plate recharge} 1880 1440 0 0 0.25 0.25 {}
-T {kicked through the pair's gates moved the loop for 100 ns after wake-up.} 1880 1460 0 0 0.25 0.25 {}
+T {kicked through the pair's gates moved the loop after wake-up.} 1880 1460 0 0 0.25 0.25 {}
 T {M44 holds gf at vss in power-down, as M17 holds g} 1880 1480 0 0 0.25 0.25 {}
