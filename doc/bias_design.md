@@ -96,8 +96,9 @@ The wake-up figures below come from `signoff sim signoff/hinres.toml wake --corn
 | ff | 185.44 | 185.44 | 105 | 0.001 |
 | ss_hot | 185.72 | 185.72 | 185 | 0.401 |
 | ff_high_rc | 185.44 | 185.44 | 145 | 0.058 |
+| ff_cold | 185.43 | 185.43 | 85 | 0.000 |
 
-sleep_current at ff is 0.0123 uA (`signoff sim signoff/hinres.toml sleep --corner ff`). Active power at tt is 4.199 mW (`signoff sim signoff/hinres.toml power --corner tt`), 0.37 mW more than before, most of it in the stronger follower. With ready at the 10th edge, `signoff sim signoff/hinres.toml function --corner tt` gives residue_error_mv 1.443 (1.27 before) with no code errors.
+sleep_current at ff is 0.0123 uA (`signoff sim signoff/hinres.toml sleep --corner ff`). Active power at tt is 4.199 mW (`signoff sim signoff/hinres.toml power --corner tt`), 0.37 mW more than before, most of it in the stronger follower. With ready at the 10th edge, `signoff sim signoff/hinres.toml function --corner tt` gives residue_error_mv 1.443 (1.27 before) with no code errors. The settle bench (`signoff sim signoff/hinres.toml settle --corner tt,ss,ff`) gives error_mv 0.068, 0.120 and 0.019 and ocm_error_mv 29.5, 50.2 and 28.3 at tt, ss and ff.
 
 ## Design failures
 
@@ -109,7 +110,7 @@ sleep_current at ff is 0.0123 uA (`signoff sim signoff/hinres.toml sleep --corne
 ## Open items
 
 - The row bias_startup stays met on the schematic until residue_amp is drawn.
-- vcmi sits about 4 mV lower at ss, -40 C than before the wake-up parts (1.168 V against 1.172 V at the operating point of the extracted bias with its amplifier), which moves the plates' common mode. amp_dc, settle (output_common_mode), stage_gain, trim and the function bench at ss and ff were not rerun.
+- vcmi sits about 4 mV lower at ss, -40 C than before the wake-up parts (1.168 V against 1.172 V at the operating point of the extracted bias with its amplifier), which moves the plates' common mode. amp_dc, stage_gain, trim and the function bench at ss and ff were not rerun.
 - At ss, 85 C the residue settles at the 10th edge, the edge at which ready rises, with 0.18 mV against the 0.3 mV band.
 - `make draw` still writes `xschem/bias_gen.sch` from the old generator and would overwrite the drawn schematic.
 - amp_loop still opens RG1 and RG2 of the amplifier by name. When residue_amp is drawn, those alter lines must go the same way as RT1 and RT2.
