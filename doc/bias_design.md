@@ -97,6 +97,8 @@ The wake-up figures below come from `signoff sim signoff/hinres.toml wake --corn
 | ss_hot | 185.72 | 185.72 | 185 | 0.401 |
 | ff_high_rc | 185.44 | 185.44 | 145 | 0.058 |
 | ff_cold | 185.43 | 185.43 | 85 | 0.000 |
+| ss_low_rc | 185.74 | 185.74 | 125 | 0.006 |
+| ff_hot_low | 185.49 | 185.49 | 125 | 0.013 |
 
 sleep_current at ff is 0.0123 uA (`signoff sim signoff/hinres.toml sleep --corner ff`). Active power at tt is 4.199 mW (`signoff sim signoff/hinres.toml power --corner tt`), 0.37 mW more than before, most of it in the stronger follower. With ready at the 10th edge, `signoff sim signoff/hinres.toml function --corner tt` gives residue_error_mv 1.443 (1.27 before) with no code errors. The settle bench (`signoff sim signoff/hinres.toml settle --corner tt,ss,ff`) gives error_mv 0.068, 0.120 and 0.019 and ocm_error_mv 29.5, 50.2 and 28.3 at tt, ss and ff.
 
