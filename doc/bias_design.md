@@ -4,15 +4,34 @@ The bias generator (`bias_gen`) holds the residue amplifier on a replica of one 
 
 ## Schematic
 
-`xschem/bias_gen.sch` is drawn by hand in six groups: enable, constant-gm core, start-up, input branch replica, common-mode loop and vcmi buffer. The signal path is wired. Labels are used for supplies, ports and the bias nets that cross groups (en, enb, np, nb, vbp, g, outr). Each mirror and pair is drawn symmetrically, and the short text beside a device gives its reason.
+`xschem/bias_gen.sch` is drawn by hand in eight groups: enable, constant-gm core, start-up, input branch replica, common-mode loop, vcmi buffer, tail mirror and follower replica. The signal path is wired. Labels are used for supplies, ports and the bias nets that cross groups (en, enb, np, nb, vbp, g, gf, nt, outr). Each mirror and pair is drawn symmetrically, and the short text beside a device gives its reason.
 
-The 32 R_L units of the replica are one vector instance, `RL[1:32]`, whose chain nodes are rl[1] to rl[31]. The netlist was compared with the generated sheet device by device. The 77 devices have the same names, nets and parameters, apart from the R_L instances (XRL[1] to XRL[32] for XR3 to XR34) and their chain node names.
+The 32 R_L units of the replica are one vector instance, `RL[1:32]`, whose chain nodes are rl[1] to rl[31]. The netlist was compared with the generated sheet device by device. The 77 devices have the same names, nets and parameters, apart from the R_L instances (XRL[1] to XRL[32] for XR3 to XR34) and their chain node names. The tail mirror and the follower replica (M38 to M44 and R37, 85 devices in all) were added to the drawn sheet later.
 
 RT1 and RT2 are res_high_po 5.73/0.51 um, not 5.73/0.5 um. Magic's generator draws the body of a 0.5 um resistor 0.34 um long, which breaks Magic's 0.35 um rule (P+ poly.1a), and 0.51 um is the shortest length that passes. The test points stay at about 100 ohm.
 
+## Wake-up
+
+In power-down every node of the bias generator sits at a rail and vcmi waits at vrefp. When en rises, the start-up kicks the core, the common-mode loop pulls vbp down from vdd until the replica conducts, and the follower brings vcmi and both top plates to the replica's input level (about 1.17 V at ss). The residue is settled once vcmi is, and the plates then close the last error by about half at every track phase. Four parts of the bias serve this sequence.
+
+| part | devices | normal operation | at wake-up |
+|---|---|---|---|
+| core mirror | M3, M4 4/1 | sets the 4 uA unit current | a quarter of the former gate area on np, so the core settles sooner after the start-up kick |
+| start-up | M7 0.42/1, M8 16/0.5 | M8 holds su near vss | the core starts about 15 ns sooner at ss |
+| tail mirror | M38 6/1 on vbp, M39 three 2/1 units, M40 | follower tail of 48 units at 16 times the current of one replica finger | the follower stays off until vbp leaves vdd, so vcmi waits near vrefp instead of falling to about 0.6 V |
+| follower replica | M41, R37, M42, M43 (copies of M19, R2, M20, M21), M44 | gf equals g, and gf drives the follower pair | the plate recharge kicked through the pair's gates stays out of the common-mode loop |
+
+The follower tail no longer mirrors nb. On nb its 48 gates added about 1 pF to the core, and the tail's gate-drain overlap kicked nb by about 30 mV whenever vcmi slewed. The core then took about 45 ns to recover, and because the balance point of the lvt pairs depends on their tail current, vbp and vcmi followed it. With the pair's gates on g, each plate recharge also moved the loop's own replica node. The follower tail now draws 296 uA at ss, -40 C, against 137 uA before (operating point of the extracted bias with the amplifier), because the residue follows vcmi's error at the end of each track phase and the stronger follower reduces that error faster. M33 and M34 went from 40/0.5 to 80/0.5 um with it, so that M34 stays saturated, and vcmi sits 20 mV below g at ss, -40 C.
+
+M8 was made four times wider together with the shorter M7, so that M8 still pulls su down with about ten times the strength of M7 once the core conducts. M7 at 1 um with the old M8 left su at 0.7 V at ss, -40 C, and M9 then kept kicking np.
+
+In power-down M38 and M41 are off because vbp is at vdd, M40 holds nt at vss and M44 holds gf at vss, so the new parts draw only leakage.
+
+The sequencer raises ready at the 10th rising clock edge after pd falls, one edge later than before, because at ss, 85 C the residue is 0.40 mV from its final value at the 9th edge and 0.18 mV at the 10th (`signoff sim crossings/hinres.toml wake --corner ss_hot`, extracted bias and amplifier).
+
 ## Start-up guard
 
-`benches/startup_settle.py` prints settle_us only when the final current (the mean over the last 0.5 us) is at least the floor that the deck writes in the third column of `startup.txt`. The deck sets `ifloor = 1m`. A started bias with its amplifier draws 1.6 to 2.4 mA at every corner and crossing we ran, and a core whose start-up is disabled draws under 5 uA, so the floor is 1.6 times below the lowest live current and about 300 times above the highest dead one. A core that starts while the amplifier stays off draws the bias current alone, 0.2 mA at most, which the floor also refuses.
+`benches/startup_settle.py` prints settle_us only when the final current (the mean over the last 0.5 us) is at least the floor that the deck writes in the third column of `startup.txt`. The deck sets `ifloor = 1m`. A started bias with its amplifier draws 1.6 to 2.7 mA at every corner and crossing we ran, and a core whose start-up is disabled draws under 5 uA, so the floor is 1.6 times below the lowest live current and about 300 times above the highest dead one. A core that starts while the amplifier stays off draws the bias current alone, 0.6 mA at ff, 85 C (operating point of the extracted bias), which the floor also refuses.
 
 | corner | live final current (mA), schematic | live final current (mA), extracted | dead core (uA) |
 |---|---|---|---|
@@ -22,7 +41,7 @@ RT1 and RT2 are res_high_po 5.73/0.51 um, not 5.73/0.5 um. Magic's generator dra
 | ff, -40 C | 2.423 | 2.417 | 0.15 |
 | ss, 85 C | 1.598 | | |
 
-The live figures come from `signoff sim signoff/hinres.toml startup --corner C` (with `--at temp=-40` or `--at temp=85` for the crossings), run on the schematic before the layout key was added and on the extracted bias after it. The dead core is a hand run of the same deck and sign-off's start-up file, with the gate of M9 tied to vss in a scratch copy of the netlist. The dead-core peak is 3.6 uA at ff.
+The live figures come from `signoff sim signoff/hinres.toml startup --corner C` (with `--at temp=-40` or `--at temp=85` for the crossings), run on the schematic before the layout key was added and on the extracted bias after it, both before the wake-up parts were added. With them, `signoff sim signoff/bias_gen.toml startup` on the extracted bias gives 2.148, 1.806 and 2.658 mA at tt, ss and ff, and settle_us stays 0 us, as in `signoff run signoff/bias_gen.toml`, which passes drc, lvs, pex and bias_startup. The crossings were not rerun. The dead core is a hand run of the same deck and sign-off's start-up file, with the gate of M9 tied to vss in a scratch copy of the netlist. The dead-core peak is 3.6 uA at ff.
 
 The tests keep the dead (0.24 uA) and half-started (0.867 mA) cases, which must give no value. They add a live case at 2.42 mA, the fast and cold figure, which must settle as the 1.734 mA case does, and a file with a zero floor, which must fail.
 
@@ -43,9 +62,9 @@ Matching is kept as follows:
 - The common-mode pairs are placed M25, M26, M28, M27, all four turned, with the tails M29 to M32 side by side in one row and R35 beside R36.
 - The replica uses the amplifier's finger geometry: M19 is one 6/1 finger, M20 2/0.3, M21 2.7/0.4, M22 2/0.3, and the load is 32 units of res_high_po 1.41/5 in one guard ring, joined alternately at their heads.
 
-The rows are ordered for the common-mode loop, whose margin depends most on the capacitance of outr and g. In hand runs at ss that dropped the extracted capacitance of one net at a time, removing it from outr gave +3.6 deg and from g +2.4 deg, while the capacitance on vbp, vbpo and the degeneration nodes helps. For this reason the follower pair and R2 share the row under the replica devices, that row hangs from its top edge, and the common-mode pairs are turned so that outr meets M22 and the replica load in one channel.
+The rows are ordered for the common-mode loop, whose margin depends most on the capacitance of outr and g. In hand runs at ss that dropped the extracted capacitance of one net at a time, removing it from outr gave +3.6 deg and from g +2.4 deg, while the capacitance on vbp, vbpo and the degeneration nodes helps. For this reason the follower pair and R2 share the row under the replica devices, that row hangs from its top edge, and the common-mode pairs are turned so that outr meets M22 and the replica load in one channel. The parts added for wake-up sit at the ends of the rows: M38 and M41 after M4, M44, M42 and M43 after M18, M39 and M40 on either side of M37, and R37 after R36.
 
-The layout measures 124 x 197 um (bias_gen.area_um2 = 24455) with 691 fF of extracted wiring capacitance. `doc/bias_gen_layout.png` is made by `$PYTHON_EXE layout/picture.py build/layout/bias_gen.gds doc/bias_gen_layout.png`.
+The layout measures 124 x 205 um (bias_gen.area_um2 = 25500) with 777 fF of extracted wiring capacitance. `doc/bias_gen_layout.png` is made by `$PYTHON_EXE layout/picture.py build/layout/bias_gen.gds doc/bias_gen_layout.png`.
 
 ## Sign-off
 
@@ -58,15 +77,30 @@ The layout measures 124 x 197 um (bias_gen.area_um2 = 24455) with 691 fF of extr
 | settle_us, schematic | 0 | 0 | 0 | startup |
 | settle_us, extracted | 0 | 0 | 0 | startup in `signoff run signoff/bias_gen.toml` |
 | common-mode loop phase margin (deg), schematic | 66.3 | 62.2 | 67.8 | amp_loop, `--schematic` |
-| common-mode loop phase margin (deg), extracted | 63.1 | 60.5 | 64.3 | amp_loop |
-| common-mode loop unity gain (MHz), extracted | 25.7 | 20.9 | 29.6 | amp_loop |
+| common-mode loop phase margin (deg), extracted | 70.2 | 68.7 | 71.4 | amp_loop |
+| common-mode loop unity gain (MHz), extracted | 24.0 | 19.9 | 27.5 | amp_loop |
 | vcmi follower phase margin (deg), schematic | 66.8 | 72.5 | 66.1 | amp_loop, `--schematic` |
-| vcmi follower phase margin (deg), extracted | 70.3 | 73.7 | 70.2 | amp_loop |
-| local loop phase margin (deg), extracted bias | 88.3 | 86.6 | 89.8 | amp_loop |
+| vcmi follower phase margin (deg), extracted | 75.9 | 78.2 | 75.6 | amp_loop |
+| local loop phase margin (deg), extracted bias | 90.7 | 88.7 | 92.4 | amp_loop |
 | output common mode (V), schematic / extracted bias | 0.873 / 0.880 | | | amp_dc |
 | \|beta/alpha\| (1/V^2), schematic / extracted bias | 0.124 / 0.138 | | | amp_dc |
 
-The amp_loop and amp_dc figures come from `signoff sim signoff/hinres.toml BENCH --corner C`, with `--schematic` for the schematic rows. Wire resistance is not extracted, so the small DC shifts come from the extracted devices, whose fingers are separate devices.
+The amp_loop and amp_dc figures come from `signoff sim signoff/hinres.toml BENCH --corner C`, with `--schematic` for the schematic rows. Wire resistance is not extracted, so the small DC shifts come from the extracted devices, whose fingers are separate devices. The extracted amp_loop rows are from the bias with the wake-up parts. The schematic rows and the amp_dc row are from before them and were not rerun. At the crossings (`signoff sim crossings/hinres.toml amp_loop`) the common-mode loop has 68.7 deg at ff_cold and 71.8 deg at ss_hot, and the follower 75.5 and 76.3 deg.
+
+The wake-up figures below come from `signoff sim signoff/hinres.toml wake --corner C` and, for the crossings, `signoff sim crossings/hinres.toml wake --corner C`, with the bias and the amplifier extracted and every other block on its schematic. settled_ns is the amplify edge from which the residue stays within 0.3 mV of its final value.
+
+| corner | wake_ns | ready_ns | settled_ns | residue error at the 9th edge (mV) |
+|---|---|---|---|---|
+| tt | 185.53 | 185.53 | 125 | 0.018 |
+| ss | 185.74 | 185.74 | 165 | 0.202 |
+| ff | 185.44 | 185.44 | 105 | 0.001 |
+| ss_hot | 185.72 | 185.72 | 185 | 0.401 |
+| ff_high_rc | 185.44 | 185.44 | 145 | 0.058 |
+| ff_cold | 185.43 | 185.43 | 85 | 0.000 |
+| ss_low_rc | 185.74 | 185.74 | 125 | 0.006 |
+| ff_hot_low | 185.49 | 185.49 | 125 | 0.013 |
+
+sleep_current at ff is 0.0123 uA (`signoff sim signoff/hinres.toml sleep --corner ff`). Active power at tt is 4.199 mW (`signoff sim signoff/hinres.toml power --corner tt`), 0.37 mW more than before, most of it in the stronger follower. With ready at the 10th edge, `signoff sim signoff/hinres.toml function --corner tt` gives residue_error_mv 1.443 (1.27 before) with no code errors. The settle bench (`signoff sim signoff/hinres.toml settle --corner tt,ss,ff`) gives error_mv 0.068, 0.120 and 0.019 and ocm_error_mv 29.5, 50.2 and 28.3 at tt, ss and ff.
 
 ## Design failures
 
@@ -78,6 +112,7 @@ The amp_loop and amp_dc figures come from `signoff sim signoff/hinres.toml BENCH
 ## Open items
 
 - The row bias_startup stays met on the schematic until residue_amp is drawn.
-- At ss the extracted common-mode loop keeps only 0.5 deg above its 60 deg row. Any change to the compensation or the tail units for wake-up must be checked on the extracted bias.
+- vcmi sits about 4 mV lower at ss, -40 C than before the wake-up parts (1.168 V against 1.172 V at the operating point of the extracted bias with its amplifier), which moves the plates' common mode. amp_dc, stage_gain, trim and the function bench at ss and ff were not rerun.
+- At ss, 85 C the residue settles at the 10th edge, the edge at which ready rises, with 0.18 mV against the 0.3 mV band.
 - `make draw` still writes `xschem/bias_gen.sch` from the old generator and would overwrite the drawn schematic.
 - amp_loop still opens RG1 and RG2 of the amplifier by name. When residue_amp is drawn, those alter lines must go the same way as RT1 and RT2.
