@@ -40,8 +40,8 @@ The bias generator holds the amplifier on a replica of its own input branch, so 
 - A constant-gm core (M3 to M6, R1) sets a unit current of about 4 uA. The start-up device M9 pulls np low until the core pulls su down through M8. M7 is a weak pull-up on su, off while en is low.
 - The replica is one finger each of M7, M1, M3 and M5 (scale 1/8 for stage 1 and 1/32 for stage 2) with 32 R_L units in series as its load. R2 (res_high_po 0.35/16) sits between the replica's M7 drain g and its V_X node xr, so g is the M1 gate voltage that leaves M3 about 140 mV above its saturation voltage.
 - The common-mode loop compares the replica output outr with (vrefp + vrefn)/2 and drives vbp. It is a differential-difference pair of lvt nfets with a 50 kohm degeneration resistor in each pair and 4/1 um tail devices, so that the 300 mV between vrefp and vrefn stays inside the linear range. vrefp and vrefn see only gates. C1 (20 MIM units) from vbp to vdd compensates it.
-- A five-transistor follower copies g to vcmi, with a 25-unit MIM decoupling capacitor. Its input pair is 20/0.5 um in two fingers and its tail is 48 units, so it recharges the top plates within a track phase at wake-up.
-- While en is low, np, vbp, dm and bm are pulled to vdd, nb, su, xr and g to vss, and vcmi to vrefp. vrefp is within about 0.1 V of vcmi's working level, so vcmi starts near it at wake-up. g must not be held at vrefp, because R2 would then draw about 40 uA from vrefp into xr, which is held at vss.
+- A five-transistor follower drives vcmi, with a 25-unit MIM decoupling capacitor. Its input pair sits on gf, the g node of a second copy of the replica's stage 1, and its tail is mirrored from vbp, so it stays off until the common-mode loop has moved vbp and never kicks the loop's own nodes. The wake-up parts and their sizes are in `doc/bias_design.md`.
+- While en is low, np, vbp, dm and bm are pulled to vdd, nb, su, xr, g, gf and the follower tail's gate to vss, and vcmi to vrefp. vrefp is within about 0.1 V of vcmi's working level, so vcmi starts near it at wake-up. g must not be held at vrefp, because R2 would then draw about 40 uA from vrefp into xr, which is held at vss.
 
 RT1 (vbpo to vbp) and RT2 (vcmi to the follower gate vfb) are loop test points like RG1 and RG2.
 
