@@ -60,10 +60,12 @@ xamp vdd vss topn topp outp outn vbp pd residue_amp
 cloadp outp vss 0.5p
 cloadn outn vss 0.5p
 
-* The open top plates float, so 1 Gohm to vcmi gives them an operating point.
-* It moves the ratio at 1 MHz by under 1e-9.
-rdcp topp vcmi 1g
-rdcn topn vcmi 1g
+* The open top plates float, so 10 Mohm to vcmi gives them an operating point. With 1 Gohm the
+* switch leakage at ff, 85 C moved the plates' DC level with the code, and the codes built from the
+* bits missed code 127 by 195 ppm. 10 Mohm is in quadrature at 1 MHz and moves the real part of the
+* ratio by under 7 ppm, nearly the same at every code.
+rdcp topp vcmi 10meg
+rdcn topn vcmi 10meg
 
 * KLU takes about 40% less CPU time than the default solver on these decks, and gives the same
 * ratios to 1e-3 ppm at tt, ss, ff and the crossed cap corners.

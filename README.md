@@ -89,23 +89,29 @@ below). CI repeats the whole run at every landing and prints its own table.
 The drawn blocks' own configurations pass DRC, LVS and extraction, and their rows hold on the
 extracted netlists: amp_linearity 0.107, 0.163 and 0.070 (`signoff sim signoff/residue_amp.toml
 amp_dc`) and bias_startup 0 us at every corner (`signoff sim signoff/bias_gen.toml startup`). The
-amplifier measures 39.3 x 50.3 um and the bias generator 124 x 197 um.
+amplifier measures 39.3 x 63.7 um and the bias generator 124 x 205 um.
 
-- Wake-up at ss is 205 ns, 5 ns over. The residue settles one edge after ready, and the tail is the
-  bias generator's common-mode loop, which slews vbp from vdd at wake-up and then settles with a
-  time constant of about 28 ns. Eleven attempts are recorded in `doc/design_failures.md`.
-- The amplifier's input-referred offset has a sigma of 7.7 mV over 30 samples, against the 7 mV
-  3-sigma that the redundancy leaves after the sub-ADC. The amplifier needs larger devices, wider
-  loads or an offset trim (`doc/amp_design.md`).
-- Every comparator threshold in the stage sits outward of nominal, by up to 9.6 mV at tt. The cause
-  is not removed yet (`doc/sub_adc_design.md`).
+- ready rises at the 10th rising clock edge after pd falls, so wake_up is about 185.5 ns at every
+  corner. The bias generator's follower now has its own replica and a tail mirrored from vbp, so it
+  no longer kicks the common-mode loop at wake-up (`doc/bias_design.md`). At ss, 85 C the residue is
+  0.40 mV off at the 9th edge and 0.18 mV at the 10th.
+- The amplifier's input-referred offset is 26.6 mV at 3 sigma over 30 samples, against the 7 mV that
+  the redundancy leaves after the sub-ADC. Five attempts with up to four times the area of every
+  matched pair reach at best 14.2 mV, and only an offset trim is left (`doc/amp_design.md`). The row
+  stays open with its attempts.
+- A 0.41 pF MIM capacitor across R_S cancels the amplifier's output pole, which made settling miss at
+  the hot, high-resistance crossings.
+- Every comparator threshold in the stage sits outward of nominal, by up to 8.6 mV at ss. Most of the
+  former shift was the input pins' kick at lat, which the 4.8 um input dummies cancel
+  (`doc/sub_adc_design.md`).
 - The function bench's residue error follows the input, about 0.13% of Vin at tt, and is largest at
   full scale. At ss and ff the error is 4.91 and 3.99 mV with the tt code, which only
   function_corners judges there.
 - The output common mode is 0.870 to 0.872 V at tt, 0.845 to 0.851 V at ss and 0.872 to 0.873 V at
   ff, against (vrefp + vrefn)/2 = 0.9 V.
-- The trim rows hold at the locked corners by a few hundredths of a percent and miss at the crossings
-  of transistors with passives (`doc/crossings.md`).
+- The trim rows hold at every corner and crossing, but within 2% of their limits everywhere, because
+  the window of x = Ct/C0 is only +-0.99% wide. The metal estimates of the arrays follow the kit's
+  field-oxide factor, and the trim cells share one metal3 plate (`doc/cdac_design.md`).
 
 ## Sign-off and tests
 

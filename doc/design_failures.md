@@ -278,3 +278,9 @@ operating point left them at about -1e-20 V, where the gmin-stepped one leaves e
 AC divider of bit 0 showed an off residual about 1% smaller. We did not trace it further. The figures
 of the row move by 0.0002 points of step and 0.005 points of span between the two, and the
 testbench keeps gmin stepping.
+
+## Trim bench refused its own table at ff
+
+- Seen: after the bias generator's wake-up parts were merged, the trim bench at ff wrote no table, because the codes built from the bits missed the direct solution of code 127 by 195 ppm.
+- Cause: the open top plates took their operating point through 1 Gohm to vcmi. At ff, 85 C the leakage of the trim switches moved the plates' DC level with the code, so the bits no longer added.
+- Fix: 10 Mohm to vcmi. The closure is then under 0.003 ppm at tt and ff, and tt reads the same step and span as before.
