@@ -185,3 +185,18 @@ a part not yet built stands in ``signoff/pending``.
      - ready rises at the 10th rising edge (``READY_EDGE`` in ``rtl/sequencer.sv``), 185.7 ns after pd
        falls, and the function testbench applies its inputs 20 ns later.
      - Bench wake at every corner and crossing (ready_ns against settled_ns), bench function.
+   * - 24
+     - At ss, 85 C with high res and cap the output pole R_L C_L of the drawn amplifier left 0.36 mV of
+       settling error at 8 ns.
+     - Blocks settling at a crossed corner
+     - 0.41 pF of MIM across R_S puts a zero near the output pole. R_S and R_L are the same resistor
+       type, so the zero follows the pole over the res corners.
+     - Bench settle at every corner and crossing, and the project's row settling_ss_hot.
+   * - 25
+     - Fixed metal estimates on the trim array moved x = Ct/C0 by 2.77% between ff with high passives
+       and ss with low passives, against a window of 2.1%.
+     - Blocks trim_step and trim_span at the crossings
+     - The metal estimates follow the kit's field-oxide factor, and the trim cells of a side share one
+       metal3 plate. The pad is 13 1/4 cells.
+     - Bench trim at every corner and crossing, and the project's rows trim_step_ss_hot and
+       trim_span_ff_low_supply. Every corner still stands within 2% of the trim rows.

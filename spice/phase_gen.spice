@@ -24,7 +24,8 @@ xphi2_b amplify vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_4
 
 * COMPARATOR LATCH
 * lat rises with the falling phi1e from the same node, so the comparators and the top plates sample
-* together. One inverting stage of large drive matches the two stages of the phi1e buffer.
-xlat track_early vss vss vdd vdd lat sky130_fd_sc_hd__inv_12
+* together. One inverting stage of large drive matches the two stages of the phi1e buffer, and it
+* must grow with the comparators' gate load on lat.
+xlat track_early vss vss vdd vdd lat sky130_fd_sc_hd__inv_16
 
 .ends phase_gen

@@ -151,7 +151,7 @@ Nearly all of it was the 0.15 um pfets of the CDAC switch drivers. With them at 
 `spice/phase_gen.spice` uses only sky130_fd_sc_hd cells. The first gate is NAND(clk, run). With run low its output is held high, so nothing behind it toggles. track_early is an a21oi whose second input is run, so with run low the stage waits in track: phi1e and phi1 high, phi2 low and lat low. The comparators are then reset and idle, and the top plates sit on vcmi as soon as the bias is enabled, before run rises.
 
 - track_early is NOR(gated clock, delayed amplify) while run is high, in an a21oi_4. It falls two gate delays after the clock and rises only after amplify has fallen and a clkdlybuf4s25 delay has passed.
-- phi1e is track_early through buf_4, and lat is track_early through inv_12. The two paths leave the same node with about the same delay, so the comparators and the top plates sample together.
+- phi1e is track_early through buf_4, and lat is track_early through inv_16. The two paths leave the same node with about the same delay, so the comparators and the top plates sample together. lat was inv_12 until the comparators' input dummies grew to 4.8 um, which added about 150 fF to lat and moved lat 0.17 ns behind phi1e at ss with low res and cap.
 - phi1 is track_early after a clkdlybuf4s25 and a clkdlybuf4s50, through buf_8. It opens the bottom plates only once the comparators have decided (see `doc/sub_adc_design.md`).
 - amplify is NOR(hold_b, delayed phi1), where the delay is one more clkdlybuf4s15. phi2_b comes from inv_4 on the same node.
 - The DAC does not follow phi2 alone. Each slice connects a plate to a reference only when phi2 is high and its comparator's up or down output has risen, so it never acts on the decision of the previous conversion.

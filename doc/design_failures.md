@@ -284,3 +284,9 @@ testbench keeps gmin stepping.
 - Seen: after the bias generator's wake-up parts were merged, the trim bench at ff wrote no table, because the codes built from the bits missed the direct solution of code 127 by 195 ppm.
 - Cause: the open top plates took their operating point through 1 Gohm to vcmi. At ff, 85 C the leakage of the trim switches moved the plates' DC level with the code, so the bits no longer added.
 - Fix: 10 Mohm to vcmi. The closure is then under 0.003 ppm at tt and ff, and tt reads the same step and span as before.
+
+## lat late after the input dummies grew
+
+- Seen: with the 4.8 um input dummies, the settle bench at the crossings gave an aperture skew of 0.168 ns at ss with low res and cap and 0.121 ns at ss, 85 C, against the project's 0.1 ns row (0.068 and 0.028 ns before).
+- Cause: the larger dummies added about 150 fF to lat, which inv_12 drove.
+- Fix: lat comes from inv_16. The skew is then 0.068 ns at ss and 0.070 ns at ss with low res and cap, and phi2 starts 1.73 ns after the clock edge at ss.

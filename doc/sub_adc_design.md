@@ -102,7 +102,7 @@ Each sample takes about 16 CPU seconds, so the 30-sample row costs about 8 CPU m
 
 ## Design failures
 
-- Late decision. lat came from NOR(track_early, hold_b) through buf_4, 0.97 ns after phi1e at ss, and comparator 4 decided 2.36 ns after the clock edge with 1 mV of overdrive while phi2 began at 1.62 ns. The DAC first followed the q that the output latch still held from the previous conversion and then reversed. lat now comes from the same node as phi1e through inv_12 (0.06 ns apart at ss), and the DAC slices switch on up and down, which stay low until the decision.
+- Late decision. lat came from NOR(track_early, hold_b) through buf_4, 0.97 ns after phi1e at ss, and comparator 4 decided 2.36 ns after the clock edge with 1 mV of overdrive while phi2 began at 1.62 ns. The DAC first followed the q that the output latch still held from the previous conversion and then reversed. lat now comes from the same node as phi1e through a single inverter, inv_16 today (0.07 ns apart at ss), and the DAC slices switch on up and down, which stay low until the decision.
 
 - Hysteresis from the output latch. A NAND SR latch driven directly by outl and outr made the comparator keep its previous decision up to at least 5 mV of input. The input capacitance of the NAND gates depends on the state of the latch, so the latch outputs saw unequal loads. Inverters between the latch and a NOR SR latch removed it.
 - Kickback onto the ladder. Without the dummies, comparator 7 tripped at 199.9 mV instead of 225 mV at tt. At the rising edge of lat the input devices form their channels, and the device on the higher tap draws more charge (about Cox W L times the tap difference), which pulls t7 - t1 down by up to 20 mV within 200 ps. The dummies on every gate input cancel this. The error falls to about -1 mV at W = 2.6 um. Dummies of 4 and 8 um gave +13 and +53 mV, so the cancellation depends on the dummy width and must be checked again if the input devices change.
