@@ -53,35 +53,42 @@ previous conversion's decision. The residue amplifier and the bias generator are
 The figures come from the last `.ci/run` on a clean clone, which ran `signoff run` on every
 configuration of this design, with the residue amplifier and the bias generator extracted from their
 layouts and every other block on its schematic netlist ("mixed" below). The rows marked extracted
-simulate only the two drawn blocks. That run differs from this commit only in the planted fault (see
-below). CI repeats the whole run at every landing and prints its own table.
+simulate only the two drawn blocks. That run differs from this commit only in documents, in the open
+items, and in the amplifier offset row, which no longer lists its attempts because sign-off reads that
+list as file names. CI repeats the whole run at every landing and prints its own table.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
-| amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.107 | 0.163 | 0.070 | extracted | met |
-| amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.107 | | | extracted | met |
-| stage_gain_error (%) | <= 0.39 | 0.168 (code 38) | 0.008 (code 26) | 0.151 (code 46) | mixed | met |
-| settling (mV at 8 ns) | <= 0.3 | 0.077 | 0.135 | 0.019 | mixed | met |
+| amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.119 | 0.187 | 0.067 | extracted | met |
+| amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.119 | | | extracted | met |
+| stage_gain_error (%) | <= 0.39 | 0.066 (code 39) | 0.029 (code 26) | 0.121 (code 47) | mixed | met |
+| settling (mV at 8 ns) | <= 0.3 | 0.001 | 0.008 | 0.007 | mixed | met |
 | comparator_offset, sigma of 30 (mV) | <= 10 | 4.76 | | | schematic | met |
-| wake_up (ns) | <= 200 | 165.5 | 205 | 165.4 | mixed | open at ss |
-| active_power (mW) | <= 5 at tt | 3.83 | | | mixed | met |
-| sleep_current (uA) | <= 1 at ff | | | 0.012 | mixed | met |
-| trim_step (%) | <= 0.4 | 0.3961 | 0.3997 | 0.3916 | schematic | met |
-| trim_span (%) | >= 20 | 20.176 | 20.320 | 20.008 | schematic | met |
-| function_typical (mV) | <= 2.3 at tt | 1.27 | | | mixed | met |
+| wake_up (ns) | <= 200 | 185.5 | 185.7 | 185.4 | mixed | met |
+| active_power (mW) | <= 5 at tt | 4.21 | | | mixed | met |
+| sleep_current (uA) | <= 1 at ff | | | 0.0125 | mixed | met |
+| trim_step (%) | <= 0.4 | 0.3962 | 0.3979 | 0.3943 | schematic | met, within 2% |
+| trim_span (%) | >= 20 | 20.182 | 20.249 | 20.115 | schematic | met, within 2% |
+| function_typical (mV) | <= 2.3 at tt | 1.92 | | | mixed | met |
 | function_corners (conversions) | 0 | 0 | 0 | 0 | mixed | met |
-| amp_stability (deg) | >= 60 | 90.7 | 88.7 | 92.4 | extracted | met |
+| amp_stability (deg) | >= 60 | 76.7 | 73.5 | 79.5 | extracted | met |
 | bias_startup (us) | <= 5 | 0 | 0 | 0 | extracted | met |
-| output_common_mode, own row (mV) | <= 100 | 28.6 | 49.5 | 27.3 | mixed | met |
-| bias_cm_stability, own row (deg) | >= 60 | 63.6 | 61.0 | 64.8 | extracted | met |
-| vcmi_buffer_stability, own row (deg) | >= 60 | 70.2 | 73.7 | 70.1 | extracted | met |
-| subadc_threshold, own row (mV) | <= 10 | 9.62 | 9.61 | 8.64 | mixed | met |
+| output_common_mode, own row (mV) | <= 100 | 29.5 | 50.2 | 28.3 | mixed | met |
+| bias_cm_stability, own row (deg) | >= 60 | 70.2 | 68.7 | 71.4 | extracted | met |
+| vcmi_buffer_stability, own row (deg) | >= 60 | 75.9 | 78.2 | 75.6 | extracted | met |
+| subadc_threshold, own row (mV) | <= 10 | 8.62 | 9.61 | 8.64 | mixed | met |
 | comparator_offset_budget, own row, sigma (mV) | <= 6 | 4.76 | | | schematic | met |
-| phi2_delay, own row (ns) | <= 2.0 | 1.24 | 1.71 | 1.02 | mixed | met |
-| aperture_skew, own row (ns) | <= 0.1 | 0.010 | 0.067 | 0.010 | mixed | met |
-| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3971 worst | | | schematic | met |
-| amp_linearity_mismatch, own row, 30 samples (1/V^2) | <= 4 | 0.819 worst | | | extracted | met |
-| amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 25.6 | | | extracted | open |
+| phi2_delay, own row (ns) | <= 2.0 | 1.25 | 1.73 | 1.03 | mixed | met |
+| aperture_skew, own row (ns) | <= 0.1 | 0.011 | 0.068 | 0.010 | mixed | met |
+| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3973 worst | | | schematic | met |
+| amp_linearity_mismatch, own row, 30 samples (1/V^2) | <= 4 | 0.754 worst | | | extracted | met |
+| amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 18.1 | | | extracted | open |
+| settling_ss_hot, own row (mV) | <= 0.3 | | 0.018 at 85 C | | mixed | met |
+| wake_up_ss_hot, own row (ns) | <= 200 | | 185.7 at 85 C | | mixed | met |
+| subadc_threshold_ss_hot, own row (mV) | <= 10 | | 9.61 at 85 C | | mixed | met |
+| bias_cm_stability_ff_cold, own row (deg) | >= 60 | | | 68.7 at -40 C | extracted | met |
+| trim_step_ss_hot, own row (%) | <= 0.4 | | 0.3971 at 85 C | | schematic | met, within 2% |
+| trim_span_ff_low_supply, own row (%) | >= 20 | | | 20.113 at 1.7 V | schematic | met, within 2% |
 | model_agreement, model_sndr (stretch) | <= 2 mV, >= 50 dB | | | | | model not built |
 | logic_bench, logic_reset | 0, 0 | | | | | bench not built |
 | flow_setup, flow_hold, flow_routing | >= 0, >= 0, 0 | | | | | flow not built |
@@ -95,20 +102,22 @@ amplifier measures 39.3 x 63.7 um and the bias generator 124 x 205 um.
   corner. The bias generator's follower now has its own replica and a tail mirrored from vbp, so it
   no longer kicks the common-mode loop at wake-up (`doc/bias_design.md`). At ss, 85 C the residue is
   0.40 mV off at the 9th edge and 0.18 mV at the 10th.
-- The amplifier's input-referred offset is 26.6 mV at 3 sigma over 30 samples, against the 7 mV that
-  the redundancy leaves after the sub-ADC. Five attempts with up to four times the area of every
-  matched pair reach at best 14.2 mV, and only an offset trim is left (`doc/amp_design.md`). The row
-  stays open with its attempts.
+- The amplifier's input-referred offset is 18.1 mV at 3 sigma over 30 samples in the CI run (26.6 mV
+  with the earlier bias generator), against the 7 mV that the redundancy leaves after the sub-ADC.
+  Five attempts with up to four times the area of every matched pair reach at best 14.2 mV, and only
+  an offset trim is left (`doc/amp_design.md`). The row stays open.
 - A 0.41 pF MIM capacitor across R_S cancels the amplifier's output pole, which made settling miss at
   the hot, high-resistance crossings.
-- Every comparator threshold in the stage sits outward of nominal, by up to 8.6 mV at ss. Most of the
-  former shift was the input pins' kick at lat, which the 4.8 um input dummies cancel
-  (`doc/sub_adc_design.md`).
-- The function bench's residue error follows the input, about 0.13% of Vin at tt, and is largest at
-  full scale. At ss and ff the error is 4.91 and 3.99 mV with the tt code, which only
-  function_corners judges there.
-- The output common mode is 0.870 to 0.872 V at tt, 0.845 to 0.851 V at ss and 0.872 to 0.873 V at
-  ff, against (vrefp + vrefn)/2 = 0.9 V.
+- Every comparator threshold in the stage sits outward of nominal, by up to 9.6 mV at ss. The input
+  pins' kick at lat caused most of it, and the 4.8 um input dummies cut the worst error to 8.6 mV at
+  ss, but driving the heavier lat from inv_16 gave back about 1 mV (`doc/sub_adc_design.md`).
+- The function bench's residue error follows the DAC level: 1.92 mV at the end codes at tt, up from
+  1.27 mV before this round of changes. This is what a loss of about 0.18% of the input at the
+  sampling edge gives once the trim has taken up the gain, most likely the comparators' kick on the
+  input pins while the top switch opens. It has not been analysed further. With the tt code the
+  error is 5.79 mV at ss and 5.37 mV at ff, which only function_corners judges there.
+- The output common mode is about 0.871 V at tt and ff and 0.850 V at ss, against
+  (vrefp + vrefn)/2 = 0.9 V.
 - The trim rows hold at every corner and crossing, but within 2% of their limits everywhere, because
   the window of x = Ct/C0 is only +-0.99% wide. The metal estimates of the arrays follow the kit's
   field-oxide factor, and the trim cells share one metal3 plate (`doc/cdac_design.md`).
@@ -129,16 +138,16 @@ make crossings  # each block's shortest bench at the crossed corners, outside CI
 `.ci/run` installs what it needs and calls `make test`. The tools come from the machine image:
 ngspice 45, xschem 3.4, Magic, Netgen, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 
-The last `.ci/run` on a clean clone with an empty HOME took 41.7 minutes on 8 cores, over the
-30 minute aim: 20 s for `signoff/bias_gen.toml`, 2409 s for `signoff/hinres.toml` and 52 s for
-`signoff/residue_amp.toml`. Other runs shared the machine for part of that time. The longest chains
-are the thresholds bench (five halvings, each two transients of eight conversions) and the trim
-bench, whose capacitor arrays are now one instance per MIM cell. That run ended with the faults
-check failing, because the short feedback length fault still patched the generated bias schematic.
-The patch was redrawn for the hand-drawn schematic and both layouts. Afterwards it was checked by
-hand only: it applies, both layouts build, and `signoff sim signoff/hinres.toml amp_dc --corner ss,tt`
-on the patched copy misses amp_linearity with 9.70 at ss. The faults check itself first reruns the
-whole specification, which did not fit the remaining time, so it was not run again.
+The last `.ci/run` on a clean clone with an empty HOME took about 70 minutes on 8 cores, far over the
+30 minute aim, with no other run on the machine: 47 s for `signoff/bias_gen.toml`, 4054 s for
+`signoff/hinres.toml` and 78 s for `signoff/residue_amp.toml`. Every configuration ended
+SIGNOFF PASS or SIGNOFF OPEN, and the faults check passed. The longest chain is the thresholds bench,
+five halvings of two whole-stage runs, at tt, ss, ff and at ss, 85 C. Sign-off started it only after
+the specification's own rows, and the rows with `at` last of all. Each whole-stage ngspice run also
+spends about 30 s of CPU expanding the kit's device models before it simulates. The trim benches now
+solve 9 operating points instead of 128, and the stage-gain search guesses the code from 1/G and runs
+the two codes either side of it together, which cut those two from about 8 and 9 sequential minutes
+to about 1 and 4. CI time stays open in `signoff/pending`.
 
 | configuration | kind | what it holds |
 |---|---|---|

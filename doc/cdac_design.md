@@ -158,13 +158,13 @@ Nearly all of it was the 0.15 um pfets of the CDAC switch drivers. With them at 
 
 The dlygate4sd3 cell must not be used. Its hvt pfet bin has negative Dsub and Pclm at ss and -40 C, and ngspice stops with a fatal model error.
 
-Timing from the settle testbench in the sign-off run (`signoff run signoff/hinres.toml`, amplifier and bias extracted, the other blocks from their schematics), with live decisions at 1 mV of overdrive. Times are in ns from the falling clock edge to each signal's crossing of vdd / 2, except the skew.
+Timing from the settle testbench in the clean-clone CI run of this design, with lat on inv_16 (`signoff run signoff/hinres.toml`, amplifier and bias extracted, the other blocks from their schematics), with live decisions at 1 mV of overdrive. Times are in ns from the falling clock edge to each signal's crossing of vdd / 2, except the skew.
 
 | signal | tt | ss | ff |
 |---|---|---|---|
-| lat rising against phi1e falling (aperture skew) | 0.010 | 0.067 | 0.010 |
-| comparator 4 decided (up or down at vdd / 2) | 0.98 | 1.33 | 0.82 |
-| phi2 rising | 1.24 | 1.71 | 1.02 |
+| lat rising against phi1e falling (aperture skew) | 0.011 | 0.068 | 0.010 |
+| comparator 4 decided (up or down at vdd / 2) | 1.00 | 1.35 | 0.84 |
+| phi2 rising | 1.25 | 1.73 | 1.03 |
 
 Comparator 4 decides before phi2 rises at every corner, even at 1 mV of overdrive. A slower decision would only delay its slice, because the slice waits for up or down, so the DAC never moves twice. The project's rows phi2_delay (at most 2.0 ns) and aperture_skew (at most 0.1 ns) hold these figures.
 

@@ -12,31 +12,42 @@ The locked corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high res and cap) and
 
 ## Results
 
-All figures come from one `make crossings` run of this design, with the residue amplifier and the bias generator extracted and every other block on its schematic. A cell is marked when it fails its row or stands within 2% of its limit.
+The figures below come from one `make crossings` run of this design (36 minutes, outside CI), with the residue amplifier and the bias generator extracted and every other block on its schematic, except where a row says otherwise. The thresholds figures come from `signoff sim crossings/hinres.toml thresholds --corner C` on the design with the 4.8 um input dummies, before the amplifier's settling capacitors, the new trim pad and the bias generator's wake-up parts were merged. These sit on the top plates and in the bias, not on the sub-ADC's inputs. The settle and thresholds runs had lat on inv_12, and lat is now inv_16. A percentage in parentheses is the margin to a limit that is within 2%.
 
 | figure (limit) | ss_hot | ff_hot_low | ff_cold | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| amp_linearity, \|beta/alpha\| (<= 4) | 0.786 | 0.664 | 0.116 | 0.336 | 0.165 |
-| amplifier gain | 5.13 | 5.34 | 4.88 | 4.96 | 4.97 |
-| amp_stability (>= 60 deg) | 91.0 | 93.2 | 90.2 | 89.8 | 91.2 |
-| bias_cm_stability (>= 60 deg) | 66.0 | 66.5 | 61.2 (2.0%) | 62.4 | 64.8 |
-| vcmi_buffer_stability (>= 60 deg) | 71.3 | 71.6 | 69.2 | 78.4 | 70.3 |
+| amp_linearity, \|beta/alpha\| (<= 4) | 0.794 | 0.655 | 0.109 | 0.365 | 0.162 |
+| amplifier gain | 5.13 | 5.33 | 4.89 | 4.97 | 4.97 |
+| amp_stability (>= 60 deg) | 76.7 | 80.5 | 76.3 | 76.4 | 76.5 |
+| bias_cm_stability (>= 60 deg) | 71.8 | 72.9 | 68.7 | 71.4 | 71.0 |
+| vcmi_buffer_stability (>= 60 deg) | 76.3 | 76.1 | 75.5 | 79.5 | 76.2 |
 | bias_startup (<= 5 us) | 0 | 0 | 0 | 0 | 0 |
-| trim_step, 11-cell pad (<= 0.4%) | 0.3985 (0.4%) | 0.3914 | 0.3926 | timed out | **0.4005** |
-| trim_span, 11-cell pad (>= 20%) | 20.265 | 20.005 (0.03%) | 20.035 | timed out | 20.366 |
+| trim_step (<= 0.4%) | 0.3971 (0.7%) | 0.3942 (1.5%) | 0.3955 (1.1%) | 0.3927 (1.8%) | 0.3991 (0.2%) |
+| trim_span (>= 20%) | 20.209 (1.0%) | 20.114 (0.6%) | 20.155 (0.8%) | 20.043 (0.2%) | 20.302 (1.5%) |
 | comparator offset, no mismatch (mV) | 0.05 | -0.05 | -0.05 | 0.05 | -0.05 |
-| settling (<= 0.3 mV) | **0.360** | 0.056 | 0.018 | 0.013 | 0.241 |
-| output_common_mode (<= 100 mV) | 47.9 | 70.7 | 19.5 | 73.5 | 18.2 |
+| subadc_threshold (<= 10 mV) | 8.61 | 6.64 | 6.65 | 5.28 | 9.61 |
+| settling (<= 0.3 mV) | 0.018 | 0.002 | 0.005 | 0.006 | 0.002 |
+| output_common_mode (<= 100 mV) | 48.1 | 71.1 | 21.0 | 74.3 | 18.5 |
 | phi2_delay (<= 2.0 ns) | 1.65 | 1.19 | 0.97 | 1.71 | 1.02 |
-| aperture_skew (<= 0.1 ns) | 0.028 | 0.022 | 0.014 | 0.068 | 0.010 |
-| wake_up (<= 200 ns) | **205** | 165.5 | 165.4 | 165.7 | 185 |
+| aperture_skew (<= 0.1 ns), lat on inv_12 | 0.121 | 0.093 | 0.066 | 0.168 | 0.068 |
+| wake_up (<= 200 ns) | 185.7 | 185.5 | 185.4 | 185.7 | 185.4 |
+| wake: residue settled (ns) | 185 | 125 | 85 | 125 | 145 |
 
-Bold figures miss their row, and a percentage in parentheses is the margin to a limit within 2%. The trim runs used the 11-cell pad of the run before the last re-centring. The ss_low_rc trim run did not finish within its 10 minute time-out while the machine was loaded, so it gave no figure. The thresholds testbench was not run at the crossings.
+The aperture skew missed at ss_hot and ss_low_rc with lat on inv_12, because the larger input dummies load lat. With lat on inv_16, hand runs of the same settle deck (`signoff sim crossings/hinres.toml settle --corner ss_low_rc` and `signoff sim signoff/hinres.toml settle --corner ss`, whose 85 C variant is the ss_hot crossing) give 0.070 ns at ss_low_rc and 0.032 ns at ss_hot, with phi2 at 1.73 and 1.67 ns. The ff crossings were not run again with inv_16. With inv_16 the clean-clone CI run gives subadc_threshold 9.61 mV at ss, 85 C (the ss_hot crossing), about 1 mV above the figure in the table.
 
-## What failed
+The trim rows stand within 2% of their limits at every corner. The window of x = Ct/C0 is +-0.99% wide, so a pad can at best centre x in it, and this is listed in `signoff/pending` (crossing_trim_margin) with the attempts in `doc/design_failures.md`.
 
-- Settling at ss_hot is 0.360 mV against 0.3 mV, and 0.241 mV at ff_high_rc. Both crossings have hot, high-resistance loads, so the output pole R_L C_L is the slowest of all. It is not mended yet and stays in `signoff/pending` (crossing_settling_ss_hot).
-- trim_step is 0.4005% at ff_high_rc. The window of x = Ct/C0 is about 2% wide, and the capacitance that does not follow the MIM corner moves x by more than that between ff_high_rc and ss_low_rc (`doc/cdac_design.md`). The pad now sits at 10 and two thirds cells, which raises x by about 0.13% and makes the ff_high_rc step worse. It stays in `signoff/pending` (crossing_trim).
-- wake_up is 205 ns at ss_hot, the same miss as at ss, and 185 ns at ff_high_rc, where the residue settles one edge after ready. It stays in `signoff/pending` with the ss row.
-- The common-mode loop margin at ff_cold, 61.2 deg, is within 2% of its 60 deg row.
-- Every other figure holds with margin. None of these crossings is a row of the project's configuration yet, because res and cap move only with a corner, so `at` cannot express them.
+## What failed and how it was mended
+
+The first run of the crossings found these misses. Each is mended and, where the crossing differs from a locked corner only in supply or temperature, kept as a row of `signoff/hinres.toml` with `at`.
+
+| miss | cause | fix | kept as |
+|---|---|---|---|
+| settling 0.360 mV at ss_hot, 0.241 mV at ff_high_rc | hot, high-resistance R_L makes the output pole the slowest | 0.41 pF of MIM across R_S (`doc/amp_design.md`) | settling_ss_hot |
+| trim_step 0.4009% at ff_high_rc, trim_span 19.936% at ss_low_rc | fixed metal estimates against the MIM's cap corner | estimates follow the kit's field-oxide factor, one shared metal3 plate, pad 13 1/4 cells (`doc/cdac_design.md`) | trim_step_ss_hot, trim_span_ff_low_supply |
+| wake_up 205 ns at ss_hot | the vcmi follower kicked the bias core and the common-mode loop | follower on its own replica with a tail mirrored from vbp, ready at the 10th edge (`doc/bias_design.md`) | wake_up_ss_hot |
+| subadc_threshold 10.61 mV at ss_hot | the input pins' kick at lat | 4.8 um input dummies (`doc/sub_adc_design.md`) | subadc_threshold_ss_hot |
+| bias_cm_stability 61.2 deg at ff_cold, within 2% | the follower tail on nb loaded the core | the same bias change | bias_cm_stability_ff_cold |
+| aperture_skew 0.168 ns at ss_low_rc | the larger input dummies load lat | lat on inv_16 | aperture_skew at ss, the nearest locked corner |
+
+The crossings that also move res and cap apart from the process (ss_low_rc, ff_high_rc) cannot be written with `at`, so they stay with `make crossings`.

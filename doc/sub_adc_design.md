@@ -86,7 +86,7 @@ Threshold errors in mV from nominal, with the 4.8 um input dummies, from `signof
 | 6 | +150 | +7.62 | +7.62 | +8.61 | +7.61 | +6.64 | +6.64 |
 | 7 | +225 | +3.69 | +1.69 | +3.67 | +1.67 | +2.71 | +1.71 |
 
-The worst errors are 7.62, 8.61 and 6.64 mV at tt, ss and ff, against the row's 10 mV. The rising and falling thresholds agree within 2 mV, so the comparators carry no hysteresis in the stage.
+The worst errors are 7.62, 8.61 and 6.64 mV at tt, ss and ff, against the row's 10 mV. With lat then moved to inv_16 for the larger dummies, the clean-clone CI run gives 8.62, 9.61 and 8.64 mV at tt, ss and ff and 9.61 mV at ss, 85 C, so the faster lat edge gives back about 1 mV of the gain at every corner. The rising and falling thresholds agree within 2 mV, so the comparators carry no hysteresis in the stage.
 
 With 2.6 um dummies on all four gate inputs every threshold sat outward of its nominal value, by up to 9.6 mV at tt and ss and 8.6 mV at ff, and 10.6 mV at the ss_hot crossing. Hand runs at tt had ruled out phi1, the references, the DAC and the lat edge, and 5 pF on each input pin had moved comparators 1 and 7 inward. A hand run of the thresholds deck at tt with the input pins saved showed the cause. As lat rises, vinp - vinn dips by about 3% of its value (4.8 mV at 159 mV, 7.3 mV at 232 mV) and recovers within 0.6 ns. The input devices draw channel charge in proportion to their gate voltage when the tail turns on, and the 2.6 um dummies return only about a third of it. The ladder taps were balanced by the trip runs of the comparator alone, but the input pins see the seven comparators at once through 25 ohm, so they need more.
 
