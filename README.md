@@ -140,7 +140,7 @@ ngspice 45, xschem 3.4, Magic, Netgen, Yosys with read_slang, and the sky130A PD
 
 The last `.ci/run` on a clean clone with an empty HOME took about 70 minutes on 8 cores, far over the
 30 minute aim, with no other run on the machine: 47 s for `signoff/bias_gen.toml`, 4054 s for
-`signoff/hinres.toml` and 78 s for `signoff/residue_amp.toml`. Every configuration ended
+`signoff/hinres.toml` and 89 s for `signoff/residue_amp.toml`. Every configuration ended
 SIGNOFF PASS or SIGNOFF OPEN, and the faults check passed. The longest chain is the thresholds bench,
 five halvings of two whole-stage runs, at tt, ss, ff and at ss, 85 C. Sign-off started it only after
 the specification's own rows, and the rows with `at` last of all. Each whole-stage ngspice run also
