@@ -53,9 +53,9 @@ previous conversion's decision. The residue amplifier and the bias generator are
 The figures come from the last `.ci/run` on a clean clone, which ran `signoff run` on every
 configuration of this design, with the residue amplifier and the bias generator extracted from their
 layouts and every other block on its schematic netlist ("mixed" below). The rows marked extracted
-simulate only the two drawn blocks. That run differs from this commit only in documents, in the open
-items, and in the amplifier offset row, which no longer lists its attempts because sign-off reads that
-list as file names. CI repeats the whole run at every landing and prints its own table.
+simulate only the two drawn blocks. That run differs from this commit in documents, in the open items,
+in the amplifier offset row, which no longer lists its attempts because sign-off reads that list as
+file names, and in the trim mismatch row (note 1). CI repeats the whole run at every landing and prints its own table.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ list as file names. CI repeats the whole run at every landing and prints its own
 | comparator_offset_budget, own row, sigma (mV) | <= 6 | 4.76 | | | schematic | met |
 | phi2_delay, own row (ns) | <= 2.0 | 1.25 | 1.73 | 1.03 | mixed | met |
 | aperture_skew, own row (ns) | <= 0.1 | 0.011 | 0.068 | 0.010 | mixed | met |
-| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3973 worst | | | schematic | met |
+| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3973 worst (1) | | | schematic | met |
 | amp_linearity_mismatch, own row, 30 samples (1/V^2) | <= 4 | 0.754 worst | | | extracted | met |
 | amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 18.1 | | | extracted | open |
 | settling_ss_hot, own row (mV) | <= 0.3 | | 0.018 at 85 C | | mixed | met |
@@ -89,6 +89,10 @@ list as file names. CI repeats the whole run at every landing and prints its own
 | bias_cm_stability_ff_cold, own row (deg) | >= 60 | | | 68.7 at -40 C | extracted | met |
 | trim_step_ss_hot, own row (%) | <= 0.4 | | 0.3971 at 85 C | | schematic | met, within 2% |
 | trim_span_ff_low_supply, own row (%) | >= 20 | | | 20.113 at 1.7 V | schematic | met, within 2% |
+
+(1) In the CI run this row took its figure from a second deck that built only the 13 carry codes. That deck
+was then removed, and the row now runs the trim testbench itself over the same 20 samples. Its worst
+sample is again 0.3973 (`signoff sim signoff/hinres.toml trim --corner tt`).
 | model_agreement, model_sndr (stretch) | <= 2 mV, >= 50 dB | | | | | model not built |
 | logic_bench, logic_reset | 0, 0 | | | | | bench not built |
 | flow_setup, flow_hold, flow_routing | >= 0, >= 0, 0 | | | | | flow not built |

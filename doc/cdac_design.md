@@ -86,9 +86,9 @@ x moves by 0.83% between ss and ff and by 1.66% between ss_low_rc and ff_high_rc
 
 ## Trim testbench
 
-`benches/trim.sp` holds the bottom plates on the inputs (phi1 high) with the top switch open, so the AC ratio (topp - topn) / (vinp - vinn) at 1 MHz is Cs over the whole top-plate capacitance. The real `residue_amp` with `bias_gen` loads the plates, with 0.5 pF on each output. A 1 Gohm resistor from each plate to vcmi gives the open plates their operating point and changes the ratio by under 1e-9. The deck writes the ratio at all 128 codes to `trim_att.txt`, and `benches/trim_steps.py` prints step_pct, span_pct and att_mid (the ratio at code 64). The script fails on a table with missing rows, a non-positive or non-finite ratio, or a gain that rises from code 0 to code 127.
+`benches/trim.sp` holds the bottom plates on the inputs (phi1 high) with the top switch open, so the AC ratio (topp - topn) / (vinp - vinn) at 1 MHz is Cs over the whole top-plate capacitance. The real `residue_amp` with `bias_gen` loads the plates, with 0.5 pF on each output. A 10 Mohm resistor from each plate to vcmi gives the open plates their operating point. It is in quadrature at 1 MHz and moves the real part of the ratio by under 7 ppm, nearly alike at every code. The deck writes the ratio at all 128 codes to `trim_att.txt`, and `benches/trim_steps.py` prints step_pct, span_pct and att_mid (the ratio at code 64). The script fails on a table with missing rows, a non-positive or non-finite ratio, or a gain that rises from code 0 to code 127.
 
-Every operating point of this testbench needs gmin stepping, because the extracted amplifier and bias generator do not converge from ngspice's initial guess. The deck therefore solves few of them. Each trim bit is a branch from a top plate to AC ground, and both arrays take the same code, so the differential admittance (vinp - vinn) / (topp - topn) is the sum of a term for code 0 and one term per set bit. The deck solves code 0 and each bit alone, builds the other 120 codes from them and solves code 127 directly as a check. If the built code 127 misses the direct one by more than 1 ppm, the deck prints closure_ppm and writes no table, so the row fails. The same holds for `benches/trim_carries.sp`, which builds its 13 codes from the same 9 operating points. Both decks use ngspice's KLU solver, which saves about 40% of their CPU time (table below).
+Every operating point of this testbench needs gmin stepping, because the extracted amplifier and bias generator do not converge from ngspice's initial guess. The deck therefore solves few of them. Each trim bit is a branch from a top plate to AC ground, and both arrays take the same code, so the differential admittance (vinp - vinn) / (topp - topn) is the sum of a term for code 0 and one term per set bit. The deck solves code 0 and each bit alone, builds the other 120 codes from them and solves code 127 directly as a check. If the built code 127 misses the direct one by more than 1 ppm, the deck prints closure_ppm and writes no table, so the row fails. The deck uses ngspice's KLU solver, which saves about 40% of their CPU time (table below).
 
 We checked the built tables against solved ones. At tt with the earlier pad, 24 codes solved one by one (the bits, the carries and ten others) agree with the built values to 0.003 ppm, and the 128-code table of the earlier deck, which wrote each ratio with six digits, agrees to 0.8 ppm. The KLU tables agree with the default solver's to 0.0002 ppm at tt, ss, ff, ss_low_rc and ff_high_rc. For two mismatch samples (seeds 1 and 16) the largest step agrees with the earlier deck to 0.0001 points, the rounding of its six digits.
 
@@ -113,7 +113,7 @@ The kit holds two MIM mismatch data sets:
 - the combined library's sw_mm_cmim of 0.47% um (labelled as charge-based capacitance measurement data), 0.149% for one 3 x 3 um cell;
 - the `sky130_fd_pr__cap_mim_m3_1` model file outside the combined library, 2.8% / sqrt(W L MF), about 0.93% for one cell.
 
-The row `trim_step_mismatch` uses the first, because sign-off simulates the combined library and its mismatch switch draws from that data set alone. The row runs `benches/trim_carries.sp` at tt over 20 samples with signoff's fixed seeds, and every sample must hold trim_step <= 0.4%. The step of a carry of bit j is the same at every code that makes it, and the gain falls as the code rises, so the largest step of each carry is at its lowest code (2^j - 1 to 2^j). The deck therefore measures 13 codes instead of 128 and gives the same largest step as the full testbench. It builds them from 9 operating points as described under the trim testbench. The 20 samples took 389 CPU seconds (6.8 minutes of wall time with `-j 1`, on a shared machine).
+The row `trim_step_mismatch` uses the first, because sign-off simulates the combined library and its mismatch switch draws from that data set alone. The row runs the trim testbench at tt over 20 samples with signoff's fixed seeds, and the largest of all 127 steps must hold trim_step <= 0.4% in every sample. The carry figures below come from an earlier deck, `trim_carries`, which built the 13 codes of the carries (2^j - 1 to 2^j) from the same 9 operating points. Once the trim testbench built all 128 codes from those operating points, the second deck only repeated its work, so it was removed.
 
 | carry | nominal (%) | 20 samples, combined data (%) |
 |---|---|---|
@@ -123,7 +123,7 @@ The row `trim_step_mismatch` uses the first, because sign-off simulates the comb
 | 7 to 8 | 0.3861 | 0.3816 to 0.3885 |
 | largest | 0.3962 | 0.3957 to 0.3973 |
 
-These come from `signoff sim signoff/hinres.toml trim_carries --corner tt` and the nominal trim run at tt (schematic arrays, extracted amplifier and bias). The largest step of any sample is 0.3973, 0.0027 points under the limit, and the nominal 1 to 2 carry is 5 sigma under it. With the model file's 0.93% per cell, an earlier run with the 11-cell pad stepped by more than 0.4% in 8 of 20 arrays (largest 0.4065). The nominal step at tt sits only 1% under the limit because the span row holds x near the top of its window, so no pad gives the carries margin against that data set. That run used a scratch copy of the deck that sets sw_mm_cmim = 0.0293 (0.93% for one cell), run with `signoff sim` on a configuration outside the project, and it was not repeated for the present pad.
+These come from `signoff sim signoff/hinres.toml trim_carries --corner tt` with the earlier deck and the nominal trim run at tt (schematic arrays, extracted amplifier and bias). The largest step of any sample is 0.3973, 0.0027 points under the limit, and the nominal 1 to 2 carry is 5 sigma under it. With the model file's 0.93% per cell, an earlier run with the 11-cell pad stepped by more than 0.4% in 8 of 20 arrays (largest 0.4065). The nominal step at tt sits only 1% under the limit because the span row holds x near the top of its window, so no pad gives the carries margin against that data set. That run used a scratch copy of the deck that sets sw_mm_cmim = 0.0293 (0.93% for one cell), run with `signoff sim` on a configuration outside the project, and it was not repeated for the present pad.
 
 ## Power-down current
 
@@ -190,7 +190,7 @@ The arrays and the top switch are simulated from their schematics, since they ar
 | trim.step_pct (%) | 0.3962 | 0.3979 | 0.3943 | <= 0.4 | `signoff sim signoff/hinres.toml trim --corner C` |
 | trim.span_pct (%) | 20.182 | 20.250 | 20.116 | >= 20 | same |
 | trim.att_mid | 0.72830 | 0.72932 | 0.72726 | | same |
-| trim_carries.step_pct, 20 samples (%) | 0.3957 to 0.3973 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim_carries --corner tt -j 2` |
+| trim.step_pct, 20 samples (%) | 0.3956 to 0.3973 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim --corner tt -j 6` |
 | sleep.sleep_ua (uA) | | | 0.0147 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
 | stage_gain trim code | 39 | 25 | 47 | | `signoff sim signoff/hinres.toml stage_gain --corner C` |
 | stage_gain.error_pct (%) | 0.148 | 0.039 | 0.028 | <= 0.39 | same |
