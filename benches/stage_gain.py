@@ -1,7 +1,7 @@
 import os
-import subprocess
 import sys
 
+from session import Session
 from waveform import WaveformError, command_environment, crossings, load, sample
 
 TARGET_GAIN = 4.0
@@ -11,7 +11,7 @@ VIN_LOW = 0.0125
 VIN_HIGH = 0.0625
 COLUMNS = ["time", "clk", "phi2_b", "voutp", "voutn", "vinp", "vinn"]
 
-DECK = """stage gain at trim code {code}
+DECK = """stage gain, loaded at trim code {code}
 .include {header}
 .include {netlist}
 .include {root}/spice/hinres.spice
@@ -28,11 +28,12 @@ vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 41n 0 20p
-wrdata {record} v(clk) v(phi2_b) v(voutp) v(voutn) v(vinp) v(vinn)
 .endc
 .end
 """
+# Each code sets the seven trim pins of the loaded deck and runs it again
+RUN = ["destroy all", "tran 10p 41n 0 20p", "wrdata {record} v(clk) v(phi2_b) v(voutp) v(voutn) v(vinp) v(vinn)"]
+TRIM_BITS = 7
 
 
 def secant_gain(wave, vdd):
@@ -98,36 +99,53 @@ def error_pct(gain):
     return 100 * abs(gain / TARGET_GAIN - 1)
 
 
-def simulate(codes, folder, vdd):
-    """One ngspice process for each code, run side by side."""
+def trim_pins(code, vdd):
+    """alter commands that set the trim sources of benches/path_pins.spice to a code, bit 0 first."""
+    if not 0 <= code < CODES:
+        raise WaveformError(f"trim code {code} is outside 0 to {CODES - 1}")
+    return [f"alter vtrim{bit} = {vdd * ((code >> bit) & 1):g}" for bit in range(TRIM_BITS)]
+
+
+def simulate(codes, folder, vdd, sessions):
+    """The codes run side by side, each in an ngspice session that loads the deck once and takes
+    every later code by altering the trim pins."""
     root = os.getcwd()
+    if len(codes) > 2:
+        raise WaveformError(f"{len(codes)} codes in one round, where two sessions run")
     runs = {}
-    for code in codes:
+    for slot, code in enumerate(codes):
+        if slot == len(sessions):
+            deck = os.path.join(folder, f"gain_session_{slot}.sp")
+            with open(deck, "w") as handle:
+                handle.write(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
+                                         netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                                         low_half=VIN_LOW / 2, low_neg=-VIN_LOW / 2,
+                                         high_half=VIN_HIGH / 2, high_neg=-VIN_HIGH / 2))
+            sessions.append(Session(deck, folder, os.path.join(folder, f"gain_session_{slot}.log")))
         record = os.path.join(folder, f"gain_{code}.txt")
-        deck = os.path.join(folder, f"gain_{code}.sp")
-        with open(deck, "w") as handle:
-            handle.write(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
-                                     netlist=os.environ["SIGNOFF_NETLIST"], root=root, record=record,
-                                     low_half=VIN_LOW / 2, low_neg=-VIN_LOW / 2,
-                                     high_half=VIN_HIGH / 2, high_neg=-VIN_HIGH / 2))
-        log = open(os.path.join(folder, f"gain_{code}.log"), "w")
-        runs[code] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT),
-                      log, record)
-    status = {}
-    for code, (process, log, record) in runs.items():
-        status[code] = process.wait()
-        log.close()
-    failed = [code for code, value in status.items() if value != 0]
-    if failed:
-        raise WaveformError(f"ngspice failed at trim code {', '.join(map(str, failed))}")
-    return {code: secant_gain(load(record, COLUMNS), vdd) for code, (process, log, record) in runs.items()}
+        if os.path.exists(record):
+            os.remove(record)
+        sessions[slot].send(trim_pins(code, vdd) + [line.format(record=record) for line in RUN])
+        runs[code] = (sessions[slot], record)
+    for code, (session, record) in runs.items():
+        session.wait()
+    return {code: secant_gain(load(record, COLUMNS), vdd) for code, (session, record) in runs.items()}
 
 
 def main():
     try:
         folder, vdd = command_environment("stage_gain")
-        code, gains = search(lambda codes: simulate(codes, folder, vdd))
     except WaveformError as error:
+        print(f"stage gain measurement failed: {error}", file=sys.stderr)
+        return 1
+    sessions = []
+    try:
+        code, gains = search(lambda codes: simulate(codes, folder, vdd, sessions))
+        for session in sessions:
+            session.close()
+    except WaveformError as error:
+        for session in sessions:
+            session.kill()
         print(f"stage gain measurement failed: {error}", file=sys.stderr)
         return 1
     for searched in sorted(gains):

@@ -1,9 +1,9 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
 
+from session import Session
 from waveform import WaveformError, command_environment, crossings, load, sample
 
 COMPARATORS = 7
@@ -14,7 +14,7 @@ LOW_V = -0.3  # every comparator low before the rising tests
 HIGH_V = 0.3  # every comparator high before the falling tests
 READ_S = 2e-9  # decisions are read this long before the end of amplify
 
-DECK = """sub-ADC thresholds in the stage, step {step}
+DECK = """sub-ADC thresholds in the stage, {side} tests
 .include {header}
 .include {netlist}
 .include {root}/spice/hinres.spice
@@ -31,11 +31,13 @@ vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p {stop} 0 50p
-wrdata {record} v(clk) v(vrefp) v(vrefn) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .endc
 .end
 """
+# Each halving alters the two input sources of the loaded deck and runs it again
+HALVING = ["alter @vdiffp[pwl] = [ {positive} ]", "alter @vdiffn[pwl] = [ {negative} ]", "destroy all",
+           "tran 20p {stop} 0 50p",
+           "wrdata {record} v(clk) v(vrefp) v(vrefn) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)"]
 
 
 def nominal(k, vref):
@@ -115,31 +117,34 @@ def search(run, vref_guess=0.3):
     return thresholds, errors, vref
 
 
-def simulate(step, points, folder, vdd):
-    """One halving: the rising and the falling tests run side by side in two ngspice processes."""
+def simulate(step, points, folder, vdd, sessions):
+    """One halving: the rising and the falling tests run side by side, each in its own ngspice session,
+    which loads its deck at the first halving and alters the input sources at the next ones."""
     root = os.getcwd()
     runs = {}
     for side in ("rise", "fall"):
         inputs, tests = sequence(points, side)
-        name = os.path.join(folder, f"thresholds_{step}_{side}")
-        with open(name + ".sp", "w") as handle:
-            handle.write(DECK.format(step=f"{step} {side}", header=os.environ["SIGNOFF_HEADER"],
-                                     netlist=os.environ["SIGNOFF_NETLIST"], root=root, record=name + ".txt",
-                                     positive=pwl(inputs, 1), negative=pwl(inputs, -1),
-                                     stop=f"{(len(inputs) * PERIOD_S + 1e-9) * 1e9:.4g}n"))
-        log = open(name + ".log", "w")
-        runs[side] = (subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log, name, tests)
+        positive, negative = pwl(inputs, 1), pwl(inputs, -1)
+        if side not in sessions:
+            deck = os.path.join(folder, f"thresholds_{side}.sp")
+            with open(deck, "w") as handle:
+                handle.write(DECK.format(side=side, header=os.environ["SIGNOFF_HEADER"],
+                                         netlist=os.environ["SIGNOFF_NETLIST"], root=root,
+                                         positive=positive, negative=negative))
+            sessions[side] = Session(deck, folder, os.path.join(folder, f"thresholds_{side}.log"))
+        record = os.path.join(folder, f"thresholds_{step}_{side}.txt")
+        if os.path.exists(record):
+            os.remove(record)
+        stop = f"{(len(inputs) * PERIOD_S + 1e-9) * 1e9:.4g}n"
+        sessions[side].send([line.format(positive=positive, negative=negative, stop=stop, record=record)
+                             for line in HALVING])
+        runs[side] = (record, tests)
+    for side in runs:
+        sessions[side].wait()
     found, vrefs = {}, []
     columns = ["time", "clk", "vrefp", "vrefn"] + [f"d{k}" for k in range(1, COMPARATORS + 1)]
-    codes = {}
-    for side, (process, log, name, tests) in runs.items():
-        codes[side] = process.wait()
-        log.close()
-    for side, (process, log, name, tests) in runs.items():
-        if codes[side] != 0:
-            raise WaveformError(f"ngspice failed at step {step}, {side}")
-        decided, vref = decisions(load(name + ".txt", columns), vdd, tests)
+    for side, (record, tests) in runs.items():
+        decided, vref = decisions(load(record, columns), vdd, tests)
         found.update(decided)
         vrefs.append(vref)
     return found, float(np.mean(vrefs))
@@ -148,8 +153,17 @@ def simulate(step, points, folder, vdd):
 def main():
     try:
         folder, vdd = command_environment("thresholds")
-        thresholds, errors, vref = search(lambda step, points: simulate(step, points, folder, vdd))
     except WaveformError as error:
+        print(f"threshold measurement failed: {error}", file=sys.stderr)
+        return 1
+    sessions = {}
+    try:
+        thresholds, errors, vref = search(lambda step, points: simulate(step, points, folder, vdd, sessions))
+        for session in sessions.values():
+            session.close()
+    except WaveformError as error:
+        for session in sessions.values():
+            session.kill()
         print(f"threshold measurement failed: {error}", file=sys.stderr)
         return 1
     for test in sorted(thresholds, key=lambda test: (test[1], test[0])):

@@ -99,3 +99,17 @@ def test_equal_inputs_give_no_value():
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert stage_gain.main() == 1
+
+
+def test_trim_pins_set_each_bit():
+    commands = stage_gain.trim_pins(39, 1.8)
+    assert commands == ["alter vtrim0 = 1.8", "alter vtrim1 = 1.8", "alter vtrim2 = 1.8", "alter vtrim3 = 0",
+                        "alter vtrim4 = 0", "alter vtrim5 = 1.8", "alter vtrim6 = 0"]
+    assert stage_gain.trim_pins(64, 1.7)[6] == "alter vtrim6 = 1.7"
+    assert stage_gain.trim_pins(64, 1.7)[0] == "alter vtrim0 = 0"
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_trim_pins_refuse_a_code_outside_the_array(code):
+    with pytest.raises(WaveformError):
+        stage_gain.trim_pins(code, 1.8)

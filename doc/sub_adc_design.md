@@ -72,7 +72,7 @@ These errors include the static tap error of the ladder. The worst is 2.4 mV, ag
 
 ## Thresholds in the stage
 
-The thresholds testbench (`benches/thresholds.py`, a command bench) finds every comparator's threshold inside the stage without the sequencer: residue path, bias, phase generator and sub-ADC, the input through 25 ohm per side, the references through 10 ohm. It bisects all fourteen thresholds at once, seven rising and seven falling, five halvings of a +-16 mV bracket about (k - 4) x Vref / 4, so the step at the end is 1 mV. Each halving is two ngspice runs side by side. The rising run starts from -300 mV and tests comparators 1 to 7 in order, so every tested comparator last decided low, and the falling run starts from +300 mV and goes down. The decision is read on d1 to d7 2 ns before the end of amplify, and an output between 10% and 90% of vdd fails the run. A threshold whose bracket never left one end gives no value. Vref is read at the pins. The project's row subadc_threshold holds the worst error to 10 mV: with three comparator sigmas (18 mV, held by the row comparator_offset_budget) it stays inside the sub-ADC's 28 mV share of the 37.5 mV redundancy.
+The thresholds testbench (`benches/thresholds.py`, a command bench) finds every comparator's threshold inside the stage without the sequencer: residue path, bias, phase generator and sub-ADC, the input through 25 ohm per side, the references through 10 ohm. It bisects all fourteen thresholds at once, seven rising and seven falling, five halvings of a +-16 mV bracket about (k - 4) x Vref / 4, so the step at the end is 1 mV. The rising and the falling tests run side by side in two ngspice sessions (`benches/session.py`): each loads its deck once, and every later halving alters the two input sources (`alter @vdiffp[pwl]`) and runs the transient again, so the kit's models are parsed and expanded twice per corner instead of ten times. The rising run starts from -300 mV and tests comparators 1 to 7 in order, so every tested comparator last decided low, and the falling run starts from +300 mV and goes down. The decision is read on d1 to d7 2 ns before the end of amplify, and an output between 10% and 90% of vdd fails the run. A threshold whose bracket never left one end gives no value. Vref is read at the pins. The project's row subadc_threshold holds the worst error to 10 mV: with three comparator sigmas (18 mV, held by the row comparator_offset_budget) it stays inside the sub-ADC's 28 mV share of the 37.5 mV redundancy.
 
 Threshold errors in mV from nominal, with the 4.8 um input dummies, from `signoff sim signoff/hinres.toml thresholds --corner C` (amplifier and bias extracted, other blocks from their schematics, before the amplifier's settling capacitors and the trim pad change). The bisection step is 1 mV, so each figure is the middle of a 1 mV bracket.
 
@@ -91,6 +91,21 @@ The worst errors are 7.62, 8.61 and 6.64 mV at tt, ss and ff, against the row's 
 With 2.6 um dummies on all four gate inputs every threshold sat outward of its nominal value, by up to 9.6 mV at tt and ss and 8.6 mV at ff, and 10.6 mV at the ss_hot crossing. Hand runs at tt had ruled out phi1, the references, the DAC and the lat edge, and 5 pF on each input pin had moved comparators 1 and 7 inward. A hand run of the thresholds deck at tt with the input pins saved showed the cause. As lat rises, vinp - vinn dips by about 3% of its value (4.8 mV at 159 mV, 7.3 mV at 232 mV) and recovers within 0.6 ns. The input devices draw channel charge in proportion to their gate voltage when the tail turns on, and the 2.6 um dummies return only about a third of it. The ladder taps were balanced by the trip runs of the comparator alone, but the input pins see the seven comparators at once through 25 ohm, so they need more.
 
 The inp and inn dummies (M25, M28) are now 4.8 um, and the ladder-side dummies stay at 2.6 um. In the same hand run the differential dip 0.2 ns after lat fell from 0.93 to 0.14 mV at 159 mV. 8 um gave the same dip there and a larger swing later in the decision. The thresholds testbench then gives a worst error of 7.62 mV at tt (`signoff sim signoff/hinres.toml thresholds --corner tt`, amplifier and bias extracted, before the amplifier's settling capacitors were added, which sit on the top plates and not on the sub-ADC inputs). What remains, 5.6 mV at comparators 3 and 5 and 7.6 mV at 2 and 6, is still outward and still grows away from the middle. The common-mode kick on the pins at the same edge, about -3 to -12 mV, is the likely remainder and is not removed.
+
+### Time step
+
+The thresholds bench keeps the transient of the other whole-stage decks, `tran 20p ... 0 50p` with ngspice's default tolerances, because a coarser step moves the figure. The input pins carry the comparators' kick through 25 ohm and the sampling capacitance, a time constant near 50 ps, and with the default reltol of 1e-3 the kick is integrated to within about a millivolt. Runs of the whole bisection at tt, no mismatch, amplifier and bias extracted (`signoff sim signoff/hinres.toml thresholds --corner tt`, scratch copies of the bench with the step or the tolerance changed):
+
+| maximum step | reltol | worst error at tt (mV) | timepoints per run | CPU per run |
+|---|---|---|---|---|
+| 200 ps | 1e-3 | 10.62 | 1105 | not timed |
+| 100 ps | 1e-3 | 9.62 | 1798 | not timed |
+| 50 ps | 1e-3 (the bench) | 8.62 | 3367 | 200 s |
+| 50 ps | 1e-4 | 8.62 | 3929 | not timed |
+| 200 ps | 1e-4 | 8.62 | 2415 | 175 s |
+| 25 ps | 1e-3 | same brackets after four halvings; the fifth did not finish in 40 minutes | 6587 | not timed |
+
+At 100 and 200 ps every threshold moved outward by one or two 1 mV steps. At 50 ps the figure agrees with both tighter settings to the bisection step, so 50 ps stands. 200 ps with reltol 1e-4 saves only 12% of the CPU, and was checked at tt alone, so it was not taken. The CPU column comes from one round-0 deck run three times side by side on an otherwise loaded machine, and a fourth row with trtol = 1 (156 s) was not checked for its thresholds. A session that alters the sources gives the same waveform as a fresh run, sample for sample: all ten records of the bisection at tt, from a session run and from fresh runs of the same decks, are identical.
 
 ## Testbench
 
