@@ -142,16 +142,15 @@ make crossings  # each block's shortest bench at the crossed corners, outside CI
 `.ci/run` installs what it needs and calls `make test`. The tools come from the machine image:
 ngspice 45, xschem 3.4, Magic, Netgen, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 
-The last `.ci/run` on a clean clone with an empty HOME took about 70 minutes on 8 cores, far over the
-30 minute aim, with no other run on the machine: 47 s for `signoff/bias_gen.toml`, 4054 s for
-`signoff/hinres.toml` and 89 s for `signoff/residue_amp.toml`. Every configuration ended
-SIGNOFF PASS or SIGNOFF OPEN, and the faults check passed. The longest chain is the thresholds bench,
-five halvings of two whole-stage runs, at tt, ss, ff and at ss, 85 C. Sign-off started it only after
-the specification's own rows, and the rows with `at` last of all. Each whole-stage ngspice run also
-spends about 30 s of CPU expanding the kit's device models before it simulates. The trim benches now
-solve 9 operating points instead of 128, and the stage-gain search guesses the code from 1/G and runs
-the two codes either side of it together, which cut those two from about 8 and 9 sequential minutes
-to about 1 and 4. CI time stays open in `signoff/pending`.
+The last `.ci/run` on a clean clone with an empty HOME before the changes below took about 70 minutes
+on 8 cores, far over the 30 minute aim: 47 s for `signoff/bias_gen.toml`, 4054 s for
+`signoff/hinres.toml` and 89 s for `signoff/residue_amp.toml`. The thresholds bench now keeps one
+ngspice session per side through its five halvings, and the stage_gain search one per parallel code,
+so that the kit's models are expanded once instead of for every run, and the thresholds rows come
+first among the project's own rows, since sign-off starts benches in row order. `signoff run
+signoff/hinres.toml` on the working tree then took 1950 s, against 3332 s before these changes on
+the same machine (`doc/design_failures.md`, CI over its 30 minutes). The thresholds bench is still
+42% of the work. CI time stays open in `signoff/pending`.
 
 | configuration | kind | what it holds |
 |---|---|---|

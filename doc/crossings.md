@@ -33,7 +33,7 @@ The figures below come from one `make crossings` run of this design (36 minutes,
 | wake_up (<= 200 ns) | 185.7 | 185.5 | 185.4 | 185.7 | 185.4 |
 | wake: residue settled (ns) | 185 | 125 | 85 | 125 | 145 |
 
-The aperture skew missed at ss_hot and ss_low_rc with lat on inv_12, because the larger input dummies load lat. With lat on inv_16, hand runs of the same settle deck (`signoff sim crossings/hinres.toml settle --corner ss_low_rc` and `signoff sim signoff/hinres.toml settle --corner ss`, whose 85 C variant is the ss_hot crossing) give 0.070 ns at ss_low_rc and 0.032 ns at ss_hot, with phi2 at 1.73 and 1.67 ns. The ff crossings were not run again with inv_16. With inv_16 the clean-clone CI run gives subadc_threshold 9.61 mV at ss, 85 C (the ss_hot crossing), about 1 mV above the figure in the table.
+The aperture skew missed at ss_hot and ss_low_rc with lat on inv_12, because the larger input dummies load lat. With lat on inv_16, hand runs of the same settle deck (`signoff sim crossings/hinres.toml settle --corner ss_low_rc` and `signoff sim signoff/hinres.toml settle --corner ss`, whose 85 C variant is the ss_hot crossing) give 0.070 ns at ss_low_rc and 0.032 ns at ss_hot, with phi2 at 1.73 and 1.67 ns. The ff crossings were run again with inv_16 (`signoff sim crossings/hinres.toml settle --corner ff_hot_low,ff_cold,ff_high_rc`, amplifier and bias extracted): aperture skew 0.023, 0.011 and 0.010 ns, phi2 at 1.21, 0.98 and 1.03 ns, settling 0.0024, 0.0050 and 0.0018 mV, and output common mode 71.1, 21.0 and 18.5 mV at ff_hot_low, ff_cold and ff_high_rc. With inv_16 the clean-clone CI run gives subadc_threshold 9.61 mV at ss, 85 C (the ss_hot crossing), about 1 mV above the figure in the table.
 
 The trim rows stand within 2% of their limits at every corner. The window of x = Ct/C0 is +-0.99% wide, so a pad can at best centre x in it, and this is listed in `signoff/pending` (crossing_trim_margin) with the attempts in `doc/design_failures.md`.
 

@@ -290,3 +290,17 @@ testbench keeps gmin stepping.
 - Seen: with the 4.8 um input dummies, the settle bench at the crossings gave an aperture skew of 0.168 ns at ss with low res and cap and 0.121 ns at ss, 85 C, against the project's 0.1 ns row (0.068 and 0.028 ns before).
 - Cause: the larger dummies added about 150 fF to lat, which inv_12 drove.
 - Fix: lat comes from inv_16. The skew is then 0.068 ns at ss and 0.070 ns at ss with low res and cap, and phi2 starts 1.73 ns after the clock edge at ss.
+
+## CI over its 30 minutes
+
+- Seen: the clean-clone `.ci/run` took about 70 minutes on 8 cores, 4054 s of it for `signoff/hinres.toml`. A `signoff run signoff/hinres.toml` of the same tree took 3332 s, on a machine that also ran two to six other ngspice processes of the time-step and session trials for most of that run.
+- Cause: the work, not one long job. Summing each run's wall time, the thresholds bench was 42% of it (ten whole-stage runs per corner at tt, ss, ff and ss, 85 C), the function bench 13%, wake 10%, the amplifier's mismatch samples 9%, stage_gain 8% and settle 7%. Every fresh whole-stage ngspice run spends 30 to 40 s parsing and expanding the kit's models before it simulates (`rusage`: 29.5 s of subckt and parameter expansion for the 960 transistors of the stage), and sign-off starts benches in the order of their rows, so the thresholds rows, first of the project's own, began only after every row of the specification had started.
+
+| attempt | change | result | kept |
+|---|---|---|---|
+| 1 | coarser time step in the thresholds deck (100 and 200 ps), or 200 ps with reltol 1e-4 | the figure moved outward by 1 and 2 mV with the default tolerance; with reltol 1e-4 it held but saved only 12% of a run's CPU (`doc/sub_adc_design.md`, Time step). The function deck at 100 ps with reltol 1e-4 saved nothing (336 against 341 s of CPU, one run at tt) | no |
+| 2 | ngspice sessions: the thresholds bench keeps one ngspice process per side for all five halvings and the stage_gain search one per parallel code, and each later run alters the sources (`benches/session.py`) | same records sample for sample and the same gains; 8 of 10 model expansions per thresholds corner and 2 of 4 per stage_gain corner are gone | yes |
+| 3 | the thresholds rows, and the crossings of wake_up and settling at ss, 85 C, first among the project's own rows | the thresholds benches started at 540 to 825 s instead of 922 to 2573 s | yes |
+
+- Result: with attempts 2 and 3, `signoff run signoff/hinres.toml` on the working tree took 1950 s (1906 s of rows and 42 s of the faults check), with three settle runs of the crossings beside it for its first ten minutes, against 3332 s for the same command before them. The machine stayed full: the runs' wall times add up to 20109 s over the 1906 s, about 10.5 processes on 8 cores, and the thresholds bench is still 42% of that.
+- Not done: the falling thresholds of comparator k mirror the rising ones of comparator 8 - k in this fully differential stage (every run so far agrees to the 1 mV step), so the falling runs could be dropped for half of the thresholds bench. That would stop measuring half of what the row subadc_threshold states, so it was not done. A coarser bisection (four halvings of a +-10.24 mV bracket, 1.28 mV step) would save a fifth of the bench with the worst figure 0.4 mV from the 10 mV row at ss.
