@@ -142,15 +142,17 @@ make crossings  # each block's shortest bench at the crossed corners, outside CI
 `.ci/run` installs what it needs and calls `make test`. The tools come from the machine image:
 ngspice 45, xschem 3.4, Magic, Netgen, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 
-The last `.ci/run` on a clean clone with an empty HOME before the changes below took about 70 minutes
-on 8 cores, far over the 30 minute aim: 47 s for `signoff/bias_gen.toml`, 4054 s for
-`signoff/hinres.toml` and 89 s for `signoff/residue_amp.toml`. The thresholds bench now keeps one
-ngspice session per side through its five halvings, and the stage_gain search one per parallel code,
-so that the kit's models are expanded once instead of for every run, and the thresholds rows come
-first among the project's own rows, since sign-off starts benches in row order. `signoff run
-signoff/hinres.toml` on the working tree then took 1950 s, against 3332 s before these changes on
-the same machine (`doc/design_failures.md`, CI over its 30 minutes). The thresholds bench is still
-42% of the work. CI time stays open in `signoff/pending`.
+The last `.ci/run` on a clean clone with an empty HOME (commit 87834f8) took 1589 s, about 26.5
+minutes, on 8 cores with no other run on the machine, and exited 0: 16 s for `signoff/bias_gen.toml`,
+1517 s for `signoff/hinres.toml` (41 s of it the faults check) and 41 s for `signoff/residue_amp.toml`.
+bias_gen and residue_amp end SIGNOFF PASS and hinres SIGNOFF OPEN with only the items of
+`signoff/pending` failing. The run before took about 70 minutes, 4054 s of it for hinres. Two changes
+brought it under the 30 minute aim. The thresholds bench keeps one ngspice session per side through
+its five halvings, and the stage_gain search one per parallel code, so that the kit's models are
+expanded once and not for every run. The thresholds rows come first among the project's own rows,
+since sign-off starts benches in row order (`doc/design_failures.md`, CI over its 30 minutes). The
+machine stays full through the hinres run and the thresholds bench is 42% of its work, so the
+3.5 minutes of margin are thin against the model bench still to come.
 
 | configuration | kind | what it holds |
 |---|---|---|
