@@ -115,6 +115,9 @@ amplifier measures 39.3 x 63.7 um and the bias generator 124 x 205 um.
 - Every comparator threshold in the stage sits outward of nominal, by up to 9.6 mV at ss. The input
   pins' kick at lat caused most of it, and the 4.8 um input dummies cut the worst error to 8.6 mV at
   ss, but driving the heavier lat from inv_16 gave back about 1 mV (`doc/sub_adc_design.md`).
+- At the crossing of fast transistors with high res and cap (ff_high_rc, outside CI) the worst
+  threshold error is 11.60 mV, over the project's 10 mV row. It is not analysed or mended yet and
+  stands in `signoff/pending` (`doc/crossings.md`).
 - The function bench's residue error follows the DAC level: 1.92 mV at the end codes at tt, up from
   1.27 mV before this round of changes. This is what a loss of about 0.18% of the input at the
   sampling edge gives once the trim has taken up the gain, most likely the comparators' kick on the
@@ -150,9 +153,11 @@ bias_gen and residue_amp end SIGNOFF PASS and hinres SIGNOFF OPEN with only the 
 brought it under the 30 minute aim. The thresholds bench keeps one ngspice session per side through
 its five halvings, and the stage_gain search one per parallel code, so that the kit's models are
 expanded once and not for every run. The thresholds rows come first among the project's own rows,
-since sign-off starts benches in row order (`doc/design_failures.md`, CI over its 30 minutes). The
-machine stays full through the hinres run and the thresholds bench is 42% of its work, so the
-3.5 minutes of margin are thin against the model bench still to come.
+since sign-off starts benches in row order (`doc/design_failures.md`, CI over its 30 minutes). A second
+clean-clone run, on commit ae7a675, which changed only this text and `signoff/pending`, took 1690 s
+(15 s, 1617 s and 44 s) with the same figures. The machine stays full through the hinres run and
+the thresholds bench is 42% of its work, so the two to four minutes of margin are thin against the
+model bench still to come.
 
 | configuration | kind | what it holds |
 |---|---|---|

@@ -12,7 +12,7 @@ The locked corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high res and cap) and
 
 ## Results
 
-The figures below come from one `make crossings` run of this design (36 minutes, outside CI), with the residue amplifier and the bias generator extracted and every other block on its schematic, except where a row says otherwise. The thresholds figures come from `signoff sim crossings/hinres.toml thresholds --corner C` on the design with the 4.8 um input dummies, before the amplifier's settling capacitors, the new trim pad and the bias generator's wake-up parts were merged. These sit on the top plates and in the bias, not on the sub-ADC's inputs. The settle and thresholds runs had lat on inv_12, and lat is now inv_16. A percentage in parentheses is the margin to a limit that is within 2%.
+The figures below come from one `make crossings` run of this design (36 minutes, outside CI), with the residue amplifier and the bias generator extracted and every other block on its schematic, except where a row says otherwise. The thresholds figures come from one later `signoff sim crossings/hinres.toml thresholds --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc` run of the current design, lat on inv_16 (a scratch copy of the configuration without the row subadc_threshold_ss_hot, so that no corner ran twice). The settle and thresholds runs had lat on inv_12, and lat is now inv_16. A percentage in parentheses is the margin to a limit that is within 2%.
 
 | figure (limit) | ss_hot | ff_hot_low | ff_cold | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ The figures below come from one `make crossings` run of this design (36 minutes,
 | trim_step (<= 0.4%) | 0.3971 (0.7%) | 0.3942 (1.5%) | 0.3955 (1.1%) | 0.3927 (1.8%) | 0.3991 (0.2%) |
 | trim_span (>= 20%) | 20.209 (1.0%) | 20.114 (0.6%) | 20.155 (0.8%) | 20.043 (0.2%) | 20.302 (1.5%) |
 | comparator offset, no mismatch (mV) | 0.05 | -0.05 | -0.05 | 0.05 | -0.05 |
-| subadc_threshold (<= 10 mV) | 8.61 | 6.64 | 6.65 | 5.28 | 9.61 |
+| subadc_threshold (<= 10 mV), lat on inv_16 | 9.61 (3.9%) | 7.64 | 8.65 | 4.65 | **11.60, missed** |
 | settling (<= 0.3 mV) | 0.018 | 0.002 | 0.005 | 0.006 | 0.002 |
 | output_common_mode (<= 100 mV) | 48.1 | 71.1 | 21.0 | 74.3 | 18.5 |
 | phi2_delay (<= 2.0 ns) | 1.65 | 1.19 | 0.97 | 1.71 | 1.02 |
@@ -33,7 +33,9 @@ The figures below come from one `make crossings` run of this design (36 minutes,
 | wake_up (<= 200 ns) | 185.7 | 185.5 | 185.4 | 185.7 | 185.4 |
 | wake: residue settled (ns) | 185 | 125 | 85 | 125 | 145 |
 
-The aperture skew missed at ss_hot and ss_low_rc with lat on inv_12, because the larger input dummies load lat. With lat on inv_16, hand runs of the same settle deck (`signoff sim crossings/hinres.toml settle --corner ss_low_rc` and `signoff sim signoff/hinres.toml settle --corner ss`, whose 85 C variant is the ss_hot crossing) give 0.070 ns at ss_low_rc and 0.032 ns at ss_hot, with phi2 at 1.73 and 1.67 ns. The ff crossings were run again with inv_16 (`signoff sim crossings/hinres.toml settle --corner ff_hot_low,ff_cold,ff_high_rc`, amplifier and bias extracted): aperture skew 0.023, 0.011 and 0.010 ns, phi2 at 1.21, 0.98 and 1.03 ns, settling 0.0024, 0.0050 and 0.0018 mV, and output common mode 71.1, 21.0 and 18.5 mV at ff_hot_low, ff_cold and ff_high_rc. With inv_16 the clean-clone CI run gives subadc_threshold 9.61 mV at ss, 85 C (the ss_hot crossing), about 1 mV above the figure in the table.
+The aperture skew missed at ss_hot and ss_low_rc with lat on inv_12, because the larger input dummies load lat. With lat on inv_16, hand runs of the same settle deck (`signoff sim crossings/hinres.toml settle --corner ss_low_rc` and `signoff sim signoff/hinres.toml settle --corner ss`, whose 85 C variant is the ss_hot crossing) give 0.070 ns at ss_low_rc and 0.032 ns at ss_hot, with phi2 at 1.73 and 1.67 ns. The ff crossings were run again with inv_16 (`signoff sim crossings/hinres.toml settle --corner ff_hot_low,ff_cold,ff_high_rc`, amplifier and bias extracted): aperture skew 0.023, 0.011 and 0.010 ns, phi2 at 1.21, 0.98 and 1.03 ns, settling 0.0024, 0.0050 and 0.0018 mV, and output common mode 71.1, 21.0 and 18.5 mV at ff_hot_low, ff_cold and ff_high_rc. Since the earlier crossing run (lat on inv_12, before the amplifier's settling capacitors, the new trim pad and the bias generator's wake-up parts) every threshold figure moved: ss_hot from 8.61 to 9.61 mV, ff_cold from 6.65 to 8.65, ff_high_rc from 9.61 to 11.60, and ss_low_rc down from 5.28 to 4.65.
+
+subadc_threshold misses at ff_high_rc: 11.60 mV against 10 mV, at comparators 2 and 6 (comparator 2 falling at -161.5 mV and comparator 6 rising at +161.5 mV, against +-150 mV; comparators 1 and 7 reach 9.66 mV). The thresholds still sit outward and mirror each other, as at every other corner. With 18 mV of comparator offset at 3 sigma it takes 29.6 mV of the 37.5 mV redundancy, over the sub-ADC's 28 mV share. The locked ff corner (low res and cap) gives 8.64 mV, so the high res and cap add about 3 mV. The cause is not analysed yet; the ladder's higher resistance, which slows the taps' recovery from the kick at lat, and the higher pin capacitance are the first suspects. The miss is not mended and stands in `signoff/pending` (crossing_thresholds_ff_high_rc).
 
 The trim rows stand within 2% of their limits at every corner. The window of x = Ct/C0 is +-0.99% wide, so a pad can at best centre x in it, and this is listed in `signoff/pending` (crossing_trim_margin) with the attempts in `doc/design_failures.md`.
 

@@ -125,5 +125,6 @@ Each sample takes about 16 CPU seconds, so the 30-sample row costs about 8 CPU m
 
 ## Open items
 
+- subadc_threshold misses at the ff_high_rc crossing, 11.60 mV against 10 mV (`doc/crossings.md`), not mended yet.
 - Decision time, kickback, energy, ladder current and power-down current have no testbench of their own yet. They come from the hand runs above.
 - comp_offset takes about 8 CPU minutes for 30 samples, against 3 in the plan's CI estimate.
