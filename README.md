@@ -150,14 +150,15 @@ minutes, on 8 cores with no other run on the machine, and exited 0: 16 s for `si
 1517 s for `signoff/hinres.toml` (41 s of it the faults check) and 41 s for `signoff/residue_amp.toml`.
 bias_gen and residue_amp end SIGNOFF PASS and hinres SIGNOFF OPEN with only the items of
 `signoff/pending` failing. The run before took about 70 minutes, 4054 s of it for hinres. Two changes
-brought it under the 30 minute aim. The thresholds bench keeps one ngspice session per side through
+brought it to the 30 minute aim. The thresholds bench keeps one ngspice session per side through
 its five halvings, and the stage_gain search one per parallel code, so that the kit's models are
 expanded once and not for every run. The thresholds rows come first among the project's own rows,
-since sign-off starts benches in row order (`doc/design_failures.md`, CI over its 30 minutes). A second
-clean-clone run, on commit ae7a675, which changed only this text and `signoff/pending`, took 1690 s
-(15 s, 1617 s and 44 s) with the same figures. The machine stays full through the hinres run and
-the thresholds bench is 42% of its work, so the two to four minutes of margin are thin against the
-model bench still to come.
+since sign-off starts benches in row order (`doc/design_failures.md`, CI over its 30 minutes). Two more
+clean-clone runs, on commits ae7a675 and b17d807, which changed only documents and
+`signoff/pending`, took 1690 s (15 s, 1617 s and 44 s) and 1943 s (17 s, 1867 s and 41 s), all
+exiting 0. The last is over the 30 minute aim. The same tree's sign-off time varies by a quarter from
+run to run on this machine. The machine stays full through the hinres run and the thresholds bench
+is 42% of its work, so CI time stays open in `signoff/pending`.
 
 | configuration | kind | what it holds |
 |---|---|---|

@@ -309,5 +309,5 @@ testbench keeps gmin stepping.
 | 3 | the thresholds rows, and the crossings of wake_up and settling at ss, 85 C, first among the project's own rows | the thresholds benches started at 540 to 825 s instead of 922 to 2573 s | yes |
 
 - Result: with attempts 2 and 3, `signoff run signoff/hinres.toml` on the working tree took 1950 s (1906 s of rows and 42 s of the faults check), with three settle runs of the crossings beside it for its first ten minutes, against 3332 s for the same command before them. The machine stayed full: the runs' wall times add up to 20109 s over the 1906 s, about 10.5 processes on 8 cores, and the thresholds bench is still 42% of that.
-- Clean clone: `.ci/run` on commit 87834f8, with an empty HOME and no other run on the machine, took 1589 s and exited 0: 16 s for bias_gen, 1517 s for hinres and 41 s for residue_amp. Every figure equals the working-tree run's. A second clean-clone run, on commit ae7a675, took 1690 s (1617 s for hinres) with the same figures.
+- Clean clone: `.ci/run` on commit 87834f8, with an empty HOME and no other run on the machine, took 1589 s and exited 0: 16 s for bias_gen, 1517 s for hinres and 41 s for residue_amp. Every figure equals the working-tree run's. Two more clean-clone runs, on commits ae7a675 and b17d807, which changed only documents and the open items, took 1690 s (1617 s for hinres) and 1943 s (1867 s for hinres), with the same figures. The last is over 30 minutes, so the item stays open.
 - Not done: the falling thresholds of comparator k mirror the rising ones of comparator 8 - k in this fully differential stage (every run so far agrees to the 1 mV step), so the falling runs could be dropped for half of the thresholds bench. That would stop measuring half of what the row subadc_threshold states, so it was not done. A coarser bisection (four halvings of a +-10.24 mV bracket, 1.28 mV step) would save a fifth of the bench with the worst figure 0.4 mV from the 10 mV row at ss.
