@@ -115,8 +115,9 @@ amplifier measures 39.3 x 63.7 um and the bias generator 124 x 205 um.
 - Every comparator threshold in the stage sits outward of nominal, by up to 9.6 mV at ss. The input
   pins' kick at lat caused most of it, and the 4.8 um input dummies cut the worst error to 8.6 mV at
   ss, but driving the heavier lat from inv_16 gave back about 1 mV (`doc/sub_adc_design.md`).
-- At the crossing of fast transistors with high res and cap (ff_high_rc, outside CI) the worst
-  threshold error is 11.60 mV, over the project's 10 mV row. It is not analysed or mended yet and
+- At the crossing of fast transistors with high res and cap (ff_high_rc, outside CI, from
+  `signoff sim crossings/hinres.toml thresholds`, amplifier and bias extracted, other blocks on
+  their schematics) the worst threshold error is 11.60 mV, over the project's 10 mV row. It is not analysed or mended yet and
   stands in `signoff/pending` (`doc/crossings.md`).
 - The function bench's residue error follows the DAC level: 1.92 mV at the end codes at tt, up from
   1.27 mV before this round of changes. This is what a loss of about 0.18% of the input at the
