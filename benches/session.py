@@ -4,6 +4,7 @@ A search that re-runs the same circuit with new source values (alter) needs the 
 and expanded only once: in the whole stage that is about 40 s of CPU for each run it saves. Every
 line ngspice prints goes to the session's log. A batch of commands ends at an echoed marker; an
 error line in it, or ngspice ending early, fails the batch."""
+import os
 import queue
 import re
 import subprocess
@@ -95,3 +96,26 @@ class Session:
             self.process.wait()
         self.reader.join()
         self.log.close()
+
+
+def run_batch(deck, folder, name, program="ngspice"):
+    """Write a deck to FOLDER/NAME.sp and run it in batch mode there; the log is FOLDER/NAME.log.
+
+    ngspice exits 0 after many failures inside a control section, so an error line in the log
+    fails the run as well as a non-zero exit."""
+    path = os.path.join(folder, f"{name}.sp")
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    try:
+        with open(log_path, "w") as log:
+            code = subprocess.run([program, "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    except OSError as error:
+        raise WaveformError(f"cannot start {program}: {error}") from error
+    with open(log_path) as log:
+        errors = [line.strip() for line in log if ERROR.search(line)]
+    if errors:
+        raise WaveformError(f"{name}: {errors[0]}")
+    if code != 0:
+        raise WaveformError(f"{name}: ngspice exited with {code}")
+    return log_path

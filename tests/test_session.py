@@ -1,6 +1,6 @@
 import pytest
 
-from session import Session
+from session import Session, run_batch
 from waveform import WaveformError, load, sample
 
 DECK = """step through an RC, 1 ns
@@ -74,3 +74,37 @@ def test_missing_program_fails(tmp_path):
 def test_wait_without_a_batch_fails(session):
     with pytest.raises(WaveformError, match="no batch"):
         session.wait()
+
+
+BATCH = """step through an RC, batch
+vin in 0 pwl(0 0.1 10n 0.1 10.5n 0.2)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+tran 0.1n 20n
+meas tran final find v(out) at=19n
+.endc
+.end
+"""
+
+
+def test_batch_runs_and_keeps_its_log(tmp_path):
+    log = run_batch(BATCH, str(tmp_path), "rc")
+    assert (tmp_path / "rc.sp").exists()
+    assert "final" in open(log).read()
+
+
+def test_batch_with_an_error_line_fails(tmp_path):
+    with pytest.raises(WaveformError, match="TSTOP"):
+        run_batch(BATCH.replace("tran 0.1n 20n", "tran 0.1n"), str(tmp_path), "rc")
+
+
+def test_batch_that_does_not_load_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        run_batch("broken\n.include nokit.spice\n.control\ntran 1n 2n\n.endc\n.end\n", str(tmp_path), "broken")
+
+
+def test_batch_without_the_program_fails(tmp_path):
+    with pytest.raises(WaveformError, match="cannot start"):
+        run_batch(BATCH, str(tmp_path), "rc", program="nokit")
