@@ -64,12 +64,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The CPU time counts every process that a run waited for, ngspice and Icarus included.
 signoff: netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	  TIMEFORMAT="time of $$config: wall %0R s, CPU %0U s user and %0S s system"; \
+	  time signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
 	exit $$status

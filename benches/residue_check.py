@@ -25,29 +25,33 @@ def expected_residue(vin, vref, code):
     return STAGE_GAIN * (vin - dac_level(code, vref))
 
 
-def conversions(wave, vdd, count):
-    """Conversions whose sampling edge follows ready; exactly `count` are expected."""
+def conversions(wave, vdd, count, start=None, bits=None):
+    """Conversions whose sampling edge follows start, by default the rise of ready; exactly `count`
+    are expected. bits names the seven code outputs, comparator 1 first."""
     time = wave["time"]
     half = vdd / 2
-    ready_rise = crossings(time, wave["ready"], half, "rise")
-    if len(ready_rise) == 0:
-        raise WaveformError("ready never rises")
+    bits = bits or [f"d{bit}" for bit in range(7)]
+    if start is None:
+        ready_rise = crossings(time, wave["ready"], half, "rise")
+        if len(ready_rise) == 0:
+            raise WaveformError("ready never rises")
+        start = ready_rise[0]
     samples = crossings(time, wave["clk"], half, "fall")
     ends = crossings(time, wave["clk"], half, "rise")
 
     rows = []
-    for sampled in samples[samples > ready_rise[0]]:
+    for sampled in samples[samples > start]:
         later = ends[ends > sampled]
         if len(later) == 0:
             break
         end = later[0]
         vin = float(sample(time, wave["vinp"] - wave["vinn"], sampled))
         vref = float(sample(time, wave["vrefp"] - wave["vrefn"], sampled))
-        bits = [float(sample(time, wave[f"d{bit}"], end - DECIDE_BEFORE_END_S)) > half for bit in range(7)]
-        code = int(sum(bits))
+        decided = [float(sample(time, wave[name], end - DECIDE_BEFORE_END_S)) > half for name in bits]
+        code = int(sum(decided))
         residue = float(sample(time, wave["voutp"] - wave["voutn"], end))
         ocm = float(sample(time, (wave["voutp"] + wave["voutn"]) / 2, end))
-        rows.append({"sampled": sampled, "vin": vin, "vref": vref, "code": code, "thermometer": bits == sorted(bits, reverse=True),
+        rows.append({"sampled": sampled, "vin": vin, "vref": vref, "code": code, "thermometer": decided == sorted(decided, reverse=True),
                      "ideal": ideal_code(vin, vref), "residue": residue, "ocm": ocm,
                      "error": residue - expected_residue(vin, vref, code)})
     if len(rows) != count:
