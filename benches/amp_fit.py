@@ -22,17 +22,27 @@ def load(path):
     return vid, vod, voc
 
 
-def fit(vid, vod, voc):
+def cubic_fit(vid, vod):
+    """Signed coefficients of the cubic through the sweep inside the fit range, highest power first."""
     inside = np.abs(vid) <= FIT_RANGE + 1e-9
     if np.count_nonzero(inside) < 8:
         raise ValueError("too few points inside the fit range")
-    cubic, square, alpha, offset = np.polyfit(vid[inside], vod[inside], 3)
-    if alpha == 0:
+    coefficients = np.polyfit(vid[inside], vod[inside], 3)
+    if coefficients[2] == 0:
         raise ValueError("zero gain")
+    return coefficients
+
+
+def output_common_mode(vid, voc):
+    return float(np.interp(0.0, vid, voc))
+
+
+def fit(vid, vod, voc):
+    cubic, square, alpha, offset = cubic_fit(vid, vod)
     return {
         "beta_alpha": abs(cubic / alpha),
         "gain": alpha,
-        "ocm_v": float(np.interp(0.0, vid, voc)),
+        "ocm_v": output_common_mode(vid, voc),
         "offset_mv": 1e3 * input_offset((cubic, square, alpha, offset)),
     }
 
