@@ -9,6 +9,7 @@ import block_fits
 import block_noise
 import residue_check
 import sndr
+from path_deck import write_path_deck
 from session import Session
 from stage_gain import trim_pins
 from thresholds import pwl
@@ -25,26 +26,6 @@ SINE_CYCLES = 101
 SINE_FULL_SCALE = 0.98  # of Vref, so the back end never clips
 SEED = 1
 
-DECK = """stage along a ramp, for the model
-.include {header}
-.include {netlist}
-.include {root}/spice/hinres.spice
-.param trim_code = trim_nominal
-vcm cm 0 {{vcm}}
-vdiffp inp_s cm pwl({positive})
-vdiffn inn_s cm pwl({negative})
-vsubp subp vinp 0
-vsubn subn vinn 0
-vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
-.include {root}/benches/path_pins.spice
-.save v(clk) v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) {saved_bits}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-.endc
-.end
-"""
 # The trim code comes from the model's parameters, so the loaded deck takes it by alter
 RUN = ["destroy all", "tran 20p {stop} 0 50p", "wrdata {record} {saved}"]
 
@@ -92,12 +73,8 @@ def transistor_ramp(session, folder, inputs, code, vdd):
 
 def transistor_deck(folder, inputs):
     lead = [inputs[0]] + list(inputs)
-    deck = os.path.join(folder, "model_transistors.sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                 root=os.getcwd(), positive=pwl(lead, 1), negative=pwl(lead, -1),
-                                 saved_bits=" ".join(f"v({name})" for name in BITS)))
-    return deck
+    return write_path_deck(os.path.join(folder, "model_transistors.sp"), "stage along a ramp, for the model",
+                           pwl(lead, 1), pwl(lead, -1), " ".join(f"v({name})" for name in COLUMNS[1:]))
 
 
 # MODEL

@@ -1,6 +1,7 @@
 import os
 import sys
 
+from path_deck import write_path_deck
 from session import Session
 from waveform import WaveformError, command_environment, crossings, load, sample
 
@@ -11,26 +12,7 @@ VIN_LOW = 0.0125
 VIN_HIGH = 0.0625
 COLUMNS = ["time", "clk", "phi2_b", "voutp", "voutn", "vinp", "vinn"]
 
-DECK = """stage gain, loaded at trim code {code}
-.include {header}
-.include {netlist}
-.include {root}/spice/hinres.spice
-.param trim_code = {code}
-vcm cm 0 {{vcm}}
-vdiffp inp_s cm pwl(0 {low_half} 20.5n {low_half} 21n {high_half})
-vdiffn inn_s cm pwl(0 {low_neg} 20.5n {low_neg} 21n {high_neg})
-vsubp subp vinp 0
-vsubn subn vinn 0
-vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
-.include {root}/benches/path_pins.spice
-.save v(clk) v(phi2_b) v(voutp) v(voutn) v(vinp) v(vinn)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-.endc
-.end
-"""
+SAVED = "v(clk) v(phi2_b) v(voutp) v(voutn) v(vinp) v(vinn)"
 # Each code sets the seven trim pins of the loaded deck and runs it again
 RUN = ["destroy all", "tran 10p 41n 0 20p", "wrdata {record} v(clk) v(phi2_b) v(voutp) v(voutn) v(vinp) v(vinn)"]
 TRIM_BITS = 7
@@ -109,18 +91,16 @@ def trim_pins(code, vdd):
 def simulate(codes, folder, vdd, sessions):
     """The codes run side by side, each in an ngspice session that loads the deck once and takes
     every later code by altering the trim pins."""
-    root = os.getcwd()
     if len(codes) > 2:
         raise WaveformError(f"{len(codes)} codes in one round, where two sessions run")
     runs = {}
     for slot, code in enumerate(codes):
         if slot == len(sessions):
-            deck = os.path.join(folder, f"gain_session_{slot}.sp")
-            with open(deck, "w") as handle:
-                handle.write(DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"],
-                                         netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                                         low_half=VIN_LOW / 2, low_neg=-VIN_LOW / 2,
-                                         high_half=VIN_HIGH / 2, high_neg=-VIN_HIGH / 2))
+            deck = write_path_deck(os.path.join(folder, f"gain_session_{slot}.sp"),
+                                   f"stage gain, loaded at trim code {code}",
+                                   f"0 {VIN_LOW / 2} 20.5n {VIN_LOW / 2} 21n {VIN_HIGH / 2}",
+                                   f"0 {-VIN_LOW / 2} 20.5n {-VIN_LOW / 2} 21n {-VIN_HIGH / 2}",
+                                   SAVED, code=code)
             sessions.append(Session(deck, folder, os.path.join(folder, f"gain_session_{slot}.log")))
         record = os.path.join(folder, f"gain_{code}.txt")
         if os.path.exists(record):

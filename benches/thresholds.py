@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+from path_deck import write_path_deck
 from session import Session
 from waveform import WaveformError, command_environment, crossings, load, sample
 
@@ -14,26 +15,7 @@ LOW_V = -0.3  # every comparator low before the rising tests
 HIGH_V = 0.3  # every comparator high before the falling tests
 READ_S = 2e-9  # decisions are read this long before the end of amplify
 
-DECK = """sub-ADC thresholds in the stage, {side} tests
-.include {header}
-.include {netlist}
-.include {root}/spice/hinres.spice
-.param trim_code = trim_nominal
-vcm cm 0 {{vcm}}
-vdiffp inp_s cm pwl({positive})
-vdiffn inn_s cm pwl({negative})
-vsubp subp vinp 0
-vsubn subn vinn 0
-vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
-.include {root}/benches/path_pins.spice
-.save v(clk) v(vrefp) v(vrefn) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-.endc
-.end
-"""
+SAVED = "v(clk) v(vrefp) v(vrefn) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)"
 # Each halving alters the two input sources of the loaded deck and runs it again
 HALVING = ["alter @vdiffp[pwl] = [ {positive} ]", "alter @vdiffn[pwl] = [ {negative} ]", "destroy all",
            "tran 20p {stop} 0 50p",
@@ -120,17 +102,13 @@ def search(run, vref_guess=0.3):
 def simulate(step, points, folder, vdd, sessions):
     """One halving: the rising and the falling tests run side by side, each in its own ngspice session,
     which loads its deck at the first halving and alters the input sources at the next ones."""
-    root = os.getcwd()
     runs = {}
     for side in ("rise", "fall"):
         inputs, tests = sequence(points, side)
         positive, negative = pwl(inputs, 1), pwl(inputs, -1)
         if side not in sessions:
-            deck = os.path.join(folder, f"thresholds_{side}.sp")
-            with open(deck, "w") as handle:
-                handle.write(DECK.format(side=side, header=os.environ["SIGNOFF_HEADER"],
-                                         netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                                         positive=positive, negative=negative))
+            deck = write_path_deck(os.path.join(folder, f"thresholds_{side}.sp"),
+                                   f"sub-ADC thresholds in the stage, {side} tests", positive, negative, SAVED)
             sessions[side] = Session(deck, folder, os.path.join(folder, f"thresholds_{side}.log"))
         record = os.path.join(folder, f"thresholds_{step}_{side}.txt")
         if os.path.exists(record):
