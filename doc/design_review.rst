@@ -36,15 +36,17 @@ a part not yet built stands in ``signoff/pending``.
      - Blocks function_typical, risks model_agreement
      - The expected residue is taken from Vin and Vref at the macro pins. The ladder draws at most
        20 uA.
-     - Bench function through ``benches/residue_check.py`` and its tests. The model bench is not built
-       yet.
+     - Bench function through ``benches/residue_check.py`` and its tests, and the model bench, which
+       gives the model the Vin and Vref that the transistors saw at their pins.
    * - 4
      - A ramp in 9.375 mV steps lands on all seven thresholds, where a symmetric schematic decides on
        numerical noise and one code of disagreement moves the residue by 300 mV.
      - Blocks model_agreement
      - 32 conversions, four per code at 9.375 and 28.125 mV either side of the code centre, ideal
        thresholds in the model, and a printed count of code differences.
-     - Model bench, not built yet (pending).
+     - Model bench at tt, ss and ff (model_agreement), which prints ``code_differences``: none at any
+       corner in ``signoff sim signoff/hinres.toml model``. The ladder-tap fault moves six of the 32
+       points at tt (``doc/model_design.md``).
    * - 5
      - At ff, 85 C, V_X floats between an off pfet and an off nfet in power-down, and the pfet leakage
        can turn M5 and M6 on, up to 1.5 mA each.
