@@ -34,6 +34,10 @@ not the held code, select the reference of its two CDAC slices, so the DAC never
 previous conversion's decision. The residue amplifier and the bias generator are drawn in Magic
 (`layout/`), and every whole-stage bench simulates their extracted netlists.
 
+`model/hinres.sv` is the stage as a real-number SystemVerilog model with the amplifier's cubic term. It
+runs the project's own sequencer, decides on ideal thresholds, and takes its gain, cubic term, offset,
+trim attenuation and noise from block runs at the same corner (`doc/model_design.md`).
+
 ## Ports
 
 | port | direction | level | function |
@@ -90,12 +94,14 @@ file names, and in the trim mismatch row (note 1). CI repeats the whole run at e
 | trim_step_ss_hot, own row (%) | <= 0.4 | | 0.3971 at 85 C | | schematic | met, within 2% |
 | trim_span_ff_low_supply, own row (%) | >= 20 | | | 20.113 at 1.7 V | schematic | met, within 2% |
 
+| model_agreement (mV) | <= 2 | 2.67 | 1.99 | 3.46 | mixed | open |
+| model_sndr, stretch (dB) | >= 50 | 51.43 | 51.69 | 51.20 | model | met |
+| logic_bench, logic_reset | 0, 0 | | | | | bench not built |
+| flow_setup, flow_hold, flow_routing | >= 0, >= 0, 0 | | | | | flow not built |
+
 (1) In the CI run this row took its figure from a second deck that built only the 13 carry codes. That deck
 was then removed, and the row now runs the trim testbench itself over the same 20 samples. Its worst
 sample is again 0.3973 (`signoff sim signoff/hinres.toml trim --corner tt`).
-| model_agreement, model_sndr (stretch) | <= 2 mV, >= 50 dB | | | | | model not built |
-| logic_bench, logic_reset | 0, 0 | | | | | bench not built |
-| flow_setup, flow_hold, flow_routing | >= 0, >= 0, 0 | | | | | flow not built |
 
 The drawn blocks' own configurations pass DRC, LVS and extraction, and their rows hold on the
 extracted netlists: amp_linearity 0.107, 0.163 and 0.070 (`signoff sim signoff/residue_amp.toml
@@ -124,6 +130,16 @@ amplifier measures 39.3 x 63.7 um and the bias generator 124 x 205 um.
   sampling edge gives once the trim has taken up the gain, most likely the comparators' kick on the
   input pins while the top switch opens. It has not been analysed further. With the tt code the
   error is 5.79 mV at ss and 5.37 mV at ff, which only function_corners judges there.
+- The model's residue differs from the transistors' by up to 2.67 mV at tt and 3.46 mV at ff along
+  the ramp, against 2 mV, with no code differences. The bench's own table splits it into the
+  DAC-level error of the stage above (0.18% of 4 Vdac at tt, 1.9 mV at codes 0 and 7) and a gain
+  term of 0.5 to 1%, half of which at tt is the amplifier working 8 mV below vcmi in amplify, where
+  its gain is 0.5% higher. Without the first term the worst difference would be 1.12 mV, at ff. The
+  model is not fitted to the stage's defect, and the row stays open (`doc/model_design.md`).
+- The model's noise is an estimate, because ngspice has no periodic noise analysis: 469 uV rms at the
+  stage input at tt, nearly all of it the amplifier's (372 uV at its input from `.noise`, about four
+  times the plan's 120 uV budget), and 48 uV of kT/C. The model's SNDR with an ideal 7-bit back end is
+  51.2 dB or more at every corner, against the 50 dB stretch row.
 - The output common mode is about 0.871 V at tt and ff and 0.850 V at ss, against
   (vrefp + vrefn)/2 = 0.9 V.
 - The trim rows hold at every corner and crossing, but within 2% of their limits everywhere, because
@@ -163,7 +179,7 @@ is 42% of its work, so CI time stays open in `signoff/pending`.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/hinres.toml` | models | every row of the stage, with the amplifier and the bias extracted |
+| `signoff/hinres.toml` | models | every row of the stage, with the amplifier and the bias extracted, the model bench, the short feedback-length fault and the ladder-tap fault |
 | `signoff/residue_amp.toml` | analog | the drawn amplifier: DRC, LVS, extraction, amp_linearity, and the dropped R_S contact fault |
 | `signoff/bias_gen.toml` | analog | the drawn bias generator: DRC, LVS, extraction and bias_startup |
 
@@ -175,7 +191,8 @@ is 42% of its work, so CI time stays open in `signoff/pending`.
 | `layout/` | one Magic script per drawn block; `make layout` writes `build/layout/CELL.gds` |
 | `spice/` | composition above the leaf cells (`cdac`, `sub_adc`, `hinres`) and the phase generator of kit cells |
 | `rtl/` | the sequencer and its synthesis to kit cells |
-| `benches/` | ngspice decks and the measurements they use |
+| `model/` | the real-number model of the stage |
+| `benches/` | ngspice decks, the model's testbench, and the measurements they use |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the crossed corners, a configuration that `make crossings` runs outside CI |
 | `tests/` | the project's own tests, with `tests/cases`, `tests/fixtures` and `tests/faults` |
