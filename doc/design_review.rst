@@ -77,7 +77,10 @@ a part not yet built stands in ``signoff/pending``.
      - Other (the faults check)
      - The planted length comes from a recorded amp_dc sweep where the ratio clearly exceeds 4. The
        model keeps ideal thresholds.
-     - The faults check of ``signoff run``. The faults are not planted yet (pending).
+     - The faults check of ``signoff run`` on both circuit faults: ``short_feedback_length.patch``
+       fails amp_linearity, and ``ladder_tap.patch`` moves model_agreement to 301 to 303 mV at every
+       corner. The check counts the ladder fault only once model_agreement is met on the clean design,
+       so that entry stands in ``signoff/pending``.
    * - 9
      - A bias that never starts is "within 1% of its final value" at once, and a comparator that never
        toggles drives the bisection to one end of its bracket.

@@ -37,6 +37,8 @@ The aperture skew missed at ss_hot and ss_low_rc with lat on inv_12, because the
 
 subadc_threshold misses at ff_high_rc: 11.60 mV against 10 mV, at comparators 2 and 6 (comparator 2 falling at -161.5 mV and comparator 6 rising at +161.5 mV, against +-150 mV; comparators 1 and 7 reach 9.66 mV). The thresholds still sit outward and mirror each other, as at every other corner. With 18 mV of comparator offset at 3 sigma it takes 29.6 mV of the 37.5 mV redundancy, over the sub-ADC's 28 mV share. The locked ff corner (low res and cap) gives 8.64 mV, so the high res and cap add about 3 mV. The cause is not analysed yet; the ladder's higher resistance, which slows the taps' recovery from the kick at lat, and the higher pin capacitance are the first suspects. The miss is not mended and stands in `signoff/pending` (crossing_thresholds_ff_high_rc).
 
+The model testbench was not run at the crossings. It costs about ten CPU minutes a corner, and model_agreement is not met at the locked corners yet (`doc/model_design.md`).
+
 The trim rows stand within 2% of their limits at every corner. The window of x = Ct/C0 is +-0.99% wide, so a pad can at best centre x in it, and this is listed in `signoff/pending` (crossing_trim_margin) with the attempts in `doc/design_failures.md`.
 
 ## What failed and how it was mended
