@@ -297,6 +297,18 @@ testbench keeps gmin stepping.
 - Cause: not analysed. The high res and cap add about 3 mV at ff; the ladder's higher resistance, which slows the taps' recovery from the kick at lat, and the larger capacitance on the input pins are the first suspects.
 - Fix: none yet. It stands in `signoff/pending` (crossing_thresholds_ff_high_rc), and `make crossings` reproduces it.
 
+## Model and transistors apart at the end codes (open)
+
+- Seen: the model testbench gives a worst residue difference of 2.67 mV at tt and 3.46 mV at ff along the ramp, against the 2 mV of model_agreement, with no code differences (1.99 mV at ss).
+- Cause: the difference follows the DAC level (0.18% of 4 Vdac at tt, 1.9 mV at codes 0 and 7), which is the comparators' channel charge reaching the CDAC's sample at lat, plus a gain term of 0.5 to 1%. At tt a hand run with the top plates saved put 0.5% of the gain term on the amplifier, whose input common mode sits 8 mV below vcmi in amplify, where its gain is 0.54% higher than at vcmi (`doc/model_design.md`).
+- Fix: none in the model, which keeps its parameters from the block runs and is not fitted to the stage. The sampling is repaired at the sub-ADC's input. Without the DAC-level term the worst difference would be 1.12 mV.
+
+## Amplifier noise over its budget (open)
+
+- Seen: `.noise` of the extracted amplifier gives 372 uV rms at its input at tt (469 uV at the stage input), against the plan's 120 uV.
+- Cause: the amplifier's bandwidth reaches about 0.8 GHz, and the feedback devices M3 and M4 and flicker noise dominate (44% and 59% of the density at 10 MHz).
+- Fix: none yet. The model's SNDR is 51.2 dB or more at every corner, inside the 50 dB stretch row, which is the only row that sees the noise.
+
 ## CI over its 30 minutes
 
 - Seen: the clean-clone `.ci/run` took about 70 minutes on 8 cores, 4054 s of it for `signoff/hinres.toml`. A `signoff run signoff/hinres.toml` of the same tree took 3332 s, on a machine that also ran two to six other ngspice processes of the time-step and session trials for most of that run.
