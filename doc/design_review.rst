@@ -93,7 +93,7 @@ a part not yet built stands in ``signoff/pending``.
        corner and the plan's CI estimate is low.
      - Other (the 30 minute aim)
      - The model uses 32 conversions. The CI budget is recounted per bench.
-     - ``make test`` prints the wall time of each configuration's run.
+     - ``make test`` prints the wall and CPU time of each configuration's run.
    * - 11
      - Summing the three pin currents lets 20 uA that enters at vrefp and leaves at vrefn cancel, so a
        ladder switch left closed in power-down passes sleep_current at 0.75 uA.

@@ -54,12 +54,11 @@ trim attenuation and noise from block runs at the same corner (`doc/model_design
 
 ## Results
 
-The figures come from the last `.ci/run` on a clean clone, which ran `signoff run` on every
-configuration of this design, with the residue amplifier and the bias generator extracted from their
-layouts and every other block on its schematic netlist ("mixed" below). The rows marked extracted
-simulate only the two drawn blocks. That run differs from this commit in documents, in the open items,
-in the amplifier offset row, which no longer lists its attempts because sign-off reads that list as
-file names, and in the trim mismatch row (note 1). CI repeats the whole run at every landing and prints its own table.
+The figures come from the last `.ci/run` on a clean clone (commit d7b81ed), which ran `signoff run` on
+every configuration of this design, with the residue amplifier and the bias generator extracted from
+their layouts and every other block on its schematic netlist ("mixed" below). The rows marked extracted
+simulate only the two drawn blocks, and model_sndr is a figure of the model alone. CI repeats the whole
+run at every landing and prints its own table.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
@@ -84,9 +83,9 @@ file names, and in the trim mismatch row (note 1). CI repeats the whole run at e
 | comparator_offset_budget, own row, sigma (mV) | <= 6 | 4.76 | | | schematic | met |
 | phi2_delay, own row (ns) | <= 2.0 | 1.25 | 1.73 | 1.03 | mixed | met |
 | aperture_skew, own row (ns) | <= 0.1 | 0.011 | 0.068 | 0.010 | mixed | met |
-| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3973 worst (1) | | | schematic | met |
+| trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3973 worst | | | schematic | met |
 | amp_linearity_mismatch, own row, 30 samples (1/V^2) | <= 4 | 0.754 worst | | | extracted | met |
-| amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 18.1 | | | extracted | open |
+| amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 17.9 | | | extracted | open |
 | settling_ss_hot, own row (mV) | <= 0.3 | | 0.018 at 85 C | | mixed | met |
 | wake_up_ss_hot, own row (ns) | <= 200 | | 185.7 at 85 C | | mixed | met |
 | subadc_threshold_ss_hot, own row (mV) | <= 10 | | 9.61 at 85 C | | mixed | met |
@@ -99,10 +98,6 @@ file names, and in the trim mismatch row (note 1). CI repeats the whole run at e
 | logic_bench, logic_reset | 0, 0 | | | | | bench not built |
 | flow_setup, flow_hold, flow_routing | >= 0, >= 0, 0 | | | | | flow not built |
 
-(1) In the CI run this row took its figure from a second deck that built only the 13 carry codes. That deck
-was then removed, and the row now runs the trim testbench itself over the same 20 samples. Its worst
-sample is again 0.3973 (`signoff sim signoff/hinres.toml trim --corner tt`).
-
 The drawn blocks' own configurations pass DRC, LVS and extraction, and their rows hold on the
 extracted netlists: amp_linearity 0.107, 0.163 and 0.070 (`signoff sim signoff/residue_amp.toml
 amp_dc`) and bias_startup 0 us at every corner (`signoff sim signoff/bias_gen.toml startup`). The
@@ -112,7 +107,7 @@ amplifier measures 39.3 x 63.7 um and the bias generator 124 x 205 um.
   corner. The bias generator's follower now has its own replica and a tail mirrored from vbp, so it
   no longer kicks the common-mode loop at wake-up (`doc/bias_design.md`). At ss, 85 C the residue is
   0.40 mV off at the 9th edge and 0.18 mV at the 10th.
-- The amplifier's input-referred offset is 18.1 mV at 3 sigma over 30 samples in the CI run (26.6 mV
+- The amplifier's input-referred offset is 17.9 mV at 3 sigma over 30 samples in the CI run (26.6 mV
   with the earlier bias generator), against the 7 mV that the redundancy leaves after the sub-ADC.
   Five attempts with up to four times the area of every matched pair reach at best 14.2 mV, and only
   an offset trim is left (`doc/amp_design.md`). The row stays open.
@@ -162,20 +157,20 @@ make crossings  # each block's shortest bench at the crossed corners, outside CI
 `.ci/run` installs what it needs and calls `make test`. The tools come from the machine image:
 ngspice 45, xschem 3.4, Magic, Netgen, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit 87834f8) took 1589 s, about 26.5
-minutes, on 8 cores with no other run on the machine, and exited 0: 16 s for `signoff/bias_gen.toml`,
-1517 s for `signoff/hinres.toml` (41 s of it the faults check) and 41 s for `signoff/residue_amp.toml`.
-bias_gen and residue_amp end SIGNOFF PASS and hinres SIGNOFF OPEN with only the items of
-`signoff/pending` failing. The run before took about 70 minutes, 4054 s of it for hinres. Two changes
-brought it to the 30 minute aim. The thresholds bench keeps one ngspice session per side through
-its five halvings, and the stage_gain search one per parallel code, so that the kit's models are
-expanded once and not for every run. The thresholds rows come first among the project's own rows,
-since sign-off starts benches in row order (`doc/design_failures.md`, CI over its 30 minutes). Two more
-clean-clone runs, on commits ae7a675 and b17d807, which changed only documents and
-`signoff/pending`, took 1690 s (15 s, 1617 s and 44 s) and 1943 s (17 s, 1867 s and 41 s), all
-exiting 0. The last is over the 30 minute aim. The same tree's sign-off time varies by a quarter from
-run to run on this machine. The machine stays full through the hinres run and the thresholds bench
-is 42% of its work, so CI time stays open in `signoff/pending`.
+The last `.ci/run` on a clean clone with an empty HOME (commit d7b81ed) took 3202 s, about 53 minutes,
+on 8 cores with no other run on the machine, and exited 0. `make test` prints each configuration's
+wall and CPU time:
+
+| configuration | wall (s) | CPU, user (s) | verdict |
+|---|---|---|---|
+| `signoff/bias_gen.toml` | 31 | 93 | SIGNOFF PASS |
+| `signoff/hinres.toml` | 3101 (623 of it the faults check) | 21185 | SIGNOFF OPEN, only items of `signoff/pending` failing |
+| `signoff/residue_amp.toml` | 46 | 125 | SIGNOFF PASS |
+
+The model bench and its ladder-tap fault add about 60 CPU minutes, ten for each of their six
+whole-stage ramps, to the 26 to 32 minutes of the runs before them (1589 s at best, on commit
+87834f8). CI stays over its 30 minute aim, and inside its 120 minute limit, so CI time is open in
+`signoff/pending` (`doc/design_failures.md`, CI over its 30 minutes).
 
 | configuration | kind | what it holds |
 |---|---|---|
