@@ -213,6 +213,8 @@ def main():
     print(f"ktc_noise_uv = {1e6 * ktc['rms']:.4g}")
     print(f"amplifier_noise_uv = {1e6 * amplifier_noise['input_rms']:.4g}")
     print(f"noise_uv = {1e6 * noise:.4g}")
+    print("The noise is an estimate from .noise of the amplifier and the sampled kT/C, because ngspice has no "
+          "periodic noise analysis.")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
