@@ -3,8 +3,6 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-
 import block_fits
 import block_noise
 import residue_check
