@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SC_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LEAF := residue_amp bias_gen comparator ladder cdac_slice trim_array top_switch
+LEAF := residue_amp bias_gen comparator sampler ladder cdac_slice trim_array top_switch
 NETLISTS := $(LEAF:%=build/netlist/%.spice) build/netlist/sequencer.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))

@@ -41,7 +41,7 @@ rtrim6 trim6_s trim6 50
 * BLOCKS AND LOADS
 xbias vdd vss en vrefp vrefn vbp vcmi bias_gen
 xphase vdd vss clk run phi1e phi1 phi2_b lat phase_gen
-xsub vdd vss subp subn vrefp vrefn en lat d1 d2 d3 d4 d5 d6 d7
+xsub vdd vss subp subn vrefp vrefn en phi1e lat d1 d2 d3 d4 d5 d6 d7
 + u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 sub_adc
 xpath vdd vss vinp vinn vrefp vrefn phi1e phi1 phi2_b pd
 + u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn residue_path

@@ -23,6 +23,7 @@ vclk clk_s 0 pwl(0 {vdd} 9.9n {vdd} 10.1n 0 19.9n 0 20.1n {vdd} 29.9n {vdd} 30.1
 .include benches/path_pins.spice
 
 .save v(clk) v(phi1e) v(phi1) v(lat) v(phi2_b) v(u4) v(n4) v(voutp) v(voutn) v(vrefp) v(vrefn)
++ v(vcmi) v(subp) v(subn) v(xsub.t1)
 
 .control
 set num_threads=1
@@ -31,6 +32,7 @@ set wr_vecnames
 tran 10p 122n 0 20p
 let up = v(u4)
 let down = v(n4)
-wrdata settle.txt v(clk) v(phi1e) v(phi1) v(lat) v(phi2_b) up down v(voutp) v(voutn) v(vrefp) v(vrefn)
+let tap1 = v(xsub.t1)
+wrdata settle.txt v(clk) v(phi1e) v(phi1) v(lat) v(phi2_b) up down v(voutp) v(voutn) v(vrefp) v(vrefn) v(vcmi) v(subp) v(subn) tap1
 .endc
 .end

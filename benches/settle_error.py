@@ -7,6 +7,7 @@ from waveform import WaveformError, crossings, report, sample
 AMPLIFY_S = 8e-9
 LONG_AMPLIFY_S = 30e-9
 STEP_V = 0.25
+LAT_ONSET = 0.1  # of vdd, where the comparators' dummies begin to give back their charge
 
 
 def first_after(edges, time):
@@ -16,14 +17,24 @@ def first_after(edges, time):
     return later[0]
 
 
+def opened_at(wave, source, after):
+    """First time after `after` that phi1e falls through a switch's source voltage."""
+    return first_after(crossings(wave["time"], wave["phi1e"] - source, 0.0, "fall"), after)
+
+
 def phase(wave, half, sampled, end):
     """Figures of one stretched amplify phase that starts at the sampling edge."""
     time = wave["time"]
     start = first_after(crossings(time, wave["phi2_b"], half, "fall"), sampled)
     decisions = np.concatenate([crossings(time, wave[side], half, "rise") for side in ("up", "down")])
     decided = first_after(np.sort(decisions), sampled)
-    opened = first_after(crossings(time, wave["phi1e"], half, "fall"), sampled - 2e-9)
-    latched = first_after(crossings(time, wave["lat"], half, "rise"), sampled - 2e-9)
+
+    # Each switch is taken as open once phi1e falls through its source voltage
+    before = sampled - 2e-9
+    plates = opened_at(wave, wave["vcmi"], before)
+    inputs = [opened_at(wave, wave[side], before) for side in ("subp", "subn")]
+    lowest = np.minimum(np.minimum(wave["subp"], wave["subn"]), wave["tap1"])
+    latched = first_after(crossings(time, wave["lat"], LAT_ONSET * 2 * half, "rise"), before)
 
     difference = wave["voutp"] - wave["voutn"]
     final = float(sample(time, difference, end))
@@ -37,7 +48,8 @@ def phase(wave, half, sampled, end):
             "ocm_error_mv": 1e3 * abs(common - target),
             "phi2_delay_ns": 1e9 * (start - sampled),
             "decision_ns": 1e9 * (decided - sampled),
-            "aperture_skew_ns": 1e9 * abs(latched - opened)}
+            "aperture_skew_ns": 1e9 * max(abs(opened - plates) for opened in inputs),
+            "lat_margin_ns": 1e9 * (latched - opened_at(wave, lowest, before))}
 
 
 def settling(wave, vdd):
@@ -56,13 +68,15 @@ def settling(wave, vdd):
     worst = max(phases, key=lambda figures: figures["error_mv"])
     result = {name: max(figures[name] for figures in phases)
               for name in ("error_mv", "ocm_error_mv", "phi2_delay_ns", "decision_ns", "aperture_skew_ns")}
+    result["lat_margin_ns"] = min(figures["lat_margin_ns"] for figures in phases)
     result["residue_mv"] = worst["residue_mv"]
     result["phases"] = len(phases)
     return result
 
 
 def main():
-    columns = ["time", "clk", "phi1e", "lat", "phi2_b", "up", "down", "voutp", "voutn", "vrefp", "vrefn"]
+    columns = ["time", "clk", "phi1e", "lat", "phi2_b", "up", "down", "voutp", "voutn", "vrefp", "vrefn",
+               "vcmi", "subp", "subn", "tap1"]
     return report("settle.txt", columns, settling, "settling measurement")
 
 

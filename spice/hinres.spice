@@ -22,7 +22,7 @@ xamp vdd vss topn topp voutp voutn vbp pd residue_amp
 xseq vdd vss clk pd bias_en run ready_core sequencer
 xbias vdd vss bias_en vrefp vrefn vbp vcmi bias_gen
 xphase vdd vss clk run phi1e phi1 phi2_b lat phase_gen
-xsub vdd vss vinp vinn vrefp vrefn bias_en lat c1 c2 c3 c4 c5 c6 c7
+xsub vdd vss vinp vinn vrefp vrefn bias_en phi1e lat c1 c2 c3 c4 c5 c6 c7
 + u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 sub_adc
 xpath vdd vss vinp vinn vrefp vrefn phi1e phi1 phi2_b pd_core
 + u1 u2 u3 u4 u5 u6 u7 n1 n2 n3 n4 n5 n6 n7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbp vcmi voutp voutn residue_path

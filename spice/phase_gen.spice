@@ -23,9 +23,13 @@ xphi1 track_mid vss vss vdd vdd phi1 sky130_fd_sc_hd__buf_8
 xphi2_b amplify vss vss vdd vdd phi2_b sky130_fd_sc_hd__inv_4
 
 * COMPARATOR LATCH
-* lat rises with the falling phi1e from the same node, so the comparators and the top plates sample
-* together. One inverting stage of large drive matches the two stages of the phi1e buffer, and it
-* must grow with the comparators' gate load on lat.
-xlat track_early vss vss vdd vdd lat sky130_fd_sc_hd__inv_16
+* lat follows phi1e through three inverters, so the comparators latch only after phi1e has opened
+* the top plates and the sub-ADC's own samplers. The channel charge that the comparators draw at
+* lat then lands on their sampling capacitors and never reaches the pins or the CDAC. Two inv_16
+* drive the comparators' tails, reset devices and dummies, about 1 pF.
+xlat1 phi1e vss vss vdd vdd lat_b sky130_fd_sc_hd__inv_2
+xlat2 lat_b vss vss vdd vdd lat_drive sky130_fd_sc_hd__inv_8
+xlata lat_drive vss vss vdd vdd lat sky130_fd_sc_hd__inv_16
+xlatb lat_drive vss vss vdd vdd lat sky130_fd_sc_hd__inv_16
 
 .ends phase_gen

@@ -108,7 +108,7 @@ C {lab_pin.sym} 20 1030 0 1 {name=l26 sig_type=std_logic lab=lat}
 C {lab_pin.sym} -20 1000 0 0 {name=l27 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 1000 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M26
-W=2.6
+W=4.8
 L=0.6
 nf=1
 mult=1
@@ -126,7 +126,7 @@ C {lab_pin.sym} 220 1030 0 1 {name=l30 sig_type=std_logic lab=lat}
 C {lab_pin.sym} 180 1000 0 0 {name=l31 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 220 1000 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=M27
-W=2.6
+W=4.8
 L=0.6
 nf=1
 mult=1
@@ -162,7 +162,7 @@ C {lab_pin.sym} 720 1030 0 1 {name=l38 sig_type=std_logic lab=lat}
 C {lab_pin.sym} 680 1000 0 0 {name=l39 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 720 1000 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {channel returns charge as lat rises} 40 1080 0 0 0.3 0.3 {}
-T {W set by trip runs: 2.6 on the ladder taps, 4.8 on the 25 ohm input pins} 40 1110 0 0 0.3 0.3 {}
+T {equal on all four gates, which the samplers hold alike} 40 1110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 700 0 0 {name=M0
 W=4
 L=0.15
