@@ -2,8 +2,9 @@ Design review of the plan
 =========================
 
 The plan was reviewed before design work by reviewers who had no part in it and worked from the
-requirement and the plan alone. A second reading of the plan later added the last two cases. Each row
-gives the failing case, its severity, the fix, and the test or run that covers it. A row whose cover is
+requirement and the plan alone. A second reading of the plan later added two cases, and the review of
+the drawn core added the last three (26 to 28). Each row gives the failing case, its severity, the
+fix, and the test or run that covers it. A row whose cover is
 a part not yet built stands in ``signoff/pending``.
 
 .. list-table::
@@ -205,3 +206,34 @@ a part not yet built stands in ``signoff/pending``.
        metal3 plate. The pad is 13 1/4 cells.
      - Bench trim at every corner and crossing, and the project's rows trim_step_ss_hot and
        trim_span_ff_low_supply. Every corner still stands within 2% of the trim rows.
+   * - 26
+     - Review of the drawn core, finding 18. At tt the function testbench's residue error followed the
+       DAC level, 1.92 mV at codes 0 and 7 against 0.2 to 0.35 mV at codes 3 and 4. lat rose 12 ps
+       after phi1e and the comparators read the input pins, so the dummies' charge pushed the pins
+       outward while the top switch was still closed, and the CDAC took the input about 0.2% large.
+     - Blocks model_agreement, takes 83% of function_typical
+     - Each comparator holds its input on a sampler of its own (two native 1.5 / 0.5 um switches and
+       11 MIM units per side), opened by phi1e, and lat follows phi1e through three inverters. A probe
+       of the pins and top plates around the edge showed the cause first (``doc/design_failures.md``).
+     - function_typical at tt with the error by code (0.466 mV), the project's rows aperture_skew and
+       latch_after_sampling from bench settle at every corner, and the model bench at every corner.
+   * - 27
+     - Review of the drawn core, finding 19. Every threshold in the stage sat outward, 8.6 to 9.6 mV at
+       the locked corners and 11.60 mV at ff_high_rc, so the residue reached about 316 mV at 3 sigma
+       against the next stage's 300 mV.
+     - Risks the next stage's range at 3 sigma, model_agreement; an own row missed at a crossing
+     - The comparators' taps are held on samplers of the same cell, so a comparator's kick lands alike
+       on its input and reference pairs and never on the shared taps, and all four dummies are 4.8 um.
+       The redundancy budget with its measured terms is in ``doc/sub_adc_design.md``.
+     - Bench thresholds at every corner (rows subadc_threshold and subadc_threshold_ss_hot) and at the
+       crossings by ``make crossings``.
+   * - 28
+     - Review of the drawn core, finding 20. The CDAC's voltage lags the input pins by 0.38 to 0.47 ns
+       while it tracks, and the comparators read the pins, so at a full-scale 25 MHz input the CDAC
+       holds a value up to 22 mV from the one the comparators decide on. No testbench moved the input
+       during track.
+     - Risks the next stage's range for fast inputs
+     - The samplers use the CDAC's input device and a capacitance that gives the CDAC's lag to within
+       20 ps at tt, ss and ff, and open on phi1e with the top plates.
+     - Bench fast_input at every corner (a coherent full-scale sine at 23.4375 MHz, largest residue,
+       the project's row fast_input_residue).

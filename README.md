@@ -21,18 +21,22 @@ second stage's.
                  |    |                                        |
  vinp, vinn --+--|----|--> cdac (7 unit + 2 half slices) --> topp/topn --+--> residue_amp --> voutp, voutn
               |  |    |        ^ phi1, phi2_b, u1..u7, n1..n7   trim_array x2 |      ^ vbp    (0.5 pF each)
-              |  +----+--> sub_adc (ladder, 7 comparators) -- up/down --+  top_switch (vcmi)   |
-              |                 ^ lat                  d[6:0] <-- q       ^ phi1e      |
+              |  +----+--> sub_adc (ladder, 14 samplers, -- up/down --+  top_switch (vcmi)   |
+              |                 7 comparators)                       ^ phi1e                 |
+              |                 ^ phi1e, lat           d[6:0] <-- q                          |
  clk ---------+--> phase_gen (phi1e, lat, phi1, phi2_b) <-- run --+           bias_gen (vcmi, vbp)
  pd ------------> sequencer (first clock gate, wake-up count) ---+-- bias_en --^
                                                                  +-- ready
 ```
 
-The comparators latch on lat, which leaves the same node as phi1e, so the comparators and the top
-plates sample together. Each comparator's up and down outputs stay low until it decides, and they,
-not the held code, select the reference of its two CDAC slices, so the DAC never acts on the
-previous conversion's decision. The residue amplifier and the bias generator are drawn in Magic
-(`layout/`), and every whole-stage bench simulates their extracted netlists.
+Each comparator holds the input and its two ladder taps on samplers of its own, which phi1e opens
+together with the CDAC's top plates. The samplers follow the input with the CDAC's own tracking lag,
+and lat follows phi1e through three inverters, so the comparators decide on the instant of the input
+that the CDAC holds and their channel charge never reaches the CDAC. Each comparator's up and down
+outputs stay low until it decides, and they, not the held code, select the reference of its two CDAC
+slices, so the DAC never acts on the previous conversion's decision. The residue amplifier and the
+bias generator are drawn in Magic (`layout/`), and every whole-stage bench simulates their extracted
+netlists.
 
 `model/hinres.sv` is the stage as a real-number SystemVerilog model with the amplifier's cubic term. It
 runs the project's own sequencer, decides on ideal thresholds, and takes its gain, cubic term, offset,
@@ -43,7 +47,7 @@ trim attenuation and noise from block runs at the same corner (`doc/model_design
 | port | direction | level | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | one supply |
-| vinp, vinn | in | 0.9 V +- 150 mV each | input, about 5 pF each while tracking |
+| vinp, vinn | in | 0.9 V +- 150 mV each | input, 6.55 pF each while tracking (5 MHz, tt) |
 | vrefp, vrefn | in | 1.05 V, 0.75 V | DAC and ladder references |
 | clk | in | CMOS, 50 MHz, 50% | high is track, the falling edge samples |
 | pd | in | CMOS, asynchronous | high is power-down, released while clk is low |
@@ -113,24 +117,22 @@ amplifier measures 39.3 x 63.7 um and the bias generator 124 x 205 um.
   an offset trim is left (`doc/amp_design.md`). The row stays open.
 - A 0.41 pF MIM capacitor across R_S cancels the amplifier's output pole, which made settling miss at
   the hot, high-resistance crossings.
-- Every comparator threshold in the stage sits outward of nominal, by up to 9.6 mV at ss. The input
-  pins' kick at lat caused most of it, and the 4.8 um input dummies cut the worst error to 8.6 mV at
-  ss, but driving the heavier lat from inv_16 gave back about 1 mV (`doc/sub_adc_design.md`).
-- At the crossing of fast transistors with high res and cap (ff_high_rc, outside CI, from
-  `signoff sim crossings/hinres.toml thresholds`, amplifier and bias extracted, other blocks on
-  their schematics) the worst threshold error is 11.60 mV, over the project's 10 mV row. It is not analysed or mended yet and
-  stands in `signoff/pending` (`doc/crossings.md`).
-- The function bench's residue error follows the DAC level: 1.92 mV at the end codes at tt, up from
-  1.27 mV before this round of changes. This is what a loss of about 0.18% of the input at the
-  sampling edge gives once the trim has taken up the gain, most likely the comparators' kick on the
-  input pins while the top switch opens. It has not been analysed further. With the tt code the
-  error is 5.79 mV at ss and 5.37 mV at ff, which only function_corners judges there.
-- The model's residue differs from the transistors' by up to 2.67 mV at tt and 3.46 mV at ff along
-  the ramp, against 2 mV, with no code differences. The bench's own table splits it into the
-  DAC-level error of the stage above (0.18% of 4 Vdac at tt, 1.9 mV at codes 0 and 7) and a gain
-  term of 0.5 to 1%, half of which at tt is the amplifier working 8 mV below vcmi in amplify, where
-  its gain is 0.5% higher. Without the first term the worst difference would be 1.12 mV, at ff. The
-  model is not fitted to the stage's defect, and the row stays open (`doc/model_design.md`).
+- Every comparator holds its input and taps on samplers of its own (`doc/sub_adc_design.md`). Before
+  them, the comparators' channel charge reached the CDAC's sample, which put an error that followed
+  the DAC level into every residue (1.92 mV at codes 0 and 7 at tt), and every threshold sat outward,
+  by up to 9.6 mV at ss and 11.60 mV at the ff_high_rc crossing. With them, function_typical is
+  0.466 mV at tt with no trend across codes, and every threshold lies within 3.73 mV of nominal at
+  the locked corners and at every crossing (`signoff sim signoff/hinres.toml thresholds`,
+  `signoff sim crossings/hinres.toml thresholds`, both outside CI).
+- A coherent full-scale sine at 23.4375 MHz gives a largest residue of 155.0, 151.3 and 147.4 mV at
+  tt, ss and ff, scaled to a stage gain of 4, against 150 mV for an ideal sub-ADC and 255 to 283 mV
+  before the samplers (`signoff sim signoff/hinres.toml fast_input`). The redundancy budget with its measured terms reaches at most 273 mV at 3 sigma against
+  the next stage's 300 mV (`doc/sub_adc_design.md`, Redundancy budget).
+- The model's residue agrees with the transistors' to 0.79, 0.52 and 1.18 mV at tt, ss and ff along
+  the ramp, and to 0.66 to 1.48 mV at the crossings, against 2 mV, with no code differences. What is left is mostly a gain term of 0.3 to 0.7%,
+  the amplifier working a few millivolts below vcmi in amplify (`doc/model_design.md`).
+- The samplers add 1.79 pF to each input pin, which carries 6.55 pF while tracking against about
+  5 pF in the plan's port table. This stands in `signoff/pending` (input_capacitance).
 - The model's noise is an estimate, because ngspice has no periodic noise analysis: 469 uV rms at the
   stage input at tt, nearly all of it the amplifier's (372 uV at its input from `.noise`, about four
   times the plan's 120 uV budget), and 48 uV of kT/C. The model's SNDR with an ideal 7-bit back end is

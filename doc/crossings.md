@@ -12,7 +12,7 @@ The locked corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high res and cap) and
 
 ## Results
 
-The figures below come from one `make crossings` run of this design (36 minutes, outside CI), with the residue amplifier and the bias generator extracted and every other block on its schematic, except where a row says otherwise. The thresholds figures come from one later `signoff sim crossings/hinres.toml thresholds --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc` run of the current design, lat on inv_16 (a scratch copy of the configuration without the row subadc_threshold_ss_hot, so that no corner ran twice). The settle and thresholds runs had lat on inv_12, and lat is now inv_16. A percentage in parentheses is the margin to a limit that is within 2%.
+The figures below come from one `make crossings` run of this design (36 minutes, outside CI), with the residue amplifier and the bias generator extracted and every other block on its schematic, except where a row says otherwise. With the sub-ADC's samplers, the benches that the change touches were run again at every crossing: `signoff sim crossings/hinres.toml B --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --samples 0` for B = thresholds, settle and comp_offset. Their rows in the table (subadc_threshold, settling, output_common_mode, phi2_delay, aperture_skew, latch_after_sampling, the decision time and the comparator offset) come from those runs. The aperture skew is now the sub-ADC's samplers against the top plates, each switch taken as open when phi1e falls through its source voltage, and latch_after_sampling is the time from the last sampler opening to lat reaching 10% of vdd. The thresholds figures come from one later `signoff sim crossings/hinres.toml thresholds --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc` run of the current design, lat on inv_16 (a scratch copy of the configuration without the row subadc_threshold_ss_hot, so that no corner ran twice). The settle and thresholds runs had lat on inv_12, and lat is now inv_16. A percentage in parentheses is the margin to a limit that is within 2%.
 
 | figure (limit) | ss_hot | ff_hot_low | ff_cold | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
@@ -24,20 +24,27 @@ The figures below come from one `make crossings` run of this design (36 minutes,
 | bias_startup (<= 5 us) | 0 | 0 | 0 | 0 | 0 |
 | trim_step (<= 0.4%) | 0.3971 (0.7%) | 0.3942 (1.5%) | 0.3955 (1.1%) | 0.3927 (1.8%) | 0.3991 (0.2%) |
 | trim_span (>= 20%) | 20.209 (1.0%) | 20.114 (0.6%) | 20.155 (0.8%) | 20.043 (0.2%) | 20.302 (1.5%) |
-| comparator offset, no mismatch (mV) | 0.05 | -0.05 | -0.05 | 0.05 | -0.05 |
-| subadc_threshold (<= 10 mV), lat on inv_16 | 9.61 (3.9%) | 7.64 | 8.65 | 4.65 | **11.60, missed** |
-| settling (<= 0.3 mV) | 0.018 | 0.002 | 0.005 | 0.006 | 0.002 |
-| output_common_mode (<= 100 mV) | 48.1 | 71.1 | 21.0 | 74.3 | 18.5 |
-| phi2_delay (<= 2.0 ns) | 1.65 | 1.19 | 0.97 | 1.71 | 1.02 |
-| aperture_skew (<= 0.1 ns), lat on inv_12 | 0.121 | 0.093 | 0.066 | 0.168 | 0.068 |
+| comparator offset, no mismatch (mV), 4.8 um dummies on all four gates | 0.05 | -0.05 | -0.05 | 0.05 | -0.05 |
+| subadc_threshold (<= 10 mV), with the samplers | 2.66 | 2.71 | 3.72 | 3.73 | 2.66 |
+| subadc_threshold before the samplers, lat on inv_16 | 9.61 (3.9%) | 7.64 | 8.65 | 4.65 | **11.60, missed** |
+| settling (<= 0.3 mV) | 0.022 | 0.009 | 0.005 | 0.003 | 0.001 |
+| output_common_mode (<= 100 mV) | 48.1 | 71.1 | 21.0 | 74.3 | 18.6 |
+| phi2_delay (<= 2.0 ns) | 1.57 | 1.14 | 0.93 | 1.64 | 0.97 |
+| aperture_skew (<= 0.1 ns), samplers against the top plates | 0.042 | 0.030 | 0.032 | 0.041 | 0.034 |
+| latch_after_sampling (>= 0 ns) | 0.339 | 0.243 | 0.193 | 0.349 | 0.198 |
+| decision after the clock edge, 1 mV (ns) | 1.68 | 1.25 | 1.03 | 1.70 | 1.10 |
+| fast_input_residue (<= 187 mV) | 154.1 | 145.5 | 137.2 | 132.0 | 150.0 |
+| model_agreement (<= 2 mV) | 0.85 | 1.48 | 0.76 | 0.93 | 0.66 |
+| model code differences | 0 | 0 | 0 | 0 | 0 |
+| model_sndr, stretch (>= 50 dB) | 50.92 | 51.26 | 51.82 | 52.15 | 50.77 |
 | wake_up (<= 200 ns) | 185.7 | 185.5 | 185.4 | 185.7 | 185.4 |
 | wake: residue settled (ns) | 185 | 125 | 85 | 125 | 145 |
 
 The aperture skew missed at ss_hot and ss_low_rc with lat on inv_12, because the larger input dummies load lat. With lat on inv_16, hand runs of the same settle deck (`signoff sim crossings/hinres.toml settle --corner ss_low_rc` and `signoff sim signoff/hinres.toml settle --corner ss`, whose 85 C variant is the ss_hot crossing) give 0.070 ns at ss_low_rc and 0.032 ns at ss_hot, with phi2 at 1.73 and 1.67 ns. The ff crossings were run again with inv_16 (`signoff sim crossings/hinres.toml settle --corner ff_hot_low,ff_cold,ff_high_rc`, amplifier and bias extracted): aperture skew 0.023, 0.011 and 0.010 ns, phi2 at 1.21, 0.98 and 1.03 ns, settling 0.0024, 0.0050 and 0.0018 mV, and output common mode 71.1, 21.0 and 18.5 mV at ff_hot_low, ff_cold and ff_high_rc. Since the earlier crossing run (lat on inv_12, before the amplifier's settling capacitors, the new trim pad and the bias generator's wake-up parts) every threshold figure moved: ss_hot from 8.61 to 9.61 mV, ff_cold from 6.65 to 8.65, ff_high_rc from 9.61 to 11.60, and ss_low_rc down from 5.28 to 4.65.
 
-subadc_threshold misses at ff_high_rc: 11.60 mV against 10 mV, at comparators 2 and 6 (comparator 2 falling at -161.5 mV and comparator 6 rising at +161.5 mV, against +-150 mV; comparators 1 and 7 reach 9.66 mV). The thresholds still sit outward and mirror each other, as at every other corner. With 18 mV of comparator offset at 3 sigma it takes 29.6 mV of the 37.5 mV redundancy, over the sub-ADC's 28 mV share. The locked ff corner (low res and cap) gives 8.64 mV, so the high res and cap add about 3 mV. The cause is not analysed yet; the ladder's higher resistance, which slows the taps' recovery from the kick at lat, and the higher pin capacitance are the first suspects. The miss is not mended and stands in `signoff/pending` (crossing_thresholds_ff_high_rc).
+With the sub-ADC's samplers (`doc/sub_adc_design.md`, Samplers), `signoff sim crossings/hinres.toml thresholds --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --samples 0` gives a worst threshold error of 2.66 to 3.73 mV at every crossing, against 2.71 to 3.67 mV at the locked corners, so ff_high_rc now holds with 7.3 mV to spare. Before them, ff_high_rc missed at 11.60 mV, at comparators 2 and 6. That miss was not probed at ff_high_rc itself. At tt the probes showed the comparators' kick on the shared pins and taps behind the outward thresholds (`doc/design_failures.md`), and with every comparator on samplers of its own that kick no longer reaches a shared node at any corner.
 
-The model testbench was not run at the crossings. It costs about ten CPU minutes a corner, and model_agreement is not met at the locked corners yet (`doc/model_design.md`).
+The fast_input and model testbenches, added with the samplers and the model, were run at every crossing by `signoff sim crossings/hinres.toml fast_input --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --samples 0` and the same for model. The model takes its trim code at each crossing from its own fits (44, 54, 29, 33 and 35), and its amplifier gain there is 5.13, 5.33, 4.89, 4.97 and 4.97. At ss_hot the fast_input bench fits a lag of 0.91 ns, against 0.52 to 0.65 ns elsewhere, and its pins leave the fitted sine by 0.71 mV, the most of any corner, and the largest residue is still 154.1 mV.
 
 The trim rows stand within 2% of their limits at every corner. The window of x = Ct/C0 is +-0.99% wide, so a pad can at best centre x in it, and this is listed in `signoff/pending` (crossing_trim_margin) with the attempts in `doc/design_failures.md`.
 
@@ -53,5 +60,6 @@ The first run of the crossings found these misses. Each is mended and, where the
 | subadc_threshold 10.61 mV at ss_hot | the input pins' kick at lat | 4.8 um input dummies (`doc/sub_adc_design.md`) | subadc_threshold_ss_hot |
 | bias_cm_stability 61.2 deg at ff_cold, within 2% | the follower tail on nb loaded the core | the same bias change | bias_cm_stability_ff_cold |
 | aperture_skew 0.168 ns at ss_low_rc | the larger input dummies load lat | lat on inv_16 | aperture_skew at ss, the nearest locked corner |
+| subadc_threshold 11.60 mV at ff_high_rc | the comparators' kick on the shared input pins and taps (probed at tt) | samplers of its own for every comparator's input and taps (`doc/sub_adc_design.md`) | make crossings (ff_high_rc moves res and cap apart from the process) |
 
 The crossings that also move res and cap apart from the process (ss_low_rc, ff_high_rc) cannot be written with `at`, so they stay with `make crossings`.

@@ -291,11 +291,23 @@ testbench keeps gmin stepping.
 - Cause: the larger dummies added about 150 fF to lat, which inv_12 drove.
 - Fix: lat comes from inv_16. The skew is then 0.068 ns at ss and 0.070 ns at ss with low res and cap, and phi2 starts 1.73 ns after the clock edge at ss.
 
-## Sub-ADC thresholds missed at ff with high res and cap (open)
+## Sub-ADC thresholds missed at ff with high res and cap
 
-- Seen: `signoff sim crossings/hinres.toml thresholds --corner ff_high_rc` on the current design gives 11.60 mV against the project's 10 mV row, at comparators 2 and 6. The locked ff corner gives 8.64 mV, and the earlier crossing run gave 9.61 mV at ff_high_rc.
-- Cause: not analysed. The high res and cap add about 3 mV at ff; the ladder's higher resistance, which slows the taps' recovery from the kick at lat, and the larger capacitance on the input pins are the first suspects.
-- Fix: none yet. It stands in `signoff/pending` (crossing_thresholds_ff_high_rc), and `make crossings` reproduces it.
+- Seen: `signoff sim crossings/hinres.toml thresholds --corner ff_high_rc` gave 11.60 mV against the project's 10 mV row, at comparators 2 and 6. The locked ff corner gave 8.64 mV.
+- Cause: not probed at ff_high_rc itself. At tt the probes below showed the comparators' kick on the shared input pins and taps behind every outward threshold.
+- Fix: the samplers of the next two entries. The same crossing run gives 2.66 mV at ff_high_rc and at most 3.73 mV at any crossing (`doc/crossings.md`).
+
+## Comparators' channel charge in the CDAC's sample
+
+- Seen: the function testbench's residue error at tt followed the DAC level, 0.2 to 0.35 mV at codes 3 and 4 and 1.92 mV at codes 0 and 7, and the model testbench missed model_agreement at tt and ff by the same trend at the end codes of its ramp.
+- Cause: lat rose 12 ps after phi1e (50% points), and the comparators read the input pins. A probe of the residue path at tt, one conversion per code at 9.375 mV above the code centre, showed the input pins at code 7 (272 mV) move outward by 6.3 mV and up by 7 mV in common mode while lat rose from 0.1 to 0.5 V, 150 to 50 ps before phi1e's 50% point. That is the dummies giving back their channel charge as their source and drain rise. The input devices then pulled the pins inward by 5.5 mV after phi1e had fallen. The top switch was still closed during the outward push, so the CDAC took the input about 0.2% large against the DAC. The same deck with the sub-ADC on a separate copy of the input, through its own 25 ohm and 5 pF, changed the residues by -2.02, -1.42, -0.81, -0.21, +0.39, +1.00, +1.60 and +2.19 mV at codes 0 to 7, and it left them flat to 0.27 mV with Vref taken at the pins. An earlier note read the sign as a sample taken low, which these numbers do not bear out.
+- Fix: every comparator holds its input and taps on samplers of its own, opened by phi1e, and lat follows phi1e through three inverters (`doc/sub_adc_design.md`, Samplers). The same probe deck on the new sub-ADC gives residues within 0.10 mV of the separate-input deck at every code. function_typical is 0.466 mV at tt, and codes 0 and 7 stand within 0.28 mV of codes 3 and 4 for residues of the same sign.
+
+## Taps pulled by the other comparators once the inputs were held
+
+- Seen: a copy of the stage with samplers on the comparators' inputs only put comparators 1 and 7 beyond the +-16 mV bracket of the thresholds testbench at tt.
+- Cause: a probe at 225 mV with the taps saved showed t7 - t1 falling by 10 to 16 mV during comparator 7's decision. The six comparators far from their thresholds regenerate first, and their reference devices pull the shared taps. While every comparator read the pins, the same comparators pulled the input pair alike and the two kicks largely cancelled. With the inputs held per comparator, only the taps moved.
+- Fix: a second sampler of the same cell holds each comparator's two taps, and all four dummies are 4.8 um, so a comparator's kick lands alike on its input and reference pairs and the taps carry no kick at all. The thresholds testbench, with a +-32 mV bracket on the copy, then gave a worst error of 3.62 mV at tt.
 
 ## Model and transistors apart at the end codes (open)
 

@@ -57,7 +57,7 @@ The amplifier noise is about four times its 120 uV budget in the plan, while kT/
 
 ## Results
 
-From `signoff sim signoff/hinres.toml model --corner tt --samples 0` and `--corner ss,ff --samples 0` on this design, with the residue amplifier and the bias generator extracted and every other block on its schematic. signoff calls these rows met or missed "on the schematic" for that reason.
+From `signoff sim signoff/hinres.toml model --corner tt --samples 0` and `--corner ss,ff --samples 0` on this design, which has the sub-ADC's samplers, with the residue amplifier and the bias generator extracted and every other block on its schematic. signoff calls these rows met or missed "on the schematic" for that reason.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -66,27 +66,28 @@ From `signoff sim signoff/hinres.toml model --corner tt --samples 0` and `--corn
 | ALPHA | 5.024 | 4.796 | 5.159 |
 | BETA / ALPHA (1/V^2) | 0.119 | 0.187 | -0.067 |
 | OCM (V) | 0.873 | 0.851 | 0.875 |
-| residue_error_mv (model_agreement, <= 2) | **2.67** | 1.99 | **3.46** |
+| residue_error_mv (model_agreement, <= 2) | 0.79 | 0.52 | 1.18 |
+| the same before the samplers | 2.67 | 1.99 | 3.46 |
 | code_differences | 0 | 0 | 0 |
 | sndr_db (model_sndr, stretch, >= 50) | 51.43 | 51.69 | 51.20 |
 
 The stage_gain search on the transistors picks codes 39, 26 and 47, two to three codes above the model's choice, which is the gain difference explained below.
 
-### Why model_agreement misses
+### What the difference is made of
 
-Over the 32 points the difference between the stage and the model is fitted to within 0.026 mV at every corner by two terms, one proportional to the residue and one to the DAC level:
+Over the 32 points the difference between the stage and the model is fitted to within 0.021 mV at every corner by two terms, one proportional to the residue and one to the DAC level:
 
 | term | tt | ss | ff |
 |---|---|---|---|
-| stage gain above the model's | 0.68% | 0.49% | 0.97% |
-| error proportional to 4 Vdac | 0.182% | 0.137% | 0.226% |
-| its share at codes 0 and 7 (mV) | 1.91 | 1.44 | 2.37 |
-| worst difference without it (mV) | 0.79 | 0.57 | 1.12 |
+| stage gain above the model's | 0.46% | 0.31% | 0.69% |
+| error proportional to 4 Vdac | -0.027% | -0.018% | -0.039% |
+| its share at codes 0 and 7 (mV) | -0.29 | -0.19 | -0.41 |
+| the same terms before the samplers | 0.68% and 0.182% | 0.49% and 0.137% | 0.97% and 0.226% |
 
-- The DAC-level term is the stage defect that the sub-ADC note and the design review describe. When lat rises, the comparators' input devices draw channel charge from vinp and vinn while the top switch is still turning off, so the CDAC samples the input about 0.18% off against the DAC. The function testbench shows the same trend against 4 (Vin - Vdac), 1.92 mV at codes 0 and 7 at tt. It belongs to the stage, and the model is not fitted to follow it. It is repaired at the sub-ADC's input.
-- The gain term at tt was split by a hand run of the same deck at code 37 with the top plates saved (six conversions). The amplifier in the stage gives 0.50% more output than the amp_dc transfer for the same top-plate difference. The top plates' common mode sits at 1.158 V in amplify, 8 mV below vcmi (1.166 V), after the top switch opens, and a sweep of the amp_dc deck with its input common mode moved by -9 mV raises its gain from 5.024 to 5.051 (0.54%). The remaining 0.18% is the charge sharing of the plates, whose in-stage attenuation is that much above the AC figure of the trim deck.
+- Before the samplers the DAC-level term was 1.9 to 2.4 mV at codes 0 and 7 and held the row from being met at tt and ff. It was the comparators' channel charge reaching the CDAC's sample as lat rose, which took the input about 0.2% large against the DAC (`doc/design_failures.md`, Comparators' channel charge in the CDAC's sample). The comparators now sample the input on their own capacitors and latch after phi1e, and what is left of the term is a tenth of it.
+- The gain term is the amplifier working below vcmi. A hand run of the same deck at tt, before the samplers, at code 37 with the top plates saved (six conversions) split it. The amplifier in the stage gave 0.50% more output than the amp_dc transfer for the same top-plate difference. The top plates' common mode sits at 1.158 V in amplify, 8 mV below vcmi (1.166 V), after the top switch opens, and a sweep of the amp_dc deck with its input common mode moved by -9 mV raises its gain from 5.024 to 5.051 (0.54%). The rest was the charge sharing of the plates, whose in-stage attenuation sat 0.18% above the AC figure of the trim deck. This split was not repeated with the samplers.
 
-With the sampling repaired, the bench's own terms leave at most 1.12 mV (at ff), inside the 2 mV row. The row is listed as missed at tt and ff in `signoff/pending`.
+The model is not fitted to either term, and its parameters still come from the block runs alone.
 
 ## Ladder-tap fault
 
@@ -99,4 +100,4 @@ With the sampling repaired, the bench's own terms leave at most 1.12 mV (at ff),
 | 84.38, 103.13 | 4 | 5 |
 | 140.63 | 6 | 5 |
 
-By ideal thresholds the points at +-121.88 mV should have moved too. They sit 9.4 mV beyond the displaced thresholds, about as far as the in-stage thresholds lie outward (8.6 mV at tt with the right ladder, subadc_threshold), and at each of them one of the two displaced comparators had not yet changed its decision, so they kept the model's code. The faults check of `signoff run` plants the patch at every corner.
+By ideal thresholds the points at +-121.88 mV should have moved too. They sit 9.4 mV beyond the displaced thresholds, about as far as the in-stage thresholds lie outward (8.6 mV at tt with the right ladder, subadc_threshold), and at each of them one of the two displaced comparators had not yet changed its decision, so they kept the model's code. That hand run was made before the samplers, whose thresholds now sit within 4 mV of nominal. The faults check of `signoff run` plants the patch at every corner, and with model_agreement met on the clean design it counts the fault.

@@ -1,16 +1,38 @@
 # Sub-ADC design notes
 
-The sub-ADC is a resistor ladder and seven dynamic latched comparators. The ladder divides vrefp - vrefn into eight equal segments of 37.5 mV, and comparator k compares the input against refp = tk and refn = t(8-k), so its threshold is (k - 4) x 75 mV differential. Its outputs d1 to d7 form a thermometer code that rises with the input. The composition is `spice/sub_adc.spice`, and the leaf cells are `xschem/comparator.sch` and `xschem/ladder.sch`.
+The sub-ADC is a resistor ladder, fourteen samplers and seven dynamic latched comparators. The ladder divides vrefp - vrefn into eight equal segments of 37.5 mV, and comparator k compares the input against refp = tk and refn = t(8-k), so its threshold is (k - 4) x 75 mV differential. Each comparator reads its input and its two taps through samplers of its own, which phi1e opens together with the CDAC's top plates. Its outputs d1 to d7 form a thermometer code that rises with the input. The composition is `spice/sub_adc.spice`, and the leaf cells are `xschem/comparator.sch`, `xschem/sampler.sch` and `xschem/ladder.sch`.
 
 ## Ports
 
 | cell | ports, in order |
 |---|---|
 | `comparator` | vdd vss inp inn refp refn lat q up down |
+| `sampler` | vss vinp vinn trk sp sn |
 | `ladder` | vdd vss vrefp vrefn en t1 t2 t3 t4 t5 t6 t7 |
-| `sub_adc` | vdd vss inp inn vrefp vrefn en lat d1 to d7, u1 to u7, n1 to n7 |
+| `sub_adc` | vdd vss inp inn vrefp vrefn en trk lat d1 to d7, u1 to u7, n1 to n7 |
 
-q is 1 when (inp - inn) > (refp - refn) at the rising edge of lat, and it holds its value while lat is low. up and down are the decision itself: both are low while lat is low and until the latch resolves, and then one of them rises. They drive the DAC slices of their comparator (uk and nk in `sub_adc`), so a slice never switches on the previous conversion's q. The ladder conducts while en is high. The ladder does not use vdd.
+q is 1 when (inp - inn) > (refp - refn) at the rising edge of lat, and it holds its value while lat is low. up and down are the decision itself: both are low while lat is low and until the latch resolves, and then one of them rises. They drive the DAC slices of their comparator (uk and nk in `sub_adc`), so a slice never switches on the previous conversion's q. The ladder conducts while en is high. The ladder does not use vdd. A sampler follows vinp and vinn on sp and sn while trk is high and holds them once trk falls. In the stage trk is phi1e.
+
+## Samplers
+
+The CDAC samples when phi1e opens its top plates, and while it tracks, the voltage across its capacitors lags the input pins by 0.437, 0.475 and 0.386 ns at tt, ss and ff. If the comparators read the pins, two errors follow:
+
+- The seven comparators draw channel charge from the pins when lat rises, while the top switch is still turning off, so part of it lands in the CDAC's sample.
+- They decide on a later instant of the input than the one the CDAC holds, by the CDAC's lag.
+
+The first gave the residue an error that followed the DAC level (see Design failures). The second is up to 22 mV at a full-scale 25 MHz input.
+
+Each comparator therefore holds its input on a sampler of its own. It also holds its two taps on a second sampler of the same cell, so that whatever the comparator does to its inputs at lat, it does alike to its input pair and its reference pair:
+
+- A sampler is two nfet_03v3_nvt switches of 1.5 / 0.5 um and 11 MIM units (3 x 3 um, 218 fF) from each side to vss. The switches are the CDAC's input device at half its width, so the lag follows the CDAC's over corners. An AC probe of the stage in track at 5 MHz gives 0.444, 0.459 and 0.405 ns at tt, ss and ff, so the two lags differ by +7, -17 and +19 ps.
+- trk is phi1e itself. Each switch opens when phi1e falls through its source voltage, which is vinp, vinn or a tap, between 0.75 and 1.05 V. The top switch opens at vcmi, 1.17 V. The samplers therefore open a little after the top plates, 37 ps at tt and 30 to 47 ps at the other corners and crossings with the settle testbench's input near 0.9 V, and that testbench reports it as the aperture skew.
+- lat follows phi1e through three inverters (inv_2, inv_8 and two inv_16 in parallel for the 1 pF of tails, reset devices and dummies). It reaches 10% of vdd about 0.25 ns after the last sampler has opened at tt. The project's row latch_after_sampling holds this margin above zero at every corner.
+- The comparators' kick at lat stays on their own capacitors. It no longer reaches the pins, the CDAC or the other comparators. Before the reference samplers, the regeneration of the comparators far from their threshold pulled the shared taps by up to 16 mV during the decision of the one at its threshold. With only the inputs held, that moved comparators 1 and 7 beyond the +-16 mV bracket of the thresholds testbench.
+- All four dummies of a comparator are now 4.8 um, because the input and reference pairs see the same held network.
+
+The structure was read against the plan's timing before it was built. That reading moved the samplers from a buffer of their own onto phi1e itself, so that nothing but the switches' source voltages sets when each one opens, and it asked for the order of lat and the samplers to be held at every corner, which the row latch_after_sampling now does.
+
+The seven input samplers, with the comparators behind them, load each input pin with 1.79 pF, so a pin carries 6.55 pF while tracking, against about 5 pF in the plan's port table (AC probe at 5 MHz, tt). Each tap carries two samplers, about 0.56 pF, beside its 0.5 pF decoupling capacitor.
 
 ## Comparator
 
@@ -18,7 +40,7 @@ The comparator is a StrongARM latch with two input pairs on one clocked tail (M0
 
 Each latch output drives one inverter (M13 to M16), whose outputs are up and down. They set a NOR SR latch (M17 to M24) that holds q through the reset phase, and each also drives two DAC slice inverters, an equal load on both sides. We use the inverters because an SR latch driven directly by outl and outr loads them by an amount that depends on its own state, which showed as hysteresis (see below).
 
-Four dummy nfets (M25 to M28) sit on inp, inn, refp and refn with their source and drain tied to lat. While lat is low their channels are on, and when lat rises the channel charge returns to the gate net at the same time as the input devices draw theirs. This cancels most of the charge kicked onto the ladder taps.
+Four dummy nfets (M25 to M28) sit on inp, inn, refp and refn with their source and drain tied to lat. While lat is low their channels are on, and when lat rises the channel charge returns to the gate net at the same time as the input devices draw theirs. This cancels most of the charge that the input devices draw from the held nodes.
 
 | devices | size (W/L, um) | reason |
 |---|---|---|
@@ -31,8 +53,7 @@ Four dummy nfets (M25 to M28) sit on inp, inn, refp and refn with their source a
 | M14, M16 inverter nfets | 0.5 / 0.15 | equal loads on outl and outr |
 | M17, M18, M21, M22 latch pfets | 3 / 0.25 | low leakage at ff, 85 C |
 | M19, M20, M23, M24 latch nfets | 1 / 0.15 | |
-| M26, M27 dummies (refn, refp) | 2.6 / 0.6 | set by sub-ADC trip runs on the ladder taps (see below) |
-| M25, M28 dummies (inp, inn) | 4.8 / 0.6 | set by the input-pin kick in the stage (see Thresholds in the stage) |
+| M25 to M28 dummies | 4.8 / 0.6 | equal on all four gates, which the samplers hold alike (see Samplers) |
 
 The comparator has no long internal net, so its schematic carries no wire estimate.
 
@@ -48,7 +69,7 @@ The offset figure comes from the comp_offset testbench run by sign-off. The othe
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| comparator offset sigma, 30 samples | 4.76 mV | | | 6 mV (limit 10 mV) |
+| comparator offset sigma, 30 samples | 4.95 mV | | | 6 mV (limit 10 mV) |
 | comparator offset, no mismatch | -0.05 mV | -0.05 mV | -0.05 mV | |
 | decision time, +1 mV (q rises) | 0.78 ns | 0.98 ns | | 1.2 ns at ss |
 | decision time, -1 mV (q falls) | 0.57 ns | 0.69 ns | | |
@@ -74,23 +95,21 @@ These errors include the static tap error of the ladder. The worst is 2.4 mV, ag
 
 The thresholds testbench (`benches/thresholds.py`, a command bench) finds every comparator's threshold inside the stage without the sequencer: residue path, bias, phase generator and sub-ADC, the input through 25 ohm per side, the references through 10 ohm. It bisects all fourteen thresholds at once, seven rising and seven falling, five halvings of a +-16 mV bracket about (k - 4) x Vref / 4, so the step at the end is 1 mV. The rising and the falling tests run side by side in two ngspice sessions (`benches/session.py`): each loads its deck once, and every later halving alters the two input sources (`alter @vdiffp[pwl]`) and runs the transient again, so the kit's models are parsed and expanded twice per corner instead of ten times. The rising run starts from -300 mV and tests comparators 1 to 7 in order, so every tested comparator last decided low, and the falling run starts from +300 mV and goes down. The decision is read on d1 to d7 2 ns before the end of amplify, and an output between 10% and 90% of vdd fails the run. A threshold whose bracket never left one end gives no value. Vref is read at the pins. The project's row subadc_threshold holds the worst error to 10 mV: with three comparator sigmas (18 mV, held by the row comparator_offset_budget) it stays inside the sub-ADC's 28 mV share of the 37.5 mV redundancy.
 
-Threshold errors in mV from nominal, with the 4.8 um input dummies, from `signoff sim signoff/hinres.toml thresholds --corner C` (amplifier and bias extracted, other blocks from their schematics, before the amplifier's settling capacitors and the trim pad change). The bisection step is 1 mV, so each figure is the middle of a 1 mV bracket.
+Threshold errors in mV from nominal with the samplers, from `signoff sim signoff/hinres.toml thresholds --corner C --samples 0` at ss and ff (amplifier and bias extracted, other blocks on their schematics) and, at tt, from the same bench on a scratch copy of the stage with the same circuit and a +-32 mV bracket (six halvings, 1 mV step). Each figure is the middle of a 1 mV bracket.
 
 | comparator | nominal (mV) | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall |
 |---|---|---|---|---|---|---|---|
-| 1 | -225 | -1.69 | -3.69 | -1.67 | -3.67 | -1.71 | -2.71 |
-| 2 | -150 | -7.62 | -7.62 | -7.61 | -8.61 | -6.64 | -6.64 |
-| 3 | -75 | -5.56 | -5.56 | -5.56 | -5.56 | -4.57 | -4.57 |
-| 4 | 0 | -0.50 | -0.50 | +0.50 | +0.50 | +0.50 | +0.50 |
-| 5 | +75 | +5.56 | +5.56 | +5.56 | +5.56 | +4.57 | +4.57 |
-| 6 | +150 | +7.62 | +7.62 | +8.61 | +7.61 | +6.64 | +6.64 |
-| 7 | +225 | +3.69 | +1.69 | +3.67 | +1.67 | +2.71 | +1.71 |
+| 1 | -225 | -0.69 | -2.69 | -0.67 | -3.67 | -0.71 | -2.71 |
+| 2 | -150 | -1.62 | -3.62 | -1.61 | -3.61 | -1.64 | -2.64 |
+| 3 | -75 | -1.56 | -1.56 | -1.56 | -1.56 | -1.57 | -1.57 |
+| 4 | 0 | +0.50 | +0.50 | +0.50 | +0.50 | -0.50 | -0.50 |
+| 5 | +75 | +1.56 | +1.56 | +1.56 | +1.56 | +1.57 | +1.57 |
+| 6 | +150 | +3.62 | +1.62 | +3.61 | +1.61 | +2.64 | +1.64 |
+| 7 | +225 | +2.69 | +0.69 | +3.67 | +0.67 | +2.71 | +0.71 |
 
-The worst errors are 7.62, 8.61 and 6.64 mV at tt, ss and ff, against the row's 10 mV. With lat then moved to inv_16 for the larger dummies, the clean-clone CI run gives 8.62, 9.61 and 8.64 mV at tt, ss and ff and 9.61 mV at ss, 85 C, so the faster lat edge gives back about 1 mV of the gain at every corner. The rising and falling thresholds agree within 2 mV, so the comparators carry no hysteresis in the stage.
+The worst errors are 3.62, 3.67 and 2.71 mV at tt, ss and ff, and 2.66 mV at ss, 85 C, against the row's 10 mV. The thresholds still sit slightly outward, but no longer grow with k beyond comparator 2. Comparators 1, 2, 6 and 7 differ by 1 to 3 mV between their rising and falling tests, and the rising tests of comparators 6 and 7 and the falling tests of 1 and 2 lie further out. The reference samplers reconnect to the taps at the start of track carrying the charge that the previous decision moved, and the taps settle through the ladder (about 6 kohm and 1 pF) within the 10 ns of track only to a few mV. This is the largest term left.
 
-With 2.6 um dummies on all four gate inputs every threshold sat outward of its nominal value, by up to 9.6 mV at tt and ss and 8.6 mV at ff, and 10.6 mV at the ss_hot crossing. Hand runs at tt had ruled out phi1, the references, the DAC and the lat edge, and 5 pF on each input pin had moved comparators 1 and 7 inward. A hand run of the thresholds deck at tt with the input pins saved showed the cause. As lat rises, vinp - vinn dips by about 3% of its value (4.8 mV at 159 mV, 7.3 mV at 232 mV) and recovers within 0.6 ns. The input devices draw channel charge in proportion to their gate voltage when the tail turns on, and the 2.6 um dummies return only about a third of it. The ladder taps were balanced by the trip runs of the comparator alone, but the input pins see the seven comparators at once through 25 ohm, so they need more.
-
-The inp and inn dummies (M25, M28) are now 4.8 um, and the ladder-side dummies stay at 2.6 um. In the same hand run the differential dip 0.2 ns after lat fell from 0.93 to 0.14 mV at 159 mV. 8 um gave the same dip there and a larger swing later in the decision. The thresholds testbench then gives a worst error of 7.62 mV at tt (`signoff sim signoff/hinres.toml thresholds --corner tt`, amplifier and bias extracted, before the amplifier's settling capacitors were added, which sit on the top plates and not on the sub-ADC inputs). What remains, 5.6 mV at comparators 3 and 5 and 7.6 mV at 2 and 6, is still outward and still grows away from the middle. The common-mode kick on the pins at the same edge, about -3 to -12 mV, is the likely remainder and is not removed.
+Before the samplers every threshold sat outward, by up to 9.6 mV at ss and 11.60 mV at the ff_high_rc crossing, and the error grew with k. The seven comparators read the pins, and their kick at lat moved the pins (differential and common mode) and the shared taps during the decisions. The 4.8 um input dummies had cut a first 9.6 mV at tt to 7.6 mV, and driving the heavier lat from inv_16 gave back 1 mV. The probe that led to the samplers is in `doc/design_failures.md` (Comparators' channel charge in the CDAC's sample, and Taps pulled by the other comparators once the inputs were held).
 
 ### Time step
 
@@ -107,6 +126,28 @@ The thresholds bench keeps the transient of the other whole-stage decks, `tran 2
 
 At 100 and 200 ps every threshold moved outward by one or two 1 mV steps. At 50 ps the figure agrees with both tighter settings to the bisection step, so 50 ps stands. 200 ps with reltol 1e-4 saves only 12% of the CPU, and was checked at tt alone, so it was not taken. The CPU column comes from one round-0 deck run three times side by side on an otherwise loaded machine, and a fourth row with trtol = 1 (156 s) was not checked for its thresholds. A session that alters the sources gives the same waveform as a fresh run, sample for sample: all ten records of the bisection at tt, from a session run and from fresh runs of the same decks, are identical.
 
+## Redundancy budget
+
+The next stage takes +-300 mV, and an ideal sub-ADC leaves at most 4 x 37.5 = 150 mV of residue. What the sub-ADC and the amplifier add must therefore stay under 37.5 mV at the stage input at 3 sigma. We add the systematic terms as measured and the random terms in quadrature, at each corner's own amplifier gain A, because the amplifier's offset reaches the stage input multiplied by A / 4.
+
+- Systematic threshold error: the worst of the thresholds testbench.
+- A fast input: the fast_input testbench converts 32 samples of a coherent full-scale sine at 23.4375 MHz (44 mV/ns at its zero crossing), placed near the fastest slope of the thresholds, and prints the largest residue scaled to a stage gain of 4. Its excess over 150 mV holds the threshold error that those samples met together with what is left of aperture and tracking.
+- Comparator offset: 3 sigma of comp_offset's 30 samples at tt, 14.9 mV (sigma 4.95 mV with the 4.8 um dummies on all four gates).
+- Amplifier offset: 3 sigma of amp_dc's 30 samples at tt, 17.9 mV at the amplifier's input, times A / 4.
+
+| term (mV at the stage input unless marked) | tt | ss | ff | ff_hot_low | ss_low_rc |
+|---|---|---|---|---|---|
+| amplifier gain A (model bench, amp_dc) | 5.02 | 4.80 | 5.16 | 5.33 | 4.97 |
+| systematic threshold error | 3.62 | 3.67 | 2.71 | 2.71 | 3.73 |
+| largest residue at 23.4375 MHz (mV of residue) | 155.0 | 151.3 | 147.4 | 145.5 | 132.0 |
+| comparator offset, 3 sigma | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |
+| amplifier offset x A / 4, 3 sigma | 22.5 | 21.5 | 23.1 | 23.9 | 22.2 |
+| random terms in quadrature | 26.9 | 26.1 | 27.5 | 28.1 | 26.7 |
+| residue at 3 sigma, static: 4 (37.5 + threshold + random) | 272.3 | 269.1 | 270.7 | 273.2 | 271.9 |
+| residue at 3 sigma, fast: largest residue + 4 x random | 262.8 | 255.7 | 257.2 | 257.9 | 239.0 |
+
+The figures come from `signoff sim signoff/hinres.toml B --corner tt,ss,ff --samples 0` for B = thresholds (tt from the scratch copy above), model and fast_input, from `signoff sim crossings/hinres.toml` with the same benches at the crossings, and from the 30-sample rows comp_offset and amp_dc at tt, with the amplifier and the bias extracted and every other block on its schematic. Both stay under 300 mV at every corner. The ff_hot_low and ss_low_rc columns are the crossings with the highest amplifier gain and the largest threshold error. The amplifier gains at the crossings come from the model bench there, and the offsets were measured at tt alone. Before the samplers the same budget reached about 316 mV. The project's row fast_input_residue holds the largest residue to 187 mV, which is 300 mV less four times the random terms at A = 5.33. Note that 3 sigma on each of seven comparators covers about 98% of dies.
+
 ## Testbench
 
 comp_offset finds the trip point of comparator 4 (refp = refn = t4, taken from the ladder) by bisection on the differential input, in one ngspice run. The bracket is -50 to +50 mV and it is halved 10 times. The input is set with `alter` on two DC sources, so that the mismatch sample is never drawn again. Each transient first makes a decision at least 100 mV below the point under test, so that q starts at 0, and then reads q 9 ns after the second rising edge of lat.
@@ -117,7 +158,7 @@ Each sample takes about 16 CPU seconds, so the 30-sample row costs about 8 CPU m
 
 ## Design failures
 
-- Late decision. lat came from NOR(track_early, hold_b) through buf_4, 0.97 ns after phi1e at ss, and comparator 4 decided 2.36 ns after the clock edge with 1 mV of overdrive while phi2 began at 1.62 ns. The DAC first followed the q that the output latch still held from the previous conversion and then reversed. lat now comes from the same node as phi1e through a single inverter, inv_16 today (0.07 ns apart at ss), and the DAC slices switch on up and down, which stay low until the decision.
+- Late decision. lat came from NOR(track_early, hold_b) through buf_4, 0.97 ns after phi1e at ss, and comparator 4 decided 2.36 ns after the clock edge with 1 mV of overdrive while phi2 began at 1.62 ns. The DAC first followed the q that the output latch still held from the previous conversion and then reversed. lat then came from the same node as phi1e through a single inverter, and the DAC slices switch on up and down, which stay low until the decision. lat now follows phi1e itself through three inverters (see Samplers), and a late decision only delays the DAC, which the settle testbench covers with 1 mV of overdrive.
 
 - Hysteresis from the output latch. A NAND SR latch driven directly by outl and outr made the comparator keep its previous decision up to at least 5 mV of input. The input capacitance of the NAND gates depends on the state of the latch, so the latch outputs saw unequal loads. Inverters between the latch and a NOR SR latch removed it.
 - Kickback onto the ladder. Without the dummies, comparator 7 tripped at 199.9 mV instead of 225 mV at tt. At the rising edge of lat the input devices form their channels, and the device on the higher tap draws more charge (about Cox W L times the tap difference), which pulls t7 - t1 down by up to 20 mV within 200 ps. The dummies on every gate input cancel this. The error falls to about -1 mV at W = 2.6 um. Dummies of 4 and 8 um gave +13 and +53 mV, so the cancellation depends on the dummy width and must be checked again if the input devices change.
@@ -125,6 +166,6 @@ Each sample takes about 16 CPU seconds, so the 30-sample row costs about 8 CPU m
 
 ## Open items
 
-- subadc_threshold misses at the ff_high_rc crossing, 11.60 mV against 10 mV (`doc/crossings.md`), not mended yet.
-- Decision time, kickback, energy, ladder current and power-down current have no testbench of their own yet. They come from the hand runs above.
+- Decision time, kickback, energy, ladder current and power-down current have no testbench of their own yet. They come from the hand runs above, made before the samplers.
+- The input pins carry 6.55 pF while tracking, against about 5 pF in the plan's port table.
 - comp_offset takes about 8 CPU minutes for 30 samples, against 3 in the plan's CI estimate.
