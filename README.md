@@ -58,7 +58,7 @@ trim attenuation and noise from block runs at the same corner (`doc/model_design
 
 ## Results
 
-The figures come from the last `.ci/run` on a clean clone (commit d7b81ed), which ran `signoff run` on
+The figures come from the last `.ci/run` on a clean clone (commit 26d1285), which ran `signoff run` on
 every configuration of this design, with the residue amplifier and the bias generator extracted from
 their layouts and every other block on its schematic netlist ("mixed" below). The rows marked extracted
 simulate only the two drawn blocks, and model_sndr is a figure of the model alone. CI repeats the whole
@@ -68,36 +68,38 @@ run at every landing and prints its own table.
 |---|---|---|---|---|---|---|
 | amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.119 | 0.187 | 0.067 | extracted | met |
 | amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.119 | | | extracted | met |
-| stage_gain_error (%) | <= 0.39 | 0.066 (code 39) | 0.029 (code 26) | 0.121 (code 47) | mixed | met |
-| settling (mV at 8 ns) | <= 0.3 | 0.001 | 0.008 | 0.007 | mixed | met |
-| comparator_offset, sigma of 30 (mV) | <= 10 | 4.76 | | | schematic | met |
+| stage_gain_error (%) | <= 0.39 | 0.165 (code 39) | 0.176 (code 25) | 0.156 (code 47) | mixed | met |
+| settling (mV at 8 ns) | <= 0.3 | 0.003 | 0.008 | 0.004 | mixed | met |
+| comparator_offset, sigma of 30 (mV) | <= 10 | 4.95 | | | schematic | met |
 | wake_up (ns) | <= 200 | 185.5 | 185.7 | 185.4 | mixed | met |
-| active_power (mW) | <= 5 at tt | 4.21 | | | mixed | met |
-| sleep_current (uA) | <= 1 at ff | | | 0.0125 | mixed | met |
+| active_power (mW) | <= 5 at tt | 4.24 | | | mixed | met |
+| sleep_current (uA) | <= 1 at ff | | | 0.0140 | mixed | met |
 | trim_step (%) | <= 0.4 | 0.3962 | 0.3979 | 0.3943 | schematic | met, within 2% |
 | trim_span (%) | >= 20 | 20.182 | 20.249 | 20.115 | schematic | met, within 2% |
-| function_typical (mV) | <= 2.3 at tt | 1.92 | | | mixed | met |
+| function_typical (mV) | <= 2.3 at tt | 0.466 | | | mixed | met |
 | function_corners (conversions) | 0 | 0 | 0 | 0 | mixed | met |
 | amp_stability (deg) | >= 60 | 76.7 | 73.5 | 79.5 | extracted | met |
 | bias_startup (us) | <= 5 | 0 | 0 | 0 | extracted | met |
 | output_common_mode, own row (mV) | <= 100 | 29.5 | 50.2 | 28.3 | mixed | met |
 | bias_cm_stability, own row (deg) | >= 60 | 70.2 | 68.7 | 71.4 | extracted | met |
 | vcmi_buffer_stability, own row (deg) | >= 60 | 75.9 | 78.2 | 75.6 | extracted | met |
-| subadc_threshold, own row (mV) | <= 10 | 8.62 | 9.61 | 8.64 | mixed | met |
-| comparator_offset_budget, own row, sigma (mV) | <= 6 | 4.76 | | | schematic | met |
-| phi2_delay, own row (ns) | <= 2.0 | 1.25 | 1.73 | 1.03 | mixed | met |
-| aperture_skew, own row (ns) | <= 0.1 | 0.011 | 0.068 | 0.010 | mixed | met |
+| subadc_threshold, own row (mV) | <= 10 | 3.63 | 3.67 | 2.71 | mixed | met |
+| comparator_offset_budget, own row, sigma (mV) | <= 6 | 4.95 | | | schematic | met |
+| phi2_delay, own row (ns) | <= 2.0 | 1.18 | 1.64 | 0.97 | mixed | met |
+| aperture_skew, own row (ns) | <= 0.1 | 0.037 | 0.040 | 0.035 | mixed | met |
+| latch_after_sampling, own row (ns) | >= 0 | 0.246 | 0.350 | 0.197 | mixed | met |
+| fast_input_residue, own row (mV) | <= 187 | 155.0 | 151.3 | 147.4 | mixed | met |
 | trim_step_mismatch, own row, 20 samples (%) | <= 0.4 | 0.3973 worst | | | schematic | met |
 | amp_linearity_mismatch, own row, 30 samples (1/V^2) | <= 4 | 0.754 worst | | | extracted | met |
 | amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 17.9 | | | extracted | open |
-| settling_ss_hot, own row (mV) | <= 0.3 | | 0.018 at 85 C | | mixed | met |
+| settling_ss_hot, own row (mV) | <= 0.3 | | 0.022 at 85 C | | mixed | met |
 | wake_up_ss_hot, own row (ns) | <= 200 | | 185.7 at 85 C | | mixed | met |
-| subadc_threshold_ss_hot, own row (mV) | <= 10 | | 9.61 at 85 C | | mixed | met |
+| subadc_threshold_ss_hot, own row (mV) | <= 10 | | 2.66 at 85 C | | mixed | met |
 | bias_cm_stability_ff_cold, own row (deg) | >= 60 | | | 68.7 at -40 C | extracted | met |
 | trim_step_ss_hot, own row (%) | <= 0.4 | | 0.3971 at 85 C | | schematic | met, within 2% |
 | trim_span_ff_low_supply, own row (%) | >= 20 | | | 20.113 at 1.7 V | schematic | met, within 2% |
 
-| model_agreement (mV) | <= 2 | 2.67 | 1.99 | 3.46 | mixed | open |
+| model_agreement (mV) | <= 2 | 0.79 | 0.52 | 1.18 | mixed | met |
 | model_sndr, stretch (dB) | >= 50 | 51.43 | 51.69 | 51.20 | model | met |
 | logic_bench, logic_reset | 0, 0 | | | | | bench not built |
 | flow_setup, flow_hold, flow_routing | >= 0, >= 0, 0 | | | | | flow not built |
@@ -159,24 +161,26 @@ make crossings  # each block's shortest bench at the crossed corners, outside CI
 `.ci/run` installs what it needs and calls `make test`. The tools come from the machine image:
 ngspice 45, xschem 3.4, Magic, Netgen, Yosys with read_slang, and the sky130A PDK under `$PDK_ROOT`.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit d7b81ed) took 3202 s, about 53 minutes,
+The last `.ci/run` on a clean clone with an empty HOME (commit 26d1285) took 5255 s, about 88 minutes,
 on 8 cores with no other run on the machine, and exited 0. `make test` prints each configuration's
 wall and CPU time:
 
 | configuration | wall (s) | CPU, user (s) | verdict |
 |---|---|---|---|
-| `signoff/bias_gen.toml` | 31 | 93 | SIGNOFF PASS |
-| `signoff/hinres.toml` | 3101 (623 of it the faults check) | 21185 | SIGNOFF OPEN, only items of `signoff/pending` failing |
-| `signoff/residue_amp.toml` | 46 | 125 | SIGNOFF PASS |
+| `signoff/bias_gen.toml` | 19 | 63 | SIGNOFF PASS |
+| `signoff/hinres.toml` | 5107 (1171 of it the faults check) | 31887 | SIGNOFF OPEN, only items of `signoff/pending` failing |
+| `signoff/residue_amp.toml` | 105 | 274 | SIGNOFF PASS |
 
-The model bench and its ladder-tap fault add about 60 CPU minutes, ten for each of their six
-whole-stage ramps, to the 26 to 32 minutes of the runs before them (1589 s at best, on commit
-87834f8). CI stays over its 30 minute aim, and inside its 120 minute limit, so CI time is open in
-`signoff/pending` (`doc/design_failures.md`, CI over its 30 minutes).
+The run before the samplers (commit d7b81ed) took 3202 s and 357 CPU minutes. The samplers, the
+fast-input bench at three corners and the ladder-tap fault, which the faults check now runs to the
+end because model_agreement holds on the clean design, brought it to 537 CPU minutes of user time.
+How much of the rise each of them takes was not measured. CI is over its 30 minute aim and inside its
+120 minute limit with 32 minutes to spare, so CI time is open in `signoff/pending`
+(`doc/design_failures.md`, CI over its 30 minutes).
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/hinres.toml` | models | every row of the stage, with the amplifier and the bias extracted, the model bench, the short feedback-length fault and the ladder-tap fault |
+| `signoff/hinres.toml` | models | every row of the stage, with the amplifier and the bias extracted, the model bench, the fast-input bench, the short feedback-length fault and the ladder-tap fault |
 | `signoff/residue_amp.toml` | analog | the drawn amplifier: DRC, LVS, extraction, amp_linearity, and the dropped R_S contact fault |
 | `signoff/bias_gen.toml` | analog | the drawn bias generator: DRC, LVS, extraction and bias_startup |
 
