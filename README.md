@@ -134,7 +134,8 @@ amplifier measures 39.3 x 63.7 um and the bias generator 124 x 205 um.
   the ramp, and to 0.66 to 1.48 mV at the crossings, against 2 mV, with no code differences. What is left is mostly a gain term of 0.3 to 0.7%,
   the amplifier working a few millivolts below vcmi in amplify (`doc/model_design.md`).
 - The samplers add 1.79 pF to each input pin, which carries 6.55 pF while tracking against about
-  5 pF in the plan's port table. This stands in `signoff/pending` (input_capacitance).
+  5 pF in the plan's port table. Three smaller samplers reach at best 5.71 pF and lose the lag
+  match, so this stands in `signoff/pending` (input_capacitance).
 - The model's noise is an estimate, because ngspice has no periodic noise analysis: 469 uV rms at the
   stage input at tt, nearly all of it the amplifier's (372 uV at its input from `.noise`, about four
   times the plan's 120 uV budget), and 48 uV of kT/C. The model's SNDR with an ideal 7-bit back end is

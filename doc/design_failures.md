@@ -309,6 +309,21 @@ testbench keeps gmin stepping.
 - Cause: a probe at 225 mV with the taps saved showed t7 - t1 falling by 10 to 16 mV during comparator 7's decision. The six comparators far from their thresholds regenerate first, and their reference devices pull the shared taps. While every comparator read the pins, the same comparators pulled the input pair alike and the two kicks largely cancelled. With the inputs held per comparator, only the taps moved.
 - Fix: a second sampler of the same cell holds each comparator's two taps, and all four dummies are 4.8 um, so a comparator's kick lands alike on its input and reference pairs and the taps carry no kick at all. The thresholds testbench, with a +-32 mV bracket on the copy, then gave a worst error of 3.62 mV at tt.
 
+## Input capacitance above the plan's port table (open)
+
+- Seen: with the samplers each input pin carries 6.55 pF while tracking at tt (AC probe of the stage in track at 5 MHz), against about 5 pF in the plan's port table. The CDAC and its switches are about 4.8 pF of it, and the sub-ADC 1.79 pF. Before the samplers the comparators' gates alone added about 0.45 pF.
+- Cause: a sampler must give its comparator the CDAC's lag, about 0.44 ns, so its switch resistance times its capacitance is fixed. The comparator's gates, about 65 fF per side, are part of that capacitance and do not follow the CDAC over corners the way the MIM does.
+- Attempts, each the same AC probe with the sampler's units and switch width changed (the lag mismatch is the sampler's lag less the CDAC's, at tt, ss and ff):
+
+| attempt | units, switch W (um) | sub-ADC per pin at tt (pF) | pin at tt (pF) | lag mismatch (ps) | kept |
+|---|---|---|---|---|---|
+| 1 | 10, 1.5 | 1.65 | 6.41 | -28, -53, -12 | no |
+| 2 | 7, 1.0 | 1.22 | 5.99 | +34, +23, +40 | no |
+| 3 | 5, 0.75 | 0.94 | 5.71 | +79, +112, +60 | no |
+| built | 11, 1.5 | 1.79 | 6.55 | +7, -17, +19 | yes |
+
+- Result: even the smallest sampler leaves the pin at 5.7 pF, and it moves the comparators' sample 112 ps off the CDAC's at ss, about 5 mV at a full-scale 25 MHz input. The smaller capacitors were not run through the thresholds testbench, where the comparators' own kick would land on less capacitance. The built sampler stays, and the item stays open in `signoff/pending` (input_capacitance).
+
 ## Model and transistors apart at the end codes (open)
 
 - Seen: the model testbench gives a worst residue difference of 2.67 mV at tt and 3.46 mV at ff along the ramp, against the 2 mV of model_agreement, with no code differences (1.99 mV at ss).
