@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 import residue_check
+from path_deck import path_deck
 from session import run_batch
 from waveform import WaveformError, command_environment, crossings, load, sample
 
@@ -33,28 +34,6 @@ BITS = [f"dout{k}" for k in range(1, 8)]
 COLUMNS = ["time", "clk", "phi1e", "vinp", "vinn", "vrefp", "vrefn", "voutp", "voutn"] + BITS
 SAVED = "v(clk) v(phi1e) v(lat) v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) " + " ".join(f"v({bit})" for bit in BITS)
 
-DECK = """hinres fast input, {megahertz:g} MHz full-scale sine
-.include {header}
-.include {netlist}
-.include {root}/spice/hinres.spice
-.param trim_code = trim_nominal
-vcm cm 0 {{vcm}}
-vdiffp inp_s cm sin(0 {half:.9g} {frequency:.9g} 0 0 {phase:.6f})
-vdiffn inn_s cm sin(0 {negative:.9g} {frequency:.9g} 0 0 {phase:.6f})
-vsubp subp vinp 0
-vsubn subn vinn 0
-vclk clk_s 0 pulse({{vdd}} 0 9.9n 200p 200p 9.8n 20n)
-.include {root}/benches/path_pins.spice
-.save {saved}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 20p {stop:.4g}n 0 50p
-wrdata {record} {saved}
-.endc
-.end
-"""
 
 
 # DECK
@@ -67,9 +46,10 @@ def source_phase_deg():
 def deck(vref, record):
     amplitude = FULL_SCALE * vref
     stop = ((CONVERSIONS + 1) * PERIOD_S + 1e-9) * 1e9
-    return DECK.format(megahertz=FREQUENCY_HZ / 1e6, frequency=FREQUENCY_HZ, header=os.environ["SIGNOFF_HEADER"],
-                       netlist=os.environ["SIGNOFF_NETLIST"], root=os.getcwd(), half=amplitude / 2,
-                       negative=-amplitude / 2, phase=source_phase_deg(), saved=SAVED, stop=stop, record=record)
+    sine = "0 {:.9g} " + f"{FREQUENCY_HZ:.9g} 0 0 {source_phase_deg():.6f}"
+    run = f"tran 20p {stop:.4g}n 0 50p\nwrdata {record} {SAVED}\n"
+    return path_deck(f"hinres fast input, {FREQUENCY_HZ / 1e6:g} MHz full-scale sine", sine.format(amplitude / 2),
+                     sine.format(-amplitude / 2), SAVED, shape="sin", run=run)
 
 
 # PIN SINE
