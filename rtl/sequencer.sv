@@ -9,6 +9,8 @@ module sequencer (
 
     localparam int unsigned READY_EDGE = 10;
 
+    logic       latch_open;
+    logic       clock_enable;
     logic       clock_gated;
     logic [1:0] run_sync;
     logic [3:0] edge_count;
@@ -16,11 +18,14 @@ module sequencer (
     assign bias_en = ~pd;
 
     // FIRST CLOCK GATE
-    // A kit AND gate with clk on A, the input next to the output: with B low nothing inside it toggles.
-    // A latch-based gate, or a mapped gate that inverts clk internally, draws about 0.2 uA from vdd
-    // in power-down at ff, 85 C. Release pd while clk is low, because the gated clock otherwise rises
-    // with pd's release.
-    (* keep *) sky130_fd_sc_hd__and2_1 first_gate (.A(clk), .B(bias_en), .X(clock_gated));
+    // The enable is bias_en retimed by a latch that opens only while clk is low, so a release of pd
+    // while clk is high waits for the next full rising edge, and the count sees only full edges. clk
+    // goes to the pins next to the outputs of the NOR and AND gates, so nothing inside them toggles
+    // in power-down. With the kit's latch-based gate (dlclkp) in their place the stage drew 0.44 uA
+    // in power-down at ff, 85 C, against 0.014 uA, because the cell's own inverters switch with clk.
+    (* keep *) sky130_fd_sc_hd__nor2_1  open_gate (.A(pd), .B(clk), .Y(latch_open));
+    (* keep *) sky130_fd_sc_hd__dlrtp_1 enable_latch (.D(bias_en), .GATE(latch_open), .RESET_B(bias_en), .Q(clock_enable));
+    (* keep *) sky130_fd_sc_hd__and2_1  first_gate (.A(clk), .B(clock_enable), .X(clock_gated));
 
     // RUN SYNCHRONISER
     always_ff @(posedge clock_gated or posedge pd) begin

@@ -14,6 +14,22 @@ in that block's note (`doc/amp_design.md`, `doc/cdac_design.md`, `doc/sub_adc_de
   output, and bias_en on B. With B low the cell's internal nodes hold still. The sequencer then draws
   4.1 nA in the same run.
 
+## Release of pd while clk was high counted a partial edge
+
+- Seen: with the AND gate as the first clock gate, a release of pd while clk was high raised the
+  gated clock at once, together with the release of the flops' reset. In Icarus the sequencer counted
+  that edge, so run and ready came one edge early, and in silicon the outcome depends on the flops'
+  removal time.
+- Cause: an AND gate passes whatever part of the high phase is left once its enable rises.
+- Fix: the AND gate's enable is bias_en retimed by a kit latch (`dlrtp_1`) that opens only while clk
+  is low, through a `nor2_1` of pd and clk. The gated clock then starts at the next full rising edge
+  at any phase of the release, and ready rises at the 10th full rising edge after pd falls. clk drives
+  the pins next to the outputs of the NOR and AND gates, so the stage draws 0.0139 uA in power-down
+  at ff, 85 C (`signoff sim signoff/hinres.toml sleep --corner ff`). The kit's latch-based gate
+  (`dlclkp_1`) was tried first and gave 0.440 uA in the same run, because its own inverters switch
+  with clk. The logic testbench releases pd at 2, 7, 12 and 17 ns after a rising edge and holds ready
+  to the 10th edge at each.
+
 ## Stage gain 3% low at the first trim code
 
 - Seen: the first function run at tt, with trim code 64, gave residues about 2.8 mV short at
