@@ -53,6 +53,7 @@ module hinres #(
     integer     seed = SEED;
     real        vin, vref, vdac, noise;
     real        vod_held;
+    real        not_a_number = 0.0 / 0.0;
     logic [6:0] decision;
     int         code;
 
@@ -66,8 +67,9 @@ module hinres #(
             code = $countones(decision);
             vdac = (code - 3.5) * vref / 4.0;
 
+            // An undriven trim pin gives a residue that is not a number, as the stage's would be unknown
             noise    = NOISE * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
-            vod_held = amplifier(attenuation(trim) * (vin + noise - vdac));
+            vod_held = $isunknown(trim) ? not_a_number : amplifier(attenuation(trim) * (vin + noise - vdac));
         end
     end
 
