@@ -1,0 +1,25 @@
+export DESIGN_NAME = sequencer
+export PLATFORM    = sky130hd
+
+SEQUENCER_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export VERILOG_FILES      = $(SEQUENCER_FLOW)/../rtl/sequencer.sv
+export SDC_FILE           = $(SEQUENCER_FLOW)/sequencer.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# FLOORPLAN
+# The core holds one met4 and one met5 strap of the platform's power grid, whose pitch is 27 um
+export DIE_AREA  = 0 0 50 50
+export CORE_AREA = 5 5 45 45
+
+# CORNERS
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# LEGALISATION
+export PRE_DETAIL_PLACE_TCL = $(SEQUENCER_FLOW)/padding.tcl
+export PRE_CTS_TCL          = $(SEQUENCER_FLOW)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(SEQUENCER_FLOW)/padding.tcl
