@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FUNCTION_LOG := build/signoff/hinres.sim.function/spec/function/tt/post.log
 
-.PHONY: all netlists layout function test unit signoff draw crossings
+.PHONY: all netlists layout function test unit signoff plots draw crossings
 all: function
 
 netlists: $(NETLISTS)
@@ -59,7 +59,7 @@ crossings: netlists layout
 	done; exit $$status
 
 # TESTS AND SIGN-OFF
-test: unit signoff
+test: unit signoff plots
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -73,6 +73,13 @@ signoff: netlists layout
 	done; \
 	echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true; \
 	exit $$status
+
+# DATASHEET PLOTS
+# The datasheet's curves from the logs that the last signoff run of hinres left, and the two layouts
+PLOT_RUN ?= signoff run of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+plots: layout
+	$(PYTHON) doc/plots.py build/signoff/hinres --out doc --run "$(PLOT_RUN)"
 
 # GENERATED SCHEMATICS
 # The capacitor-array schematics are written by this generator and committed
