@@ -18,7 +18,7 @@ module logic_tb;
     localparam real VREF        = 0.3;
     localparam real TOLERANCE   = 1.0e-6;   // V
     localparam int  RUN_EDGE    = 2;
-    localparam int  READY_EDGE  = 10;
+    localparam int  READY_EDGE  = 9;       // ready at the falling edge after it
     localparam real EDGE_WINDOW = 1.0;      // ns after the counted edge
 
     real        vinp  = VCM;
@@ -133,8 +133,10 @@ module logic_tb;
         if (pd === 1'b0) begin
             edges++;
             if (edges == RUN_EDGE)   run_edge_time   = $realtime;
-            if (edges == READY_EDGE) ready_edge_time = $realtime;
         end
+
+    always @(negedge clk)
+        if (pd === 1'b0 && edges == READY_EDGE) ready_edge_time = $realtime;
 
     always @(posedge stage.run)
         if (pd === 1'b0 && run_time < 0.0) run_time = $realtime;
@@ -142,13 +144,12 @@ module logic_tb;
     always @(posedge ready)
         if (pd === 1'b0 && ready_time < 0.0) ready_time = $realtime;
 
-    task automatic check_edge(input string name, input real rise_time, input real edge_time, input int count);
+    task automatic check_edge(input string name, input real rise_time, input real edge_time, input string expected);
         if (rise_time < 0.0)
             check(1'b0, $sformatf("%s did not rise within %0d rising edges of clk after pd fell", name, edges));
         else
             check(rise_time >= edge_time && rise_time < edge_time + EDGE_WINDOW,
-                  $sformatf("%s rose at %.2f ns, rising edge %0d after pd fell is at %.2f ns",
-                            name, rise_time, count, edge_time));
+                  $sformatf("%s rose at %.2f ns, %s after pd fell is at %.2f ns", name, rise_time, expected, edge_time));
     endtask
 
     // STEPS
@@ -158,8 +159,8 @@ module logic_tb;
         #0.1 check(stage.bias_en === 1'b1, "bias_en did not rise with the release of pd");
 
         repeat (READY_EDGE + 2) @(posedge clk);
-        check_edge("run", run_time, run_edge_time, RUN_EDGE);
-        check_edge("ready", ready_time, ready_edge_time, READY_EDGE);
+        check_edge("run", run_time, run_edge_time, $sformatf("rising edge %0d", RUN_EDGE));
+        check_edge("ready", ready_time, ready_edge_time, $sformatf("the falling edge after rising edge %0d", READY_EDGE));
     endtask
 
     // pd rises 4 ns into an amplify phase, with a residue held.

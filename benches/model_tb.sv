@@ -100,6 +100,7 @@ module model_tb #(
         #1 pd = 1'b1;
         #(9.5 * HALF_PERIOD - 1) pd = 1'b0;
         wait (ready === 1'b1);
+        @(posedge clk);
 
         foreach (vinp_line[n]) begin
             if (clk !== 1'b1) $fatal(1, "conversion %0d starts outside the track phase", n);

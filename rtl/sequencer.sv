@@ -7,7 +7,7 @@ module sequencer (
     output logic ready
 );
 
-    localparam int unsigned READY_EDGE = 10;
+    localparam int unsigned READY_EDGE = 9;
 
     logic       latch_open;
     logic       clock_enable;
@@ -37,14 +37,18 @@ module sequencer (
 
     // WAKE-UP COUNT
     always_ff @(posedge clock_gated or posedge pd) begin
-        if (pd) begin
-            edge_count <= '0;
-            ready      <= 1'b0;
-        end else if (edge_count == READY_EDGE - 1) begin
-            ready <= 1'b1;
-        end else begin
-            edge_count <= edge_count + 4'd1;
-        end
+        if (pd)                            edge_count <= '0;
+        else if (edge_count != READY_EDGE) edge_count <= edge_count + 4'd1;
+    end
+
+    // READY
+    // ready rises at the falling edge after the 9th gated edge, so the residue sampled at the next
+    // rising edge is the first one that it marks. The residue settles 165 ns after pd falls at ss,
+    // 85 C, and ready then comes 170 to 191 ns after the release at any phase. Set on a rising edge,
+    // it would come up to 201.5 ns after a release that just misses an edge.
+    always_ff @(negedge clock_gated or posedge pd) begin
+        if (pd)                            ready <= 1'b0;
+        else if (edge_count == READY_EDGE) ready <= 1'b1;
     end
 
 endmodule

@@ -12,9 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPIED = ["Makefile", "rtl/sequencer.sv", "rtl/synth.tcl", "model/hinres.sv", "benches/logic.py",
           "benches/logic_tb.sv", "benches/reset_tb.sv", "tests/faults/wake_count.patch"]
 
-LOG = """failed at 300.00 ns: ready rose at 280.00 ns, rising edge 10 after pd fell is at 300.00 ns
-failed at 4660.00 ns: ready rose at 4640.00 ns, rising edge 10 after pd fell is at 4660.00 ns
-checks = 48269
+LOG = """failed at 9000.00 ns: ready rose at 8950.00 ns, the falling edge after rising edge 9 after pd fell is at 8970.00 ns
+failed at 13340.00 ns: ready rose at 13290.00 ns, the falling edge after rising edge 9 after pd fell is at 13310.00 ns
+checks = 48109
 failures = 2
 benches/logic_tb.sv:247: $finish called at 17520000 (1ps)
 """
@@ -23,11 +23,11 @@ benches/logic_tb.sv:247: $finish called at 17520000 (1ps)
 # FIGURES
 
 def test_figures_are_read():
-    assert logic.figure(LOG, "checks") == 48269
+    assert logic.figure(LOG, "checks") == 48109
     assert logic.figure(LOG, "failures") == 2
     result = logic.logic_result(LOG)
     assert result["failures"] == 2
-    assert result["failed"][1].startswith("failed at 4660.00 ns")
+    assert result["failed"][1].startswith("failed at 13340.00 ns")
 
 
 def test_a_longer_name_is_not_taken_for_the_figure():

@@ -23,12 +23,24 @@ in that block's note (`doc/amp_design.md`, `doc/cdac_design.md`, `doc/sub_adc_de
 - Cause: an AND gate passes whatever part of the high phase is left once its enable rises.
 - Fix: the AND gate's enable is bias_en retimed by a kit latch (`dlrtp_1`) that opens only while clk
   is low, through a `nor2_1` of pd and clk. The gated clock then starts at the next full rising edge
-  at any phase of the release, and ready rises at the 10th full rising edge after pd falls. clk drives
+  at any phase of the release, and the count sees only full rising edges after pd falls. clk drives
   the pins next to the outputs of the NOR and AND gates, so the stage draws 0.0139 uA in power-down
   at ff, 85 C (`signoff sim signoff/hinres.toml sleep --corner ff`). The kit's latch-based gate
   (`dlclkp_1`) was tried first and gave 0.440 uA in the same run, because its own inverters switch
-  with clk. The logic testbench releases pd at 2, 7, 12 and 17 ns after a rising edge and holds ready
-  to the 10th edge at each.
+  with clk. The logic testbench releases pd at 2, 7, 12 and 17 ns after a rising edge and checks run
+  and ready at each.
+
+## Wake-up over 200 ns for a release that just missed an edge
+
+- Seen: with ready at the 10th full rising edge, a copy of the wake testbench with pd released
+  0.8 ns before a rising edge gave 201.52 ns at ss, 85 C. The latch had not opened in time, so that
+  edge was not counted.
+- Cause: a count of whole periods places ready anywhere within one period of the release, here 180
+  to 200 ns, and a release that just misses an edge adds that edge's window. The residue itself was
+  within 0.3 mV from about 165 ns.
+- Fix: the count stops at the 9th gated edge and ready rises at the following falling edge, 170 to
+  191 ns after the release at any phase. The residue that ready first marks is sampled 10 ns later,
+  180 ns or more after the release.
 
 ## Stage gain 3% low at the first trim code
 
