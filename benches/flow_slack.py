@@ -20,6 +20,12 @@ SLACK_LINE = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 KIT_INSTANCE = re.compile(r"\b(sky130_fd_sc_hd__\w+)\s+(\w+)\s*\(")
 SLACK_WORD = re.compile(r"\bslack\b")
 COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
+TOKEN = re.compile(r"\s*(?:\\(\S+)|([A-Za-z_][\w$]*)|(\d+'[bodhBODH][0-9a-fA-FxzXZ_]+|\d+)|([()\[\]{}.,;:=]))")
+DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1"}
+
+DESIGN = "sequencer"
+CLOCK_PORT = "clk"
+CLOCK_PINS = (("open_gate", "B"), ("first_gate", "A"))
 
 
 class FlowError(Exception):
@@ -130,11 +136,134 @@ def hand_cells_kept(rtl, netlist):
     return wanted
 
 
+# BARE CLOCK NET
+
+def tokens(netlist):
+    """(kind, text) of every token of a netlist. An escaped name loses its backslash, as Verilog reads
+    \\clk and clk as one name."""
+    found = []
+    text = COMMENT.sub(" ", netlist)
+    position = 0
+    while text[position:].strip():
+        match = TOKEN.match(text, position)
+        if not match:
+            raise FlowError(f"unreadable text in the routed netlist: {text[position:].strip()[:40]}")
+        escaped, name, number, symbol = match.groups()
+        if escaped is not None:
+            found.append(("name", escaped))
+        elif name is not None:
+            found.append(("word", name))
+        elif number is not None:
+            found.append(("number", number))
+        else:
+            found.append(("symbol", symbol))
+        position = match.end()
+    return found
+
+
+def statements(netlist):
+    """Token lists of the statements of every module, keyed by module name."""
+    modules = {}
+    current = None
+    statement = []
+    for kind, text in tokens(netlist):
+        if kind == "word" and text == "endmodule":
+            if current is None or statement:
+                raise FlowError("the routed netlist has an endmodule out of place")
+            current = None
+        elif kind == "symbol" and text == ";":
+            if not statement:
+                raise FlowError("the routed netlist has an empty statement")
+            if statement[0] == ("word", "module"):
+                if current is not None or len(statement) < 2:
+                    raise FlowError("the routed netlist has a module header out of place")
+                current = statement[1][1]
+                modules[current] = []
+            elif current is None:
+                raise FlowError("the routed netlist has a statement outside a module")
+            else:
+                modules[current].append(statement)
+            statement = []
+        else:
+            statement.append((kind, text))
+    if current is not None or statement:
+        raise FlowError("the routed netlist ends inside a module")
+    return modules
+
+
+def connections(statement):
+    """Instance name, cell and (pin, net names) of an instance statement. Only named connections of a
+    net, a bit of one or nothing are read, which is all that the flow writes."""
+    words = [text for kind, text in statement]
+    if len(statement) < 4 or statement[0][0] != "word" or statement[1][0] not in ("word", "name") \
+            or words[2] != "(" or words[-1] != ")":
+        raise FlowError(f"unreadable statement in the routed netlist: {' '.join(words)[:60]}")
+    name, cell = words[1], words[0]
+
+    parts = [[]]
+    for token in statement[3:-1]:
+        if token == ("symbol", ","):
+            parts.append([])
+        else:
+            parts[-1].append(token)
+    if parts == [[]]:
+        return name, cell, []
+
+    pins = []
+    for part in parts:
+        inner = part[3:-1]
+        if len(part) < 4 or part[0] != ("symbol", ".") or part[1][0] != "word" or part[2] != ("symbol", "(") \
+                or part[-1] != ("symbol", ")") or any(token[1] in "(){}" for token in inner if token[0] == "symbol"):
+            raise FlowError(f"unreadable connection of {name} in the routed netlist")
+        pins.append((part[1][1], [text for kind, text in inner if kind in ("word", "name")]))
+    return name, cell, pins
+
+
+def clock_loads(netlist):
+    """(instance, cell, pin) of every cell pin on the net of port clk."""
+    modules = statements(netlist)
+    if DESIGN not in modules:
+        raise FlowError(f"the routed netlist has no module {DESIGN}")
+    inputs = set()
+    loads = []
+    for statement in modules[DESIGN]:
+        head = statement[0]
+        names = {text for kind, text in statement if kind in ("word", "name")}
+        if head[0] == "word" and head[1] in DECLARATIONS:
+            if head[1] == "input":
+                inputs |= names
+        elif head == ("word", "assign"):
+            if CLOCK_PORT in names:
+                raise FlowError(f"an assign joins {CLOCK_PORT} to another net in the routed netlist")
+        else:
+            name, cell, pins = connections(statement)
+            loads.extend((name, cell, pin) for pin, nets in pins if CLOCK_PORT in nets)
+    if CLOCK_PORT not in inputs:
+        raise FlowError(f"the routed netlist has no input {CLOCK_PORT}")
+    return loads
+
+
+def bare_clock(netlist):
+    """The net of port clk must reach open_gate/B and first_gate/A and no other cell pin, because every
+    cell on it would switch with clk in power-down."""
+    loads = clock_loads(netlist)
+    others = [f"{name}/{pin} ({cell})" for name, cell, pin in loads if (name, pin) not in CLOCK_PINS]
+    if others:
+        raise FlowError(f"{CLOCK_PORT} reaches {', '.join(others)} in the routed netlist")
+    reached = {(name, pin) for name, cell, pin in loads}
+    for name, pin in CLOCK_PINS:
+        if (name, pin) not in reached:
+            raise FlowError(f"{CLOCK_PORT} does not reach {name}/{pin} in the routed netlist")
+    return loads
+
+
 def read_flow(work):
     setup, hold = worst_slacks(read(work, FINISH_REPORT))
     drc, antenna = route_violations(read(work, ROUTE_LOG))
-    kept = hand_cells_kept(read(".", RTL), read(work, FINAL_NETLIST))
-    return {"setup": setup, "hold": hold, "drc": drc, "antenna": antenna, "kept": kept}
+    netlist = read(work, FINAL_NETLIST)
+    kept = hand_cells_kept(read(".", RTL), netlist)
+    clock = bare_clock(netlist)
+    return {"setup": setup, "hold": hold, "drc": drc, "antenna": antenna, "kept": kept, "clock": clock}
 
 
 def main():
@@ -168,6 +297,7 @@ def main():
     print(f"The worst setup path is at the {result['setup'][0]} corner and the worst hold path at the {result['hold'][0]} corner.")
     print(f"Routing leaves {result['drc']} DRC and {result['antenna']} antenna violations.")
     print(f"Cells kept from the RTL: {kept}")
+    print(f"The {CLOCK_PORT} port reaches only " + " and ".join(f"{name}/{pin}" for name, cell, pin in result["clock"]) + ".")
     print(f"setup_slack_ns = {result['setup'][1]:.6g}")
     print(f"hold_slack_ns = {result['hold'][1]:.6g}")
     print(f"route_violations = {result['drc'] + result['antenna']}")

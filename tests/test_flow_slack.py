@@ -123,10 +123,55 @@ def test_rtl_without_hand_cells_fails():
         flow_slack.hand_cells_kept(rtl, case("flow_netlist.txt"))
 
 
+# BARE CLOCK NET
+
+def test_clean_clock_net_reaches_the_two_gates():
+    loads = flow_slack.bare_clock(case("flow_clock_clean.txt"))
+    assert sorted(loads) == [("first_gate", "sky130_fd_sc_hd__and2_1", "A"), ("open_gate", "sky130_fd_sc_hd__nor2_1", "B")]
+
+
+def test_clock_buffer_on_clk_fails():
+    with pytest.raises(FlowError, match=r"clk reaches clkbuf_0_clk/A \(sky130_fd_sc_hd__clkbuf_8\)"):
+        flow_slack.bare_clock(case("flow_clock_buffered.txt"))
+
+
+def test_truncated_netlist_fails():
+    with pytest.raises(FlowError, match="ends inside a module"):
+        flow_slack.bare_clock(case("flow_clock_garbled.txt"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(clknet_1_0__leaf_clock_gated));",
+     " sky130_fd_sc_hd__diode_2 ANTENNA_1 (.DIODE(clk));", r"clk reaches ANTENNA_1/DIODE \(sky130_fd_sc_hd__diode_2\)"),
+    (" sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(clknet_1_0__leaf_clock_gated));",
+     " sky130_fd_sc_hd__clkbuf_1 \\clkload0$1  (.A(\\clk ));", r"clk reaches clkload0\$1/A"),
+    ("    .B(clock_enable),", "    .B(clk),", "clk reaches first_gate/B"),
+    (" sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(clknet_1_0__leaf_clock_gated));",
+     " assign clock_copy = clk;", "an assign joins clk"),
+    ("first_gate (.A(clk),", "first_gate (.A(net),", "does not reach first_gate/A"),
+    ("module sequencer (", "module stage (", "no module sequencer"),
+    (" input clk;", " wire clk;", "no input clk"),
+    ("open_gate (.A(pd),\n    .B(clk),", "open_gate (pd, clk,", "unreadable connection of open_gate"),
+    ("    .X(clock_gated));", "    .X(clock_gated))", "unreadable"),
+    ("endmodule", "", "ends inside a module"),
+    (" wire net1;", " wire net1; @", "unreadable text"),
+])
+def test_wrong_or_garbled_clock_net_fails(old, new, message):
+    netlist = case("flow_clock_clean.txt")
+    assert old in netlist
+    with pytest.raises(FlowError, match=message):
+        flow_slack.bare_clock(netlist.replace(old, new, 1))
+
+
+def test_empty_netlist_fails():
+    with pytest.raises(FlowError, match="no module sequencer"):
+        flow_slack.bare_clock("")
+
+
 # WHOLE BENCH
 
 OUTPUTS = [(flow_slack.FINISH_REPORT, "flow_finish.txt"), (flow_slack.ROUTE_LOG, "flow_route_dirty.txt"),
-           (flow_slack.FINAL_NETLIST, "flow_netlist.txt")]
+           (flow_slack.FINAL_NETLIST, "flow_clock_clean.txt")]
 
 
 @pytest.fixture
@@ -148,6 +193,13 @@ def test_bench_prints_three_figures(project, capsys):
     assert flow_slack.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert figures == {"setup_slack_ns": "0.84", "hold_slack_ns": "0.2", "route_violations": "5"}
+
+
+def test_bench_fails_on_a_buffered_clock(project, capsys):
+    script = project / "flow.sh"
+    script.write_text(script.read_text().replace("flow_clock_clean.txt", "flow_clock_buffered.txt"))
+    assert flow_slack.main() == 1
+    assert "clk reaches clkbuf_0_clk/A" in capsys.readouterr().err
 
 
 def test_bench_fails_when_the_flow_fails(project, capsys):

@@ -1,0 +1,3 @@
+# clk keeps running in power-down, so the resizer must neither buffer it nor resize the hand-instanced cells
+set_dont_touch [get_nets clk]
+set_dont_touch [get_cells {open_gate enable_latch first_gate}]
