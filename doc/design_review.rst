@@ -78,10 +78,13 @@ a part not yet built stands in ``signoff/pending``.
      - Other (the faults check)
      - The planted length comes from a recorded amp_dc sweep where the ratio clearly exceeds 4. The
        model keeps ideal thresholds.
-     - The faults check of ``signoff run`` on both circuit faults: ``short_feedback_length.patch``
-       fails amp_linearity, and ``ladder_tap.patch`` moves model_agreement to 301 to 303 mV at every
-       corner. The check counts the ladder fault only once model_agreement is met on the clean design,
-       so that entry stands in ``signoff/pending``.
+     - The faults checks of the clean-clone CI run on commit bae51ac, one for each of the four
+       planted faults, all caught. In circuits: ``short_feedback_length.patch`` fails amp_linearity
+       with 9.56 1/V^2 at ss, and ``ladder_tap.patch`` fails model_agreement with 300.1 to 301.9 mV at
+       every corner (``signoff run signoff/hinres.toml``). In the layout: ``rs_contact.patch`` fails
+       LVS of the residue amplifier, with s1 and s2 unmatched (``signoff run
+       signoff/residue_amp.toml``). In the logic: ``wake_count.patch`` fails logic_bench with 4
+       failed checks, one at each wake-up (``signoff run signoff/hinres.toml``).
    * - 9
      - A bias that never starts is "within 1% of its final value" at once, and a comparator that never
        toggles drives the bisection to one end of its bracket.
@@ -188,9 +191,11 @@ a part not yet built stands in ``signoff/pending``.
      - With ready at the 9th rising edge, the residue at ss, 85 C was still 0.41 mV from its final value
        when ready rose.
      - Blocks wake_up
-     - ready rises at the 10th rising edge (``READY_EDGE`` in ``rtl/sequencer.sv``), 185.7 ns after pd
-       falls, and the function testbench applies its inputs 20 ns later.
-     - Bench wake at every corner and crossing (ready_ns against settled_ns), bench function.
+     - The first residue that ready marks is the one at the 10th rising edge, and the function
+       testbench applies its inputs 20 ns later. ready rises at the falling edge before it, so that
+       a release of pd at any phase wakes within 191 ns (``doc/sequencer_design.md``).
+     - Bench wake at every corner and crossing (ready_ns against settled_ns), bench function, and
+       the logic testbench's releases at four phases of clk.
    * - 24
      - At ss, 85 C with high res and cap the output pole R_L C_L of the drawn amplifier left 0.36 mV of
        settling error at 8 ns.

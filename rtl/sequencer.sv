@@ -43,9 +43,9 @@ module sequencer (
 
     // READY
     // ready rises at the falling edge after the 9th gated edge, so the residue sampled at the next
-    // rising edge is the first one that it marks. The residue settles 165 ns after pd falls at ss,
-    // 85 C, and ready then comes 170 to 191 ns after the release at any phase. Set on a rising edge,
-    // it would come up to 201.5 ns after a release that just misses an edge.
+    // rising edge is the first one that it marks. The residue is within 0.3 mV about 172 ns after
+    // pd falls at ss, 85 C, and ready then comes 170 to 191 ns after the release at any phase. Set on
+    // a rising edge, it would come up to 201.5 ns after a release that just misses an edge.
     always_ff @(negedge clock_gated or posedge pd) begin
         if (pd)                            ready <= 1'b0;
         else if (edge_count == READY_EDGE) ready <= 1'b1;

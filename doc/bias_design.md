@@ -27,7 +27,7 @@ M8 was made four times wider together with the shorter M7, so that M8 still pull
 
 In power-down M38 and M41 are off because vbp is at vdd, M40 holds nt at vss and M44 holds gf at vss, so the new parts draw only leakage.
 
-The sequencer raises ready at the 10th rising clock edge after pd falls, one edge later than before, because at ss, 85 C the residue is 0.40 mV from its final value at the 9th edge and 0.18 mV at the 10th (`signoff sim crossings/hinres.toml wake --corner ss_hot`, extracted bias and amplifier).
+The first residue that ready marks is the one sampled at the 10th rising clock edge after pd falls, one edge later than in the first design, because at ss, 85 C the residue is 0.40 mV from its final value at the 9th edge and 0.18 mV at the 10th (`signoff sim crossings/hinres.toml wake --corner ss_hot`, extracted bias and amplifier). ready itself rises at the falling edge before it (`doc/sequencer_design.md`).
 
 ## Start-up guard
 
@@ -113,6 +113,6 @@ sleep_current at ff is 0.0123 uA (`signoff sim signoff/hinres.toml sleep --corne
 
 - The row bias_startup stays met on the schematic until residue_amp is drawn.
 - vcmi sits about 4 mV lower at ss, -40 C than before the wake-up parts (1.168 V against 1.172 V at the operating point of the extracted bias with its amplifier), which moves the plates' common mode. amp_dc, stage_gain, trim and the function bench at ss and ff were not rerun.
-- At ss, 85 C the residue settles at the 10th edge, the edge at which ready rises, with 0.18 mV against the 0.3 mV band.
+- At ss, 85 C the residue settles at the 10th edge, the first edge that ready marks, with 0.18 mV against the 0.3 mV band.
 - `make draw` still writes `xschem/bias_gen.sch` from the old generator and would overwrite the drawn schematic.
 - amp_loop still opens RG1 and RG2 of the amplifier by name. When residue_amp is drawn, those alter lines must go the same way as RT1 and RT2.

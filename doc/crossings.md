@@ -56,7 +56,7 @@ The first run of the crossings found these misses. Each is mended and, where the
 |---|---|---|---|
 | settling 0.360 mV at ss_hot, 0.241 mV at ff_high_rc | hot, high-resistance R_L makes the output pole the slowest | 0.41 pF of MIM across R_S (`doc/amp_design.md`) | settling_ss_hot |
 | trim_step 0.4009% at ff_high_rc, trim_span 19.936% at ss_low_rc | fixed metal estimates against the MIM's cap corner | estimates follow the kit's field-oxide factor, one shared metal3 plate, pad 13 1/4 cells (`doc/cdac_design.md`) | trim_step_ss_hot, trim_span_ff_low_supply |
-| wake_up 205 ns at ss_hot | the vcmi follower kicked the bias core and the common-mode loop | follower on its own replica with a tail mirrored from vbp, ready at the 10th edge (`doc/bias_design.md`) | wake_up_ss_hot |
+| wake_up 205 ns at ss_hot | the vcmi follower kicked the bias core and the common-mode loop | follower on its own replica with a tail mirrored from vbp, the first residue that ready marks at the 10th edge (`doc/bias_design.md`) | wake_up_ss_hot |
 | subadc_threshold 10.61 mV at ss_hot | the input pins' kick at lat | 4.8 um input dummies (`doc/sub_adc_design.md`) | subadc_threshold_ss_hot |
 | bias_cm_stability 61.2 deg at ff_cold, within 2% | the follower tail on nb loaded the core | the same bias change | bias_cm_stability_ff_cold |
 | aperture_skew 0.168 ns at ss_low_rc | the larger input dummies load lat | lat on inv_16 | aperture_skew at ss, the nearest locked corner |
