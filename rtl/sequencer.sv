@@ -19,10 +19,12 @@ module sequencer (
 
     // FIRST CLOCK GATE
     // The enable is bias_en retimed by a latch that opens only while clk is low, so a release of pd
-    // while clk is high waits for the next full rising edge, and the count sees only full edges. clk
-    // goes to the pins next to the outputs of the NOR and AND gates, so nothing inside them toggles
-    // in power-down. With the kit's latch-based gate (dlclkp) in their place the stage drew 0.44 uA
-    // in power-down at ff, 85 C, against 0.014 uA, because the cell's own inverters switch with clk.
+    // while clk is high waits for the next rising edge, and the gated clock never rises with the
+    // release. A release a few hundred ps before a rising edge can leave the latch metastable and
+    // shorten the first gated pulse, on which only run_sync[0] and edge_count[0] change. clk goes to
+    // the pins next to the outputs of the NOR and AND gates, so nothing inside them toggles in
+    // power-down. With the kit's latch-based gate (dlclkp) in their place the stage drew 0.44 uA in
+    // power-down at ff, 85 C, against 0.014 uA, because the cell's own inverters switch with clk.
     (* keep *) sky130_fd_sc_hd__nor2_1  open_gate (.A(pd), .B(clk), .Y(latch_open));
     (* keep *) sky130_fd_sc_hd__dlrtp_1 enable_latch (.D(bias_en), .GATE(latch_open), .RESET_B(bias_en), .Q(clock_enable));
     (* keep *) sky130_fd_sc_hd__and2_1  first_gate (.A(clk), .B(clock_enable), .X(clock_gated));
