@@ -3,9 +3,9 @@ Design review of the plan
 
 The plan was reviewed before design work by reviewers who had no part in it and worked from the
 requirement and the plan alone. A second reading of the plan later added two cases, and the review of
-the drawn core added the last three (26 to 28). Each row gives the failing case, its severity, the
-fix, and the test or run that covers it. A row whose cover is
-a part not yet built stands in ``signoff/pending``.
+the drawn core added three more (26 to 28). A review of the sequencer, with its clock gate and its
+flow, added the last three (29 to 31). Each row gives the failing case, its severity, the fix, and the
+test or run that covers it. A row with no fix yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,30 @@ a part not yet built stands in ``signoff/pending``.
        20 ps at tt, ss and ff, and open on phi1e with the top plates.
      - Bench fast_input at every corner (a coherent full-scale sine at 23.4375 MHz, largest residue,
        the project's row fast_input_residue).
+   * - 29
+     - Review of the sequencer, finding 1. With pd high from time zero and no edge, the RTL's flops,
+       which reset on a rising edge of pd in simulation, stay unknown, and after the release the
+       count stays unknown, so ready never rises (unknown in the RTL, low in the model). The synthesised netlist
+       resets, because the kit's flops reset on the level.
+     - RTL and model only
+     - None yet. The reset test raises pd from unknown to high, as a supply ramp with pd high does.
+       Instancing the kit's flops by hand would give the RTL level resets.
+     - An Icarus case of the reviewer with ``logic pd = 1'b1`` (outside CI). Open in
+       ``signoff/pending`` (logic_reset_pd_from_time_zero).
+   * - 30
+     - Review of the sequencer, finding 2. At ss, 1.7 V, -40 C a release of pd 347 ps before a
+       rising edge left the enable latch metastable, and the first gated pulse came 6.5 ns late and
+       3.55 ns wide, against the statement that the gated clock starts with a full edge.
+     - Low (no functional failure)
+     - Only run_sync[0] and edge_count[0] change on that pulse, both from a constant D, so run or
+       ready is one period late at most. The RTL, the SDC and the datasheet now say so.
+     - An ngspice bisection of the sequencer's cell netlist at ss (outside CI), and the logic
+       testbench's releases at four phases of clk.
+   * - 31
+     - Review of the sequencer, finding 3. The SDC held ready, which rises at a falling edge, to the
+       next falling edge, so STA allowed it 28 ns where the next stage samples it 10 ns later.
+     - Low (5.81 ns of slack either way)
+     - ready is held 2 ns before the rising edge, run 2 ns before the falling edge.
+     - Bench flow (flow_setup), and a run of OpenSTA on the routed netlist at the slow corner
+       (ready 5.81 ns, run 5.97 ns of slack).
+

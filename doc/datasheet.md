@@ -100,8 +100,8 @@ amplifier, while clk keeps running. Nothing toggles behind those gates, so the s
 0.014 uA at ff, 85 C. bias_en follows pd at once, so the bias starts as soon as pd falls.
 
 The sequencer's clock gate is an AND gate whose enable is bias_en retimed by a latch that opens only
-while clk is low. The gated clock therefore starts at the first full rising edge of clk after pd
-falls, whatever the phase of the release. run rises at the 2nd full rising edge and starts the
+while clk is low. The gated clock therefore never rises with the release of pd, and the count
+starts at the first rising edge of clk after it, whatever the phase of the release. run rises at the 2nd full rising edge and starts the
 phase generator. ready rises at the falling edge after the 9th, so the residue sampled at the next
 rising edge is the first settled one, and every later one is settled too.
 
@@ -111,9 +111,11 @@ rising edge is the first settled one, and every later one is settled too.
 | p ns after a rising edge of clk, at any phase | ready at 190 - p ns, plus the delay from clk to ready |
 | 0.8 ns before a rising edge, which then is not counted (ss, 85 C) | 191.5 ns, set by ready (a copy of the wake bench, outside CI) |
 
-pd is asynchronous and may be released at any phase of clk. Only the first flop of the run
-synchroniser and the count's lowest bit change on the first gated edge, so a release that meets
-that edge's window delays run or ready by one period at most and never corrupts the count. The
+pd is asynchronous and may be released at any phase of clk. A release a few hundred ps before a
+rising edge can leave the latch metastable, so the first gated pulse may come late and short
+(3.55 ns wide for a release 347 ps before the edge at ss, -40 C). Only the first flop of the run
+synchroniser and the count's lowest bit change on that pulse, so such a release delays run or ready
+by one period at most and never corrupts the count. The
 residue is within 0.3 mV of its final value 165 to 172 ns after pd falls at ss, 85 C, the first
 residue that ready marks is sampled 180 ns or more after the release, and ready comes 170 to
 191 ns after it, so wake_up holds at every phase.

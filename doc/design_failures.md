@@ -22,8 +22,8 @@ in that block's note (`doc/amp_design.md`, `doc/cdac_design.md`, `doc/sub_adc_de
   removal time.
 - Cause: an AND gate passes whatever part of the high phase is left once its enable rises.
 - Fix: the AND gate's enable is bias_en retimed by a kit latch (`dlrtp_1`) that opens only while clk
-  is low, through a `nor2_1` of pd and clk. The gated clock then starts at the next full rising edge
-  at any phase of the release, and the count sees only full rising edges after pd falls. clk drives
+  is low, through a `nor2_1` of pd and clk. The gated clock then never rises with the release, and
+  the count starts at the next rising edge of clk at any phase of the release. clk drives
   the pins next to the outputs of the NOR and AND gates, so the stage draws 0.0139 uA in power-down
   at ff, 85 C (`signoff sim signoff/hinres.toml sleep --corner ff`). The kit's latch-based gate
   (`dlclkp_1`) was tried first and gave 0.440 uA in the same run, because its own inverters switch

@@ -23,15 +23,18 @@ cells instanced by hand and kept through synthesis:
 - `first_gate`, an and2_1 of clk and the latch output, gives the gated clock.
 
 A release of pd while clk is high waits in the latch until clk falls, so the gated clock never rises
-with the release and the flops see only full edges. clk drives the pin next to the output of the
+with the release, and the count starts at the next rising edge of clk. clk drives the pin next to the output of the
 NOR and of the AND gate. With pd high the other input holds the output, and the node between the
 stacked devices stays at its rail, so the stage draws 0.0139 uA in power-down at ff, 85 C
 (`signoff sim signoff/hinres.toml sleep --corner ff`). The kit's own latch-based gate (dlclkp_1)
 gave 0.440 uA in the same run, because its internal inverters switch with clk.
 
 A release less than about 0.5 ns before a rising edge of clk may or may not count that edge, as for
-any asynchronous input. Only run_sync[0] and edge_count[0] change on the first gated edge, so such a
-release delays run or ready by at most one period and never corrupts the count.
+any asynchronous input. At ss, 1.7 V, -40 C a release 347 ps before the edge left the latch
+metastable, resolving with a time constant of about 0.7 ns, and the first gated pulse came 6.5 ns
+late and 3.55 ns wide (an ngspice bisection of the sequencer's cell netlist, outside CI). Only
+run_sync[0] and edge_count[0] change on that pulse, both from a constant D, so such a release
+delays run or ready by at most one period and never corrupts the count.
 
 ## Wake-up count
 
@@ -92,8 +95,9 @@ on the same RTL, from synthesis with the slang front end to the routed and fille
 
 - Corners slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), both repaired by the flow, with a
   derate of 0.95 early and 1.05 late.
-- clk is a 20 ns clock. run and ready must settle 2 ns before the falling edge, because run gates
-  the phase generator's clock beside clk.
+- clk is a 20 ns clock. run must settle 2 ns before the falling edge, because it gates the phase
+  generator's clock beside clk, and ready 2 ns before the rising edge at which the next stage
+  samples. An earlier SDC held ready to the falling edge, which gave it 28 ns where 18 ns is right.
 - pd is asynchronous. It gets no input delay, a 2 ns bound from the pin and no hold check, so that
   no recovery, removal or gating check against clk is timed.
 - The clock tree is rooted at the gated clock (`CTS_ARGS`), and the clk net and the three gate
@@ -114,3 +118,15 @@ The figures come from the flow bench of the clean-clone CI run on commit bae51ac
 times the clock-gating check from enable_latch to first_gate with 9.05 ns of setup at the slow
 corner and 0.28 ns of hold at the fast one. The routed sequencer has 25 cells from the flow's synthesis and a
 four-cell tree behind first_gate, on a 50 um square die. One flow run takes about 3 minutes of CPU.
+
+## Open items
+
+- The RTL's flops reset on a rising edge of pd in simulation, while the kit's flops in the netlist
+  reset on its level. With pd high from time zero and no edge (`logic pd = 1'b1` in a testbench),
+  run, ready and the count stay unknown in the RTL and the model, and after the release ready stays
+  unknown in the RTL and low in the model, while the synthesised netlist resets. The reset test raises pd from unknown to high, as a
+  supply ramp with pd high does, so it does not see this. Instancing the kit's flops by hand would
+  give the RTL level resets, and was not done.
+- In `spice/phase_gen.spice`, run reaches the a21oi_4 one nand2_1 delay before gated_b falls, which
+  could glitch track_early once in the first active cycle, seven cycles before ready. It was not
+  simulated.
