@@ -79,7 +79,8 @@ amplifier's layout, and an early wake-up count in the sequencer) each fail their
 - The sequencer counts only full clock edges after pd falls, so pd may be released at any phase,
   and ready comes within 191 ns at the slowest phase (`doc/sequencer_design.md`).
 - `signoff/pending` holds the open items: the offset row, the trim rows' 2% margin at the crossings,
-  the amplifier's noise and the input capacitance against the plan, and CI time.
+  the amplifier's noise and the input capacitance against the plan, the RTL's reset on an edge of pd
+  in simulation, and CI time.
 
 ## Sign-off and tests
 

@@ -281,6 +281,9 @@ All but the last item stand in `signoff/pending`, which CI prints.
 - Amplifier noise: 469, 438 and 492 uV rms at the stage input at tt, ss and ff against the plan's
   120 uV. No attempt has been made on it yet. The stretch row model_sndr holds with it.
 - Input capacitance: 6.55 pF per pin against about 5 pF in the plan.
+- The sequencer's RTL resets on a rising edge of pd in simulation. With pd high from time zero and
+  no edge, the RTL and the model stay unknown, while the synthesised netlist resets on the level
+  (`doc/sequencer_design.md`).
 - CI time: 5201 s against the 30 minute aim, within CI's 120 minutes.
 - Decision time, kickback, energy and power-down current of the sub-ADC come from hand runs made
   before the samplers, with no testbench of their own.
