@@ -36,6 +36,11 @@ late and 3.55 ns wide (an ngspice bisection of the sequencer's cell netlist, out
 run_sync[0] and edge_count[0] change on that pulse, both from a constant D, so such a release
 delays run or ready by at most one period and never corrupts the count.
 
+In `spice/phase_gen.spice`, run reaches the a21oi_4 one nand2_1 delay before gated_b falls, so
+track_early dips once when run rises while clk is high. A copy of the wake testbench with the phases
+saved (outside CI) shows the dip at its worst: track_early falls to 1.18 V at ss and 1.08 V at ff, and
+phi1e, lat, phi1 and phi2_b do not move.
+
 ## Wake-up count
 
 The run synchroniser is two flops, and run rises at the 2nd gated edge. A 4-bit count stops at the
@@ -127,6 +132,3 @@ four-cell tree behind first_gate, on a 50 um square die. One flow run takes abou
   unknown in the RTL and low in the model, while the synthesised netlist resets. The reset test raises pd from unknown to high, as a
   supply ramp with pd high does, so it does not see this. Instancing the kit's flops by hand would
   give the RTL level resets, and was not done.
-- In `spice/phase_gen.spice`, run reaches the a21oi_4 one nand2_1 delay before gated_b falls, which
-  could glitch track_early once in the first active cycle, seven cycles before ready. It was not
-  simulated.
