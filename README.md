@@ -102,19 +102,20 @@ OpenROAD flow scripts under `$FLOW_HOME`, the image's Python with the klayout mo
 and the sky130A PDK under `$PDK_ROOT`. pytest, numpy and matplotlib come from the Python package
 index.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit bae51ac) took 5201 s, about 87 minutes,
-on 8 cores with no other run on the machine, and exited 0. `make test` prints each configuration's
-wall and CPU time:
+The last `.ci/run` on a clean clone with an empty HOME (commit f453e9e) took 4628 s, about 77 minutes,
+on 8 cores, and exited 0, with the same figures as the run on commit bae51ac that the results above
+and the datasheet's plots come from. `make test` prints each configuration's wall and CPU time:
 
 | configuration | wall (s) | CPU, user (s) | verdict |
 |---|---|---|---|
-| `signoff/bias_gen.toml` | 36 | 104 | SIGNOFF PASS |
-| `signoff/hinres.toml` | 5069 (1506 of it the faults check) | 28571 | SIGNOFF OPEN, only items of `signoff/pending` failing |
-| `signoff/residue_amp.toml` | 46 | 126 | SIGNOFF PASS |
+| `signoff/bias_gen.toml` | 22 | 69 | SIGNOFF PASS |
+| `signoff/hinres.toml` | 4528 (1130 of it the faults check) | 26461 | SIGNOFF OPEN, only items of `signoff/pending` failing |
+| `signoff/residue_amp.toml` | 41 | 113 | SIGNOFF PASS |
 
-That is 480 CPU minutes of user time in sign-off, against 537 in the run before (commit 26d1285),
-which had neither the logic testbench, the flow nor the wake-count fault. One flow run takes about
-3 CPU minutes and the logic testbench a few seconds. Why the total fell was not measured. CI is over
+That is 444 CPU minutes of user time in sign-off. The run on commit bae51ac took 5201 s and 480 CPU
+minutes, and the one before (commit 26d1285), which had neither the logic testbench, the flow nor
+the wake-count fault, 5255 s and 537 CPU minutes. One flow run takes about 3 CPU minutes and the
+logic testbench a few seconds. Why the total varies this much between runs was not measured. CI is over
 its 30 minute aim and inside its 120 minute limit, so CI time is open in `signoff/pending`
 (`doc/design_failures.md`, CI over its 30 minutes).
 

@@ -127,7 +127,7 @@ checks each of these cases on the model (`doc/sequencer_design.md`).
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` on commit bae51ac, which ran `signoff run`
-on each configuration. The bench column names the bench whose run made the figure, and its logs
+on each configuration. The next clean-clone run, on commit f453e9e, gave the same figures. The bench column names the bench whose run made the figure, and its logs
 stay in `build/signoff/hinres/spec/BENCH/CORNER/`. In the netlist column, extracted means the
 residue amplifier (and, where it takes part, the bias generator) from their extracted layouts alone,
 mixed means those two extracted with every other block on its schematic netlist, and the logic rows
@@ -284,6 +284,6 @@ All but the last item stand in `signoff/pending`, which CI prints.
 - The sequencer's RTL resets on a rising edge of pd in simulation. With pd high from time zero and
   no edge, the RTL and the model stay unknown, while the synthesised netlist resets on the level
   (`doc/sequencer_design.md`).
-- CI time: 5201 s against the 30 minute aim, within CI's 120 minutes.
+- CI time: 4628 s in the last clean-clone run against the 30 minute aim, within CI's 120 minutes.
 - Decision time, kickback, energy and power-down current of the sub-ADC come from hand runs made
   before the samplers, with no testbench of their own.
