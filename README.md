@@ -44,8 +44,11 @@ main curves.
 
 The figures come from the last `.ci/run` on a clean clone (commit bae51ac), which ran `signoff run`
 on every configuration. The residue amplifier and the bias generator are simulated from their
-extracted layouts and every other block from its schematic netlist. The datasheet names the netlist
-and bench behind each figure and lists the project's own rows.
+extracted layouts and every other block from its schematic netlist. amp_linearity, amp_stability and
+bias_startup simulate the extracted blocks alone, model_sndr is a figure of the model alone, the logic
+rows run the RTL, the model and the synthesised netlist in Icarus, and the flow rows come from the
+routed sequencer. The datasheet names the netlist and bench behind each figure and lists the
+project's own rows.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
