@@ -49,7 +49,7 @@ function: netlists layout
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, run
 # once outside CI; the logs stay in build/crossings.
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc
-CROSSING_BENCHES := amp_dc amp_loop startup trim comp_offset settle wake thresholds
+CROSSING_BENCHES := amp_dc amp_loop startup trim comp_offset settle wake wake_ramp thresholds
 
 crossings: netlists layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \

@@ -22,6 +22,7 @@ vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)
 vpd pd_s 0 pwl(0 {vdd} 35n {vdd} 35.2n 0)
 
 .param trim_code = trim_nominal
+.param supply_ramp = 0
 .include benches/stage_pins.spice
 
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(clk) v(ready) v(voutp) v(voutn)

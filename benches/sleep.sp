@@ -11,6 +11,7 @@ vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)
 vpd pd_s 0 {vdd}
 
 .param trim_code = trim_nominal
+.param supply_ramp = 0
 .include benches/stage_pins.spice
 
 .save v(clk) v(vdd) v(vrefp) v(vrefn) i(vvdd) i(vvrefp) i(vvrefn)

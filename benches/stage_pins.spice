@@ -1,12 +1,17 @@
 * Pin drive and loads of the whole stage, as a user would wire it. The deck that includes this file
-* supplies the stimulus nodes inp_s, inn_s, clk_s and pd_s and the parameter trim_code.
+* supplies the stimulus nodes inp_s, inn_s, clk_s and pd_s and the parameters trim_code and
+* supply_ramp. With supply_ramp above zero, vdd, the references and the trim bits rise together from
+* 0 V over that time, as after power-up.
+
+.param pin_start = {supply_ramp > 0 ? 0 : 1}
+.param pin_ramp = {max(supply_ramp, 1p)}
 
 * SUPPLY AND REFERENCES
-vvdd vdd 0 {vdd}
+vvdd vdd 0 pwl(0 {pin_start * vdd} {pin_ramp} {vdd})
 vvss vss 0 0
-vvrefp vrefp_s 0 {vrefp}
+vvrefp vrefp_s 0 pwl(0 {pin_start * vrefp} {pin_ramp} {vrefp})
 rrefp vrefp_s vrefp 10
-vvrefn vrefn_s 0 {vrefn}
+vvrefn vrefn_s 0 pwl(0 {pin_start * vrefn} {pin_ramp} {vrefn})
 rrefn vrefn_s vrefn 10
 
 * INPUT, CLOCK AND POWER-DOWN
@@ -16,13 +21,14 @@ rclk clk_s clk 50
 rpd pd_s pd 50
 
 * STATIC TRIM BITS
-vtrim0 trim0_s 0 {vdd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
-vtrim1 trim1_s 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
-vtrim2 trim2_s 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
-vtrim3 trim3_s 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
-vtrim4 trim4_s 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
-vtrim5 trim5_s 0 {vdd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
-vtrim6 trim6_s 0 {vdd * (floor(trim_code / 64) - 2 * floor(trim_code / 128))}
+.func trim_bit(weight) {floor(trim_code / weight) - 2 * floor(trim_code / (2 * weight))}
+vtrim0 trim0_s 0 pwl(0 {pin_start * vdd * trim_bit(1)} {pin_ramp} {vdd * trim_bit(1)})
+vtrim1 trim1_s 0 pwl(0 {pin_start * vdd * trim_bit(2)} {pin_ramp} {vdd * trim_bit(2)})
+vtrim2 trim2_s 0 pwl(0 {pin_start * vdd * trim_bit(4)} {pin_ramp} {vdd * trim_bit(4)})
+vtrim3 trim3_s 0 pwl(0 {pin_start * vdd * trim_bit(8)} {pin_ramp} {vdd * trim_bit(8)})
+vtrim4 trim4_s 0 pwl(0 {pin_start * vdd * trim_bit(16)} {pin_ramp} {vdd * trim_bit(16)})
+vtrim5 trim5_s 0 pwl(0 {pin_start * vdd * trim_bit(32)} {pin_ramp} {vdd * trim_bit(32)})
+vtrim6 trim6_s 0 pwl(0 {pin_start * vdd * trim_bit(64)} {pin_ramp} {vdd * trim_bit(64)})
 rtrim0 trim0_s trim0 50
 rtrim1 trim1_s trim1 50
 rtrim2 trim2_s trim2 50

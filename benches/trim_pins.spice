@@ -69,4 +69,7 @@ rdcn topn vcmi 10meg
 
 * KLU takes about 40% less CPU time than the default solver on these decks, and gives the same
 * ratios to 1e-3 ppm at tt, ss, ff and the crossed cap corners.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
+* rshunt gives every node 10 Gohm to ground. Without it, at ff, 1.9 V, 85 C with high res and cap,
+* the first codes solved settled on an operating point about 180 ppm apart from the later ones, and
+* the built code 127 missed the direct one by 222 ppm. 0.1 nS is far below every branch at 1 MHz.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 klu rshunt=1e10

@@ -4,8 +4,8 @@ Design review of the plan
 The plan was reviewed before design work by reviewers who had no part in it and worked from the
 requirement and the plan alone. A second reading of the plan later added two cases, and the review of
 the drawn core added three more (26 to 28). A review of the sequencer, with its clock gate and its
-flow, added the last three (29 to 31). Each row gives the failing case, its severity, the fix, and the
-test or run that covers it. A row with no fix yet stands in ``signoff/pending``.
+flow, added three more (29 to 31), and a wake-up after power-up the last. Each row gives the failing
+case, its severity, the fix, and the test or run that covers it. A row with no fix yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -268,4 +268,9 @@ test or run that covers it. A row with no fix yet stands in ``signoff/pending``.
      - ready is held 2 ns before the rising edge, run 2 ns before the falling edge.
      - Bench flow (flow_setup), and a run of OpenSTA on the routed netlist at the slow corner
        (ready 5.81 ns, run 5.97 ns of slack).
-
+   * - 32
+     - pd released 15 ns after a supply ramp. The minimum nfet holds leave the plates near 0.72 V, and
+       the first marked residue is 1.49 mV off at ss, 85 C.
+     - Blocks wake_up
+     - Native 8/0.5 um holds.
+     - Bench wake_ramp, rows wake_up_power_up and its ss, 85 C crossing.

@@ -42,7 +42,7 @@ The CDAC cells face their metal3 plate toward the bottom plate (c1 on botp and b
 
 ## Top switch
 
-`top_switch` (ports vdd vss topp topn vcmi vrefp trk pd) shorts topp to topn and ties both to vcmi while trk is high. The short is a native 24/0.5 um nfet in four fingers and each plate reaches vcmi through a native 24/0.5 um nfet. vcmi sits near 1.16 V with the present bias generator, where a 1.8 V transmission gate would again be nearly off at ss. While pd is high, two minimum nfet_01v8 devices hold the plates at vrefp, about 0.1 V under vcmi, so wake-up moves them little.
+`top_switch` (ports vdd vss topp topn vcmi vrefp trk pd) shorts topp to topn and ties both to vcmi while trk is high. The short is a native 24/0.5 um nfet in four fingers and each plate reaches vcmi through a native 24/0.5 um nfet. vcmi sits near 1.16 V with the present bias generator, where a 1.8 V transmission gate would again be nearly off at ss. While pd is high, two native 8/0.5 um nfets in two fingers hold the plates, and vcmi through the plate paths, at vrefp, about 0.1 V under vcmi's working level, so wake-up moves them little. A native passes vrefp with pd at vdd and brings both plates and vcmi from 0.7 V to within 20 mV of vrefp in 8 ns at ss, 85 C, so the stage wakes from the same plate level after power-up, after a long power-down and after pd raised mid-conversion.
 
 ## Trim array
 
@@ -73,22 +73,22 @@ What still does not follow the MIM corner is about 1.8 cell values on each top p
 
 | corner | process, res and cap, vdd, temp | x from the middle | step_pct | span_pct |
 |---|---|---|---|---|
-| tt | tt, typical, 1.8 V, 27 C | +0.12% | 0.3962 | 20.182 |
-| ss | ss, high, 1.7 V, -40 C | +0.54% | 0.3979 | 20.250 |
-| ff | ff, low, 1.9 V, 85 C | -0.29% | 0.3943 | 20.116 |
-| ss_hot | ss, high, 1.7 V, 85 C | +0.29% | 0.3971 | 20.209 |
-| ff_hot_low | ff, low, 1.7 V, 85 C | -0.23% | 0.3943 | 20.125 |
-| ff_cold | ff, low, 1.9 V, -40 C | -0.04% | 0.3956 | 20.155 |
-| ss_low_rc | ss, low, 1.7 V, -40 C | -0.74% | 0.3927 | 20.043 |
-| ff_high_rc | ff, high, 1.9 V, 85 C | +0.92% | 0.3991 | 20.311 |
+| tt | tt, typical, 1.8 V, 27 C | +0.06% | 0.3960 | 20.172 |
+| ss | ss, high, 1.7 V, -40 C | +0.49% | 0.3977 | 20.241 |
+| ff | ff, low, 1.9 V, 85 C | -0.36% | 0.3940 | 20.104 |
+| ss_hot | ss, high, 1.7 V, 85 C | +0.24% | 0.3969 | 20.201 |
+| ff_hot_low | ff, low, 1.7 V, 85 C | -0.37% | 0.3939 | 20.102 |
+| ff_cold | ff, low, 1.9 V, -40 C | -0.11% | 0.3953 | 20.144 |
+| ss_low_rc | ss, low, 1.7 V, -40 C | -0.81% | 0.3924 | 20.031 |
+| ff_high_rc | ff, high, 1.9 V, 85 C | +0.85% | 0.3989 | 20.299 |
 
-x moves by 0.83% between ss and ff and by 1.66% between ss_low_rc and ff_high_rc, against a window of about 2.1%. The pad of 13 and a quarter cells centres the two crossings. The span at ss_low_rc is then 0.043 points over its limit and the step at ff_high_rc 0.0009 points under its own, each about 0.25% of x from the edge of the window. The corners sf and fs, which held with the earlier pad, were not run again.
+x moves by 0.85% between ss and ff and by 1.66% between ss_low_rc and ff_high_rc, against a window of about 2.1%. The pad of 13 and a quarter cells centres the two crossings. The span at ss_low_rc is then 0.031 points over its limit and the step at ff_high_rc 0.0011 points under its own, each about 0.2% of x from the edge of the window. In this table x is taken from span_pct. The corners sf and fs, which held with the earlier pad, were not run again.
 
 ## Trim testbench
 
 `benches/trim.sp` holds the bottom plates on the inputs (phi1 high) with the top switch open, so the AC ratio (topp - topn) / (vinp - vinn) at 1 MHz is Cs over the whole top-plate capacitance. The real `residue_amp` with `bias_gen` loads the plates, with 0.5 pF on each output. A 10 Mohm resistor from each plate to vcmi gives the open plates their operating point. It is in quadrature at 1 MHz and moves the real part of the ratio by under 7 ppm, nearly alike at every code. The deck writes the ratio at all 128 codes to `trim_att.txt`, and `benches/trim_steps.py` prints step_pct, span_pct and att_mid (the ratio at code 64). The script fails on a table with missing rows, a non-positive or non-finite ratio, or a gain that rises from code 0 to code 127.
 
-Every operating point of this testbench needs gmin stepping, because the extracted amplifier and bias generator do not converge from ngspice's initial guess. The deck therefore solves few of them. Each trim bit is a branch from a top plate to AC ground, and both arrays take the same code, so the differential admittance (vinp - vinn) / (topp - topn) is the sum of a term for code 0 and one term per set bit. The deck solves code 0 and each bit alone, builds the other 120 codes from them and solves code 127 directly as a check. If the built code 127 misses the direct one by more than 1 ppm, the deck prints closure_ppm and writes no table, so the row fails. The deck uses ngspice's KLU solver, which saves about 40% of their CPU time (table below).
+Every operating point of this testbench needs gmin stepping, because the extracted amplifier and bias generator do not converge from ngspice's initial guess. The deck therefore solves few of them. Each trim bit is a branch from a top plate to AC ground, and both arrays take the same code, so the differential admittance (vinp - vinn) / (topp - topn) is the sum of a term for code 0 and one term per set bit. The deck solves code 0 and each bit alone, builds the other 120 codes from them and solves code 127 directly as a check. If the built code 127 misses the direct one by more than 1 ppm, the deck prints closure_ppm and writes no table, so the row fails. The deck uses ngspice's KLU solver, which saves about 40% of their CPU time (table below). The deck also gives every node 10 Gohm to ground (rshunt), because without it some operating points at 85 C settled on a state about 180 ppm apart from the others, and code 127 missed its built value by 222 ppm at ff_high_rc. With it the check holds at tt, ss, ff, the rows' own crossings and the five crossed corners, and it still fails at tt and at ss_low_rc when either is run at 85 C, which no row does.
 
 We checked the built tables against solved ones. At tt with the earlier pad, 24 codes solved one by one (the bits, the carries and ten others) agree with the built values to 0.003 ppm, and the 128-code table of the earlier deck, which wrote each ratio with six digits, agrees to 0.8 ppm. The KLU tables agree with the default solver's to 0.0002 ppm at tt, ss, ff, ss_low_rc and ff_high_rc. For two mismatch samples (seeds 1 and 16) the largest step agrees with the earlier deck to 0.0001 points, the rounding of its six digits.
 
@@ -187,11 +187,11 @@ The arrays and the top switch are simulated from their schematics, since they ar
 
 | figure | tt | ss | ff | limit | command |
 |---|---|---|---|---|---|
-| trim.step_pct (%) | 0.3962 | 0.3979 | 0.3943 | <= 0.4 | `signoff sim signoff/hinres.toml trim --corner C` |
-| trim.span_pct (%) | 20.182 | 20.250 | 20.116 | >= 20 | same |
-| trim.att_mid | 0.72830 | 0.72932 | 0.72726 | | same |
-| trim.step_pct, 20 samples (%) | 0.3956 to 0.3973 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim --corner tt -j 6` |
-| sleep.sleep_ua (uA) | | | 0.0147 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
+| trim.step_pct (%) | 0.3960 | 0.3977 | 0.3940 | <= 0.4 | `signoff sim signoff/hinres.toml trim --corner C` |
+| trim.span_pct (%) | 20.172 | 20.241 | 20.104 | >= 20 | same |
+| trim.att_mid | 0.72797 | 0.72904 | 0.72686 | | same |
+| trim.step_pct, 20 samples (%) | 0.3954 to 0.3971 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim --corner tt -j 6` |
+| sleep.sleep_ua (uA) | | | 0.0138 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
 | stage_gain trim code | 39 | 25 | 47 | | `signoff sim signoff/hinres.toml stage_gain --corner C` |
 | stage_gain.error_pct (%) | 0.148 | 0.039 | 0.028 | <= 0.39 | same |
 

@@ -22,8 +22,8 @@ The figures below come from one `make crossings` run of this design (36 minutes,
 | bias_cm_stability (>= 60 deg) | 71.8 | 72.9 | 68.7 | 71.4 | 71.0 |
 | vcmi_buffer_stability (>= 60 deg) | 76.3 | 76.1 | 75.5 | 79.5 | 76.2 |
 | bias_startup (<= 5 us) | 0 | 0 | 0 | 0 | 0 |
-| trim_step (<= 0.4%) | 0.3971 (0.7%) | 0.3942 (1.5%) | 0.3955 (1.1%) | 0.3927 (1.8%) | 0.3991 (0.2%) |
-| trim_span (>= 20%) | 20.209 (1.0%) | 20.114 (0.6%) | 20.155 (0.8%) | 20.043 (0.2%) | 20.302 (1.5%) |
+| trim_step (<= 0.4%), native power-down holds | 0.3969 (0.8%) | 0.3939 (1.5%) | 0.3953 (1.2%) | 0.3924 (1.9%) | 0.3989 (0.3%) |
+| trim_span (>= 20%), native power-down holds | 20.201 (1.0%) | 20.102 (0.5%) | 20.144 (0.7%) | 20.031 (0.2%) | 20.299 (1.5%) |
 | comparator offset, no mismatch (mV), 4.8 um dummies on all four gates | 0.05 | -0.05 | -0.05 | 0.05 | -0.05 |
 | subadc_threshold (<= 10 mV), with the samplers | 2.66 | 2.71 | 3.72 | 3.73 | 2.66 |
 | subadc_threshold before the samplers, lat on inv_16 | 9.61 (3.9%) | 7.64 | 8.65 | 4.65 | **11.60, missed** |

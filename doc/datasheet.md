@@ -99,6 +99,13 @@ pd high stops the stage at its first clock gates, opens the ladder and holds eve
 amplifier, while clk keeps running. Nothing toggles behind those gates, so the stage draws
 0.014 uA at ff, 85 C. bias_en follows pd at once, so the bias starts as soon as pd falls.
 
+In power-down the stage tracks, and two native switches hold both top plates at vrefp, with vcmi
+through the plate paths. vrefp is about 0.1 V under vcmi's working level, so wake-up moves the plates
+little. The natives pass vrefp at every corner and bring the plates to within 20 mV of it about 8 ns
+after the end of a supply ramp or after pd rises in a conversion, so the stage wakes from the same
+state after power-up, after a long power-down and after pd raised mid-conversion. pd may be released
+at any time after vdd has settled.
+
 The sequencer's clock gate is an AND gate whose enable is bias_en retimed by a latch that opens only
 while clk is low. The gated clock therefore never rises with the release of pd, and the count
 starts at the first rising edge of clk after it, whatever the phase of the release. run rises at the 2nd full rising edge and starts the
@@ -123,6 +130,21 @@ residue that ready marks is sampled 180 ns or more after the release, and ready 
 pd raised in the middle of a conversion powers the stage down at once: run, ready and d fall, the
 residue outputs go to vdd, and the next wake-up starts from a count of zero. The logic testbench
 checks each of these cases on the model (`doc/sequencer_design.md`).
+
+The wake-up is judged from each power-down state, with pd released in the middle of a low phase of
+clk, at the sampling edge of the first residue that ready marks against the same run's final residue.
+
+| state when pd falls | bench, residue | wake-up | first marked residue from its final value |
+|---|---|---|---|
+| after a long power-down (operating point with pd high) | wake, +100 mV | 185.0 ns at tt, ss, ff and ss, 85 C | 0.18 mV at ss, 85 C |
+| 15 ns after vdd, the references, the inputs and trim ramp from 0 V in 20 ns with pd high | wake_ramp, +136 mV | 185.0 ns at tt, ss, ff and ss, 85 C | 0.008, 0.080 and 0.0004 mV at tt, ss and ff, 0.267 mV at ss, 85 C |
+| after pd raised for 40 ns in the middle of an amplify phase | wake_ramp, +136 mV | 185.0 ns at tt, ss, ff and ss, 85 C | 0.008, 0.086 and 0.0004 mV at tt, ss and ff, 0.265 mV at ss, 85 C |
+
+These come from `signoff sim signoff/hinres.toml wake` and `wake_ramp` at each corner, with the
+amplifier and the bias extracted and every other block on its schematic. The first residues after a
+release are off in proportion to the residue, by 0.2% at the first marked one at ss, 85 C. The
+amplifier's gain follows the top plates' common mode, which closes about half of its distance to
+vcmi in each track phase once the bias has brought vcmi up, about 85 ns after the release.
 
 ## Results
 

@@ -3,6 +3,27 @@
 Each failure met while building the stage, with its cause and fix. Failures inside one block are kept
 in that block's note (`doc/amp_design.md`, `doc/cdac_design.md`, `doc/sub_adc_design.md`).
 
+## Top plates left low after power-up
+
+- Seen: the stage ramped from 0 V in 20 ns with pd high and released 15 ns later (bench wake_ramp,
+  residue +136 mV) gave a first marked residue 0.63 mV from its final value at ss and 1.49 mV at ss,
+  85 C, so the wake-up took 205 and 225 ns. From the operating point with pd high, as the wake bench
+  starts, it took 185 ns.
+- Cause: in power-down the plates, and vcmi through the plate paths, were held at vrefp by two
+  minimum nfet_01v8 devices with pd on their gates. With 1.7 V on the gate they stop conducting near
+  0.72 V, so after a ramp the plates waited 0.33 V under vrefp and crept up by tens of mV per
+  microsecond. The amplifier's gain follows the plates' common mode, which closes only about half of
+  its distance to vcmi in each track phase, so the first marked residues kept part of that start.
+- Fix: the holds are native 8/0.5 um nfets in two fingers, which pass vrefp and take both plates and
+  vcmi from 0.7 V to within 20 mV of vrefp in 8 ns at ss, 85 C. The plates now sit at 1.046 V when pd
+  falls after the ramp, and the first marked residue is 0.008, 0.086 and 0.0004 mV from its final
+  value at tt, ss and ff and 0.267 mV at ss, 85 C, the worse of the release after power-up and the
+  one after pd raised mid-conversion (`signoff sim signoff/hinres.toml wake_ramp`, extracted amplifier
+  and bias). The power-down current stays 0.0138 uA at ff, 85 C.
+- What is left: the error at the first marked residue is 0.2% of the residue at ss, 85 C, the same
+  from a long power-down, because the plates start 60 mV under their working level and the bias
+  brings vcmi up only about 85 ns after the release.
+
 ## Sequencer clock gate toggled in power-down
 
 - Seen: the synthesised sequencer drew 0.19 uA from vdd at ff, 85 C with pd high and clk running,
