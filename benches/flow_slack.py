@@ -25,7 +25,7 @@ DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "su
 
 DESIGN = "sequencer"
 CLOCK_PORT = "clk"
-CLOCK_PINS = (("open_gate", "B"), ("first_gate", "A"))
+CLOCK_PINS = (("hold_gate", "A"), ("open_gate", "B"), ("first_gate", "A"))
 
 
 class FlowError(Exception):
@@ -244,8 +244,8 @@ def clock_loads(netlist):
 
 
 def bare_clock(netlist):
-    """The net of port clk must reach open_gate/B and first_gate/A and no other cell pin, because every
-    cell on it would switch with clk in power-down."""
+    """The net of port clk must reach hold_gate/A, open_gate/B and first_gate/A and no other cell pin,
+    because every cell on it would switch with clk in power-down."""
     loads = clock_loads(netlist)
     others = [f"{name}/{pin} ({cell})" for name, cell, pin in loads if (name, pin) not in CLOCK_PINS]
     if others:

@@ -17,7 +17,8 @@ vdiffn inn_s cm pwl(0 0.14375 240.5n 0.14375 241n -0.14375 260.5n -0.14375 261n 
 + 500.5n -0.04375 501n 0.03125 520.5n 0.03125 521n -0.03125)
 
 * CLOCK AND POWER-DOWN
-* pd is released at 35 ns, while clk is low, so ready rises at the falling edge after the 9th rising edge (210 ns)
+* pd is released at 35 ns, while clk is low, so ready rises at the falling edge after the 8th counted
+* rising edge (210 ns)
 vclk clk_s 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)
 vpd pd_s 0 pwl(0 {vdd} 35n {vdd} 35.2n 0)
 

@@ -17,8 +17,8 @@ module logic_tb;
     localparam real VCM         = 0.9;
     localparam real VREF        = 0.3;
     localparam real TOLERANCE   = 1.0e-6;   // V
-    localparam int  RUN_EDGE    = 2;
-    localparam int  READY_EDGE  = 9;       // ready at the falling edge after it
+    localparam int  RUN_EDGE    = 7;
+    localparam int  READY_EDGE  = 8;       // ready at the falling edge after it
     localparam real EDGE_WINDOW = 1.0;      // ns after the counted edge
 
     real        vinp  = VCM;
@@ -120,23 +120,30 @@ module logic_tb;
         if (pd === 1'b0) check(1'b0, "ready fell out of power-down");
 
     // WAKE-UP EDGES
-    int  edges;
-    real run_edge_time, ready_edge_time, run_time, ready_time;
+    // The count starts at the first rising edge of clk after the first falling edge that follows the
+    // release of pd.
+    int   edges;
+    logic armed;
+    real  run_edge_time, ready_edge_time, run_time, ready_time;
 
     always @(negedge pd) begin
         edges      = 0;
+        armed      = 1'b0;
         run_time   = -1.0;
         ready_time = -1.0;
     end
 
     always @(posedge clk)
-        if (pd === 1'b0) begin
+        if (pd === 1'b0 && armed) begin
             edges++;
             if (edges == RUN_EDGE)   run_edge_time   = $realtime;
         end
 
     always @(negedge clk)
-        if (pd === 1'b0 && edges == READY_EDGE) ready_edge_time = $realtime;
+        if (pd === 1'b0) begin
+            armed = 1'b1;
+            if (edges == READY_EDGE) ready_edge_time = $realtime;
+        end
 
     always @(posedge stage.run)
         if (pd === 1'b0 && run_time < 0.0) run_time = $realtime;
@@ -159,8 +166,8 @@ module logic_tb;
         #0.1 check(stage.bias_en === 1'b1, "bias_en did not rise with the release of pd");
 
         repeat (READY_EDGE + 2) @(posedge clk);
-        check_edge("run", run_time, run_edge_time, $sformatf("rising edge %0d", RUN_EDGE));
-        check_edge("ready", ready_time, ready_edge_time, $sformatf("the falling edge after rising edge %0d", READY_EDGE));
+        check_edge("run", run_time, run_edge_time, $sformatf("counted rising edge %0d", RUN_EDGE));
+        check_edge("ready", ready_time, ready_edge_time, $sformatf("the falling edge after counted rising edge %0d", READY_EDGE));
     endtask
 
     // pd rises 4 ns into an amplify phase, with a residue held.

@@ -1,4 +1,4 @@
-hinres wake-up after power-up and after pd raised mid-conversion
+hinres wake-up after power-up, released just before a falling edge of clk
 .include spice/hinres.spice
 
 * INPUT
@@ -9,10 +9,10 @@ vdiffp inp_s cm pwl(0 0 20n 0.07325)
 vdiffn inn_s cm pwl(0 0 20n -0.07325)
 
 * CLOCK AND POWER-DOWN
-* vdd and every pin rise from 0 V in 20 ns with pd high. pd is released at 35 ns, raised at 315 ns
-* in the middle of an amplify phase, and released again at 355 ns, both releases while clk is low.
+* vdd and every pin rise from 0 V in 20 ns with pd high. pd is released 2 ns before the falling edge
+* of clk at 30.1 ns, the phase after which the first marked residue is sampled soonest.
 vclock clock 0 pulse(0 1 0 200p 200p 9.8n 20n)
-vpower power 0 pwl(0 1 35n 1 35.2n 0 315n 0 315.2n 1 355n 1 355.2n 0)
+vpower power 0 pwl(0 1 28n 1 28.2n 0)
 bclk clk_s 0 v = v(clock) * v(vdd)
 bpd pd_s 0 v = v(power) * v(vdd)
 
@@ -26,7 +26,7 @@ bpd pd_s 0 v = v(power) * v(vdd)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 621n 0 50p
+tran 20p 341n 0 50p
 wrdata wake_ramp.txt v(clk) v(pd) v(ready) v(voutp) v(voutn) v(vinp) v(vinn) v(vrefp) v(vrefn)
 .endc
 .end

@@ -4,8 +4,8 @@ Design review of the plan
 The plan was reviewed before design work by reviewers who had no part in it and worked from the
 requirement and the plan alone. A second reading of the plan later added two cases, and the review of
 the drawn core added three more (26 to 28). A review of the sequencer, with its clock gate and its
-flow, added three more (29 to 31), and a wake-up after power-up the last. Each row gives the failing
-case, its severity, the fix, and the test or run that covers it. A row with no fix yet stands in ``signoff/pending``.
+flow, added three more (29 to 31), and the wake-up after power-up and at a rising edge the last two.
+Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row with no fix yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +274,9 @@ case, its severity, the fix, and the test or run that covers it. A row with no f
      - Blocks wake_up
      - Native 8/0.5 um holds.
      - Bench wake_ramp, rows wake_up_power_up and its ss, 85 C crossing.
+   * - 33
+     - pd released 50 ps before a rising edge, which is not counted: the first marked residue is
+       sampled 200.05 ns after the release.
+     - Blocks wake_up
+     - Count anchored to the falling edge by a second latch, run at the 7th edge.
+     - Bench wake, rows wake_up and wake_up_at_edge.

@@ -276,16 +276,20 @@ def wake_curves(run):
         wave = load(path, WAKE_COLUMNS)
         result = wake_time.wake_time(wave, run.vdd)
         time = wave["time"]
-        released = crossings(time, wave["pd"], run.vdd / 2, "fall")[0]
+        releases = crossings(time, wave["pd"], run.vdd / 2, "fall")
         ends = crossings(time, wave["clk"], run.vdd / 2, "rise")
-        ends = ends[ends > released]
+        ends = ends[ends > releases[0]]
         residue = wave["voutp"] - wave["voutn"]
         sampled = sample(time, residue, ends)
     except WaveformError as error:
         raise PlotError(f"{path}: {error}") from error
-    return {"time": time, "pd": wave["pd"], "ready": wave["ready"], "residue": residue, "released": released,
-            "ends": ends, "sampled": sampled, "ready_at": released + 1e-9 * result["ready_ns"],
-            "settled_at": released + 1e-9 * result["settled_ns"], "wake_ns": result["wake_ns"]}
+    own = len(releases) > 1
+    wakes = [{"released": released,
+              "ready_ns": result[f"ready_{number}_ns" if own else "ready_ns"],
+              "wake_ns": result[f"wake_{number}_ns" if own else "wake_ns"]}
+             for number, released in enumerate(releases, 1)]
+    return {"time": time, "pd": wave["pd"], "ready": wave["ready"], "residue": residue,
+            "ends": ends, "sampled": sampled, "wakes": wakes}
 
 
 def draw_wake(run, curve, caption_extra):
@@ -301,16 +305,19 @@ def draw_wake(run, curve, caption_extra):
                  label="at the end of amplify")
     residue.set_ylabel("residue (mV, differential)")
     residue.set_xlabel("time (ns)")
-    ready_ns = 1e9 * (curve["ready_at"] - curve["released"])
-    settled_ns = 1e9 * (curve["settled_at"] - curve["released"])
+    for wake in curve["wakes"]:
+        for axis in (logic, residue):
+            axis.axvline(1e9 * wake["released"] + wake["ready_ns"], color="tab:purple", linestyle="--", linewidth=0.8)
+            axis.axvline(1e9 * wake["released"] + wake["wake_ns"], color="tab:red", linestyle=":", linewidth=1)
     for axis in (logic, residue):
-        axis.axvline(1e9 * curve["ready_at"], color="tab:purple", linestyle="--", linewidth=0.8)
-        axis.axvline(1e9 * curve["settled_at"], color="tab:red", linestyle=":", linewidth=1)
         axis.grid(True, linewidth=0.3)
-    residue.plot([], [], color="tab:purple", linestyle="--", linewidth=0.8, label=f"ready, {ready_ns:.1f} ns after pd")
-    residue.plot([], [], color="tab:red", linestyle=":", linewidth=1, label=f"settled, {settled_ns:.1f} ns after pd")
-    residue.legend(loc="center right", fontsize=7)
-    logic.set_title(f"Wake-up at {run.corner}, {curve['wake_ns']:.1f} ns from pd falling")
+    ready_text = " and ".join(f"{wake['ready_ns']:.1f}" for wake in curve["wakes"])
+    wake_text = " and ".join(f"{wake['wake_ns']:.1f}" for wake in curve["wakes"])
+    residue.plot([], [], color="tab:purple", linestyle="--", linewidth=0.8, label=f"ready, {ready_text} ns after pd")
+    residue.plot([], [], color="tab:red", linestyle=":", linewidth=1,
+                 label=f"first marked residue sampled, {wake_text} ns after pd")
+    residue.legend(loc="center left", fontsize=7)
+    logic.set_title(f"Wake-up at {run.corner}, {wake_text} ns from pd falling to the first marked residue")
     caption = f"{source([run])} Whole stage from transistors with {stage_netlists(run)}."
     return finish(figure, caption, caption_extra)
 

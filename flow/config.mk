@@ -20,13 +20,9 @@ export FAST_LIB_FILES    = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # CLOCK TREE
-# The tree is rooted at first_gate, so clk reaches open_gate and first_gate on bare wire, because a
-# buffer ahead of them would switch with clk in power-down. The latch needs no balancing delay, as its
-# only path ends at the clock-gating check of first_gate, which sees the same clk.
+# The tree is rooted at first_gate, so clk reaches hold_gate, open_gate and first_gate on bare wire,
+# because a buffer ahead of them would switch with clk in power-down. The latches need no balancing
+# delay, as their paths end at the enable latch and at the clock-gating check of first_gate, which
+# see the same clk.
 export CTS_ARGS          = -sink_clustering_enable -repair_clock_nets -clk_nets clock_gated
 export PRE_FLOORPLAN_TCL = $(SEQUENCER_FLOW)/dont_touch.tcl
-
-# LEGALISATION
-export PRE_DETAIL_PLACE_TCL = $(SEQUENCER_FLOW)/padding.tcl
-export PRE_CTS_TCL          = $(SEQUENCER_FLOW)/padding.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(SEQUENCER_FLOW)/padding.tcl

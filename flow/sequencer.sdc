@@ -18,10 +18,9 @@ set_output_delay 2.0 -clock clk [get_ports ready]
 
 # POWER-DOWN
 # pd is asynchronous to clk, so it gets no input delay and no recovery, removal or clock-gating check
-# is timed against clk. Its release reaches the clock enable through a latch that is open only while
-# clk is low, so the gated clock never rises with the release, though a latch left metastable can
-# shorten its first pulse. Only run_sync[0], which the synchroniser follows, and edge_count[0] change
-# on that pulse, both from a constant D, so a release next to an edge costs at most one count.
+# is timed against clk. Its release passes a latch open while clk is high and then one open while clk
+# is low, so the clock enable changes only just after a falling edge, and a first latch left
+# metastable by a release next to that edge resolves within the low phase, before the enable is used.
 # The bound keeps bias_en and the release within a tenth of a period.
 set_max_delay 2.0 -ignore_clock_latency -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]

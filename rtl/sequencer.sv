@@ -7,35 +7,32 @@ module sequencer (
     output logic ready
 );
 
-    localparam int unsigned READY_EDGE = 9;
+    localparam int unsigned RUN_EDGE   = 7;
+    localparam int unsigned READY_EDGE = 8;
 
+    logic       hold_open;
+    logic       release_held;
     logic       latch_open;
     logic       clock_enable;
     logic       clock_gated;
-    logic [1:0] run_sync;
     logic [3:0] edge_count;
 
     assign bias_en = ~pd;
 
     // FIRST CLOCK GATE
-    // The enable is bias_en retimed by a latch that opens only while clk is low, so a release of pd
-    // while clk is high waits for the next rising edge, and the gated clock never rises with the
-    // release. A release a few hundred ps before a rising edge can leave the latch metastable and
-    // shorten the first gated pulse, on which only run_sync[0] and edge_count[0] change. clk goes to
-    // the pins next to the outputs of the NOR and AND gates, so nothing inside them toggles in
-    // power-down. With the kit's latch-based gate (dlclkp) in their place the stage drew 0.44 uA in
-    // power-down at ff, 85 C, against 0.014 uA, because the cell's own inverters switch with clk.
+    // The release of pd passes a latch open while clk is high and then one open while clk is low, so
+    // the enable of the AND gate changes only just after a falling edge of clk, and the first gated
+    // edge is the rising edge after the first falling edge that follows the release. A release within
+    // about 1 ns before a falling edge may be caught at that edge or at the next, and a first latch
+    // left metastable resolves within the low phase, before the AND gate passes clk. clk goes to the
+    // pins next to the outputs of the two AND gates and the NOR gate, so nothing inside them toggles
+    // in power-down. With the kit's latch-based gate (dlclkp) the stage drew 0.44 uA in power-down at
+    // ff, 85 C, against 0.014 uA, because the cell's own inverters switch with clk.
+    (* keep *) sky130_fd_sc_hd__and2_1  hold_gate (.A(clk), .B(bias_en), .X(hold_open));
+    (* keep *) sky130_fd_sc_hd__dlrtp_1 release_latch (.D(bias_en), .GATE(hold_open), .RESET_B(bias_en), .Q(release_held));
     (* keep *) sky130_fd_sc_hd__nor2_1  open_gate (.A(pd), .B(clk), .Y(latch_open));
-    (* keep *) sky130_fd_sc_hd__dlrtp_1 enable_latch (.D(bias_en), .GATE(latch_open), .RESET_B(bias_en), .Q(clock_enable));
+    (* keep *) sky130_fd_sc_hd__dlrtp_1 enable_latch (.D(release_held), .GATE(latch_open), .RESET_B(bias_en), .Q(clock_enable));
     (* keep *) sky130_fd_sc_hd__and2_1  first_gate (.A(clk), .B(clock_enable), .X(clock_gated));
-
-    // RUN SYNCHRONISER
-    always_ff @(posedge clock_gated or posedge pd) begin
-        if (pd) run_sync <= 2'b00;
-        else    run_sync <= {run_sync[0], 1'b1};
-    end
-
-    assign run = run_sync[1];
 
     // WAKE-UP COUNT
     always_ff @(posedge clock_gated or posedge pd) begin
@@ -43,11 +40,20 @@ module sequencer (
         else if (edge_count != READY_EDGE) edge_count <= edge_count + 4'd1;
     end
 
+    // RUN
+    // The stage tracks until the 7th gated edge, so the top plates follow vcmi without a break while
+    // the bias comes up. From a release at any phase that edge comes 130 to 150 ns later, after vcmi
+    // has reached its level, about 85 ns after the release at ss, 85 C.
+    always_ff @(posedge clock_gated or posedge pd) begin
+        if (pd)                                run <= 1'b0;
+        else if (edge_count == RUN_EDGE - 1)   run <= 1'b1;
+    end
+
     // READY
-    // ready rises at the falling edge after the 9th gated edge, so the residue sampled at the next
-    // rising edge is the first one that it marks. The residue is within 0.3 mV about 172 ns after
-    // pd falls at ss, 85 C, and ready then comes 170 to 191 ns after the release at any phase. Set on
-    // a rising edge, it would come up to 201.5 ns after a release that just misses an edge.
+    // ready rises at the falling edge after the 8th gated edge, so the residue sampled at the 9th, 170
+    // to 190 ns after the release, is the first one that it marks. A release that the first latch
+    // misses just before a falling edge is caught one period later, and that sample comes about 191 ns
+    // after the release.
     always_ff @(negedge clock_gated or posedge pd) begin
         if (pd)                            ready <= 1'b0;
         else if (edge_count == READY_EDGE) ready <= 1'b1;

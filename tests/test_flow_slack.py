@@ -125,9 +125,10 @@ def test_rtl_without_hand_cells_fails():
 
 # BARE CLOCK NET
 
-def test_clean_clock_net_reaches_the_two_gates():
+def test_clean_clock_net_reaches_the_three_gates():
     loads = flow_slack.bare_clock(case("flow_clock_clean.txt"))
-    assert sorted(loads) == [("first_gate", "sky130_fd_sc_hd__and2_1", "A"), ("open_gate", "sky130_fd_sc_hd__nor2_1", "B")]
+    assert sorted(loads) == [("first_gate", "sky130_fd_sc_hd__and2_1", "A"), ("hold_gate", "sky130_fd_sc_hd__and2_1", "A"),
+                             ("open_gate", "sky130_fd_sc_hd__nor2_1", "B")]
 
 
 def test_clock_buffer_on_clk_fails():
@@ -149,6 +150,7 @@ def test_truncated_netlist_fails():
     (" sky130_fd_sc_hd__clkbuf_1 clkload0 (.A(clknet_1_0__leaf_clock_gated));",
      " assign clock_copy = clk;", "an assign joins clk"),
     ("first_gate (.A(clk),", "first_gate (.A(net),", "does not reach first_gate/A"),
+    ("hold_gate (.A(clk),", "hold_gate (.A(net),", "does not reach hold_gate/A"),
     ("module sequencer (", "module stage (", "no module sequencer"),
     (" input clk;", " wire clk;", "no input clk"),
     ("open_gate (.A(pd),\n    .B(clk),", "open_gate (pd, clk,", "unreadable connection of open_gate"),

@@ -27,7 +27,7 @@ M8 was made four times wider together with the shorter M7, so that M8 still pull
 
 In power-down M38 and M41 are off because vbp is at vdd, M40 holds nt at vss and M44 holds gf at vss, so the new parts draw only leakage.
 
-The first residue that ready marks is the one sampled at the 10th rising clock edge after pd falls, one edge later than in the first design, because at ss, 85 C the residue is 0.40 mV from its final value at the 9th edge and 0.18 mV at the 10th (`signoff sim crossings/hinres.toml wake --corner ss_hot`, extracted bias and amplifier). ready itself rises at the falling edge before it (`doc/sequencer_design.md`).
+vcmi reaches its level about 85 ns after pd falls at ss, 85 C. The stage tracks until 130 to 150 ns after the release, so the top plates follow vcmi without a break while it comes up, and the first residue that ready marks is sampled 170 to 190 ns after the release (`doc/sequencer_design.md`).
 
 ## Start-up guard
 
@@ -87,7 +87,7 @@ The layout measures 124 x 205 um (bias_gen.area_um2 = 25500) with 777 fF of extr
 
 The amp_loop and amp_dc figures come from `signoff sim signoff/hinres.toml BENCH --corner C`, with `--schematic` for the schematic rows. Wire resistance is not extracted, so the small DC shifts come from the extracted devices, whose fingers are separate devices. The extracted amp_loop rows are from the bias with the wake-up parts. The schematic rows and the amp_dc row are from before them and were not rerun. At the crossings (`signoff sim crossings/hinres.toml amp_loop`) the common-mode loop has 68.7 deg at ff_cold and 71.8 deg at ss_hot, and the follower 75.5 and 76.3 deg.
 
-The wake-up figures below come from `signoff sim signoff/hinres.toml wake --corner C` and, for the crossings, `signoff sim crossings/hinres.toml wake --corner C`, with the bias and the amplifier extracted and every other block on its schematic. settled_ns is the amplify edge from which the residue stays within 0.3 mV of its final value.
+The wake-up figures below were taken when the wake-up parts were added, with run at the 2nd and ready at the 10th rising edge, from `signoff sim signoff/hinres.toml wake --corner C` and, for the crossings, `signoff sim crossings/hinres.toml wake --corner C`, with the bias and the amplifier extracted and every other block on its schematic. settled_ns is the amplify edge from which the residue stays within 0.3 mV of its final value. The present sequencer's figures are in `doc/sequencer_design.md`.
 
 | corner | wake_ns | ready_ns | settled_ns | residue error at the 9th edge (mV) |
 |---|---|---|---|---|
@@ -113,6 +113,5 @@ sleep_current at ff is 0.0123 uA (`signoff sim signoff/hinres.toml sleep --corne
 
 - The row bias_startup stays met on the schematic until residue_amp is drawn.
 - vcmi sits about 4 mV lower at ss, -40 C than before the wake-up parts (1.168 V against 1.172 V at the operating point of the extracted bias with its amplifier), which moves the plates' common mode. amp_dc, stage_gain, trim and the function bench at ss and ff were not rerun.
-- At ss, 85 C the residue settles at the 10th edge, the first edge that ready marks, with 0.18 mV against the 0.3 mV band.
 - `make draw` still writes `xschem/bias_gen.sch` from the old generator and would overwrite the drawn schematic.
 - amp_loop still opens RG1 and RG2 of the amplifier by name. When residue_amp is drawn, those alter lines must go the same way as RT1 and RT2.

@@ -191,7 +191,7 @@ The arrays and the top switch are simulated from their schematics, since they ar
 | trim.span_pct (%) | 20.172 | 20.241 | 20.104 | >= 20 | same |
 | trim.att_mid | 0.72797 | 0.72904 | 0.72686 | | same |
 | trim.step_pct, 20 samples (%) | 0.3954 to 0.3971 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim --corner tt -j 6` |
-| sleep.sleep_ua (uA) | | | 0.0138 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
+| sleep.sleep_ua (uA) | | | 0.0145 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
 | stage_gain trim code | 39 | 25 | 47 | | `signoff sim signoff/hinres.toml stage_gain --corner C` |
 | stage_gain.error_pct (%) | 0.148 | 0.039 | 0.028 | <= 0.39 | same |
 

@@ -55,7 +55,7 @@ block runs at the same corner.
 | trim[6:0] | in | CMOS, static | stage-gain trim, 127 is the lowest gain |
 | voutp, voutn | out | about 0.87 V +- 150 mV | residue, voutp - voutn = 4 (Vin - Vdac), valid at the end of amplify, 0.5 pF per side |
 | d[6:0] | out | CMOS | thermometer code of the conversion, valid during amplify |
-| ready | out | CMOS | high from the falling edge of clk after the 9th full rising edge after pd falls |
+| ready | out | CMOS | high from the falling edge of clk after the 8th counted rising edge after pd falls (Power-down and wake-up) |
 
 ## Operating conditions
 
@@ -106,45 +106,37 @@ after the end of a supply ramp or after pd rises in a conversion, so the stage w
 state after power-up, after a long power-down and after pd raised mid-conversion. pd may be released
 at any time after vdd has settled.
 
-The sequencer's clock gate is an AND gate whose enable is bias_en retimed by a latch that opens only
-while clk is low. The gated clock therefore never rises with the release of pd, and the count
-starts at the first rising edge of clk after it, whatever the phase of the release. run rises at the 2nd full rising edge and starts the
-phase generator. ready rises at the falling edge after the 9th, so the residue sampled at the next
-rising edge is the first settled one, and every later one is settled too.
+The sequencer's clock gate is an AND gate whose enable is bias_en passed by a latch open while clk is
+high and then by one open while clk is low. The enable therefore changes only just after a falling
+edge of clk, and the count starts at the first rising edge after the first falling edge that follows
+the release, 10 to 30 ns after it. The stage keeps tracking until run rises at the 7th counted edge,
+130 to 150 ns after the release, so the top plates follow vcmi without a break while the bias comes
+up. ready rises at the falling edge after the 8th, and the residue sampled at the 9th counted edge is
+the first that it marks. Every later residue is settled too.
 
-| release of pd | wake-up: ready and a settled residue |
-|---|---|
-| in the middle of a low phase of clk (the wake bench, CI run) | 175.5 ns at tt, 175.8 ns at ss and 175.4 ns at ff, set by ready, and 185.0 ns at ss, 85 C, set by the residue |
-| p ns after a rising edge of clk, at any phase | ready at 190 - p ns, plus the delay from clk to ready |
-| 0.8 ns before a rising edge, which then is not counted (ss, 85 C) | 191.5 ns, set by ready (a copy of the wake bench, outside CI) |
+The wake-up is the time from the fall of pd to the sampling edge of the first residue that ready
+marks, which must then be within 0.3 mV of the residue's final value. It is 170 ns plus the time
+from the release to the next falling edge of clk, so 170 to 190 ns at any phase, and about 191 ns for
+a release within about 1 ns before a falling edge that the first latch catches only at the next one.
 
-pd is asynchronous and may be released at any phase of clk. A release a few hundred ps before a
-rising edge can leave the latch metastable, so the first gated pulse may come late and short
-(3.55 ns wide for a release 347 ps before the edge at ss, -40 C). Only the first flop of the run
-synchroniser and the count's lowest bit change on that pulse, so such a release delays run or ready
-by one period at most and never corrupts the count. The
-residue is within 0.3 mV of its final value 165 to 172 ns after pd falls at ss, 85 C, the first
-residue that ready marks is sampled 180 ns or more after the release, and ready comes 170 to
-191 ns after it, so wake_up holds at every phase.
+| release of pd, and the state it leaves | bench, residue | wake-up | first marked residue from its final value |
+|---|---|---|---|
+| 2 ns before a falling edge, 8 ns after vdd, the references, the inputs and trim ramp from 0 V in 20 ns with pd high | wake_ramp, +136 mV | 172.0 ns | 0.095 mV at ss, 85 C, 0.022 mV or less elsewhere |
+| 50 ps before a rising edge, after pd raised for 45 ns in the middle of an amplify phase | wake, +100 mV | 180.05 ns | 0.051 mV at ss, 85 C, 0.010 mV or less elsewhere |
+| in the middle of a low phase, after a long power-down (operating point with pd high) | wake, +100 mV | 185.0 ns | 0.048 mV at ss, 85 C, 0.010 mV or less elsewhere |
+
+The figures hold at tt, ss, ff and ss, 85 C (`signoff sim signoff/hinres.toml wake` and
+`wake_ramp`, with the amplifier and the bias extracted and every other block on its schematic). The
+first residues after a release are off in proportion to the residue, because the amplifier's gain
+follows the top plates' common mode.
+
+pd is asynchronous and may be released at any phase of clk. A first latch left metastable by a
+release next to a falling edge resolves during the low phase, 10 ns before the AND gate passes clk,
+so every gated pulse is whole and such a release delays run and ready by one period at most.
 
 pd raised in the middle of a conversion powers the stage down at once: run, ready and d fall, the
 residue outputs go to vdd, and the next wake-up starts from a count of zero. The logic testbench
 checks each of these cases on the model (`doc/sequencer_design.md`).
-
-The wake-up is judged from each power-down state, with pd released in the middle of a low phase of
-clk, at the sampling edge of the first residue that ready marks against the same run's final residue.
-
-| state when pd falls | bench, residue | wake-up | first marked residue from its final value |
-|---|---|---|---|
-| after a long power-down (operating point with pd high) | wake, +100 mV | 185.0 ns at tt, ss, ff and ss, 85 C | 0.18 mV at ss, 85 C |
-| 15 ns after vdd, the references, the inputs and trim ramp from 0 V in 20 ns with pd high | wake_ramp, +136 mV | 185.0 ns at tt, ss, ff and ss, 85 C | 0.008, 0.080 and 0.0004 mV at tt, ss and ff, 0.267 mV at ss, 85 C |
-| after pd raised for 40 ns in the middle of an amplify phase | wake_ramp, +136 mV | 185.0 ns at tt, ss, ff and ss, 85 C | 0.008, 0.086 and 0.0004 mV at tt, ss and ff, 0.265 mV at ss, 85 C |
-
-These come from `signoff sim signoff/hinres.toml wake` and `wake_ramp` at each corner, with the
-amplifier and the bias extracted and every other block on its schematic. The first residues after a
-release are off in proportion to the residue, by 0.2% at the first marked one at ss, 85 C. The
-amplifier's gain follows the top plates' common mode, which closes about half of its distance to
-vcmi in each track phase once the bias has brought vcmi up, about 85 ns after the release.
 
 ## Results
 
@@ -281,8 +273,10 @@ and ff, from the block runs of the model bench. The dot marks the code that each
 
 ![Wake-up at tt](wake.png)
 
-pd, ready and the residue after a release of pd in the middle of a low phase of clk (bench wake,
-tt). The residue is sampled at the end of every amplify phase.
+pd, ready and the residue at the two releases of the wake bench at tt: from a long power-down in the
+middle of a low phase of clk, and after pd raised mid-conversion, 50 ps before a rising edge. The
+stage tracks until run rises at the 7th counted edge, and the residue is sampled at the end of every
+amplify phase.
 
 ![Residue amplifier layout](residue_amp_layout.png)
 

@@ -3,6 +3,27 @@
 Each failure met while building the stage, with its cause and fix. Failures inside one block are kept
 in that block's note (`doc/amp_design.md`, `doc/cdac_design.md`, `doc/sub_adc_design.md`).
 
+## First marked residue sampled after 200 ns for a release at a rising edge
+
+- Seen: the wake bench with pd released 50 ps before a rising edge of clk, after pd was raised in the
+  middle of an amplify phase, gave 200.05 ns from the release to the sampling edge of the first
+  residue that ready marks, at tt, ss and ss, 85 C.
+- Cause: the count started at the first rising edge after the release, so the first marked residue
+  was sampled 180 to 200 ns after it, and a release that the enable latch missed just before an edge
+  added that edge. Moving ready to the falling edge after the 9th edge had moved only the flag.
+  Since the sampling edge can only fall on a rising edge of clk, every phase of the release fits
+  under 200 ns only if the count is anchored to the falling edge, which puts that window at 170 to
+  190 ns, and the residue must then be settled 170 ns after the release.
+- Fix: a second latch, open while clk is high, passes the release to the enable latch, so the enable
+  changes only just after a falling edge. run rises at the 7th counted edge and ready at the falling
+  edge after the 8th, and the residue sampled at the 9th is the first marked one. Tracking without a
+  break until run lets the top plates follow vcmi while the bias comes up, so the residue settles
+  sooner: with the release 2 ns before a falling edge after a supply ramp (172.0 ns) the first marked
+  residue is 0.095 mV from its final value at ss, 85 C, against 0.267 mV at 185 ns with run at the
+  2nd edge. The release 50 ps before a rising edge now gives 180.05 ns and the middle of a low phase
+  185.0 ns, at tt, ss, ff and ss, 85 C. Power-down current is 0.0145 uA at ff, 85 C, and the flow
+  gives 0.85 ns of setup and 0.24 ns of hold slack with no violation.
+
 ## Top plates left low after power-up
 
 - Seen: the stage ramped from 0 V in 20 ns with pd high and released 15 ns later (bench wake_ramp,

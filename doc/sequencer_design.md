@@ -10,59 +10,67 @@ testbench simulates in ngspice. The same RTL runs inside the real-number model.
 | clk | in | stage clock, high is track |
 | pd | in | asynchronous, high is power-down |
 | bias_en | out | ~pd, enables the bias generator at once |
-| run | out | starts the phase generator, at the 2nd full rising edge of clk after pd falls |
-| ready | out | residue settled, at the falling edge of clk after the 9th full rising edge after pd falls |
+| run | out | starts the phase generator, at the 7th counted rising edge of clk after pd falls |
+| ready | out | residue settled, at the falling edge of clk after the 8th counted rising edge |
+
+The count starts at the first rising edge of clk after the first falling edge that follows the
+release of pd, 10 to 30 ns after the release.
 
 ## Clock gate
 
-clk keeps running in power-down, so nothing behind the first gate may switch. The gate is three kit
+clk keeps running in power-down, so nothing behind the first gate may switch. The gate is five kit
 cells instanced by hand and kept through synthesis:
 
+- `hold_gate`, an and2_1 of clk and bias_en, is high only while clk is high and pd is low.
+- `release_latch`, a dlrtp_1, passes bias_en while `hold_gate` is high and is reset by pd.
 - `open_gate`, a nor2_1 of pd and clk, is high only while clk is low and pd is low.
-- `enable_latch`, a dlrtp_1, passes bias_en while `open_gate` is high and is reset by pd.
-- `first_gate`, an and2_1 of clk and the latch output, gives the gated clock.
+- `enable_latch`, a dlrtp_1, passes the first latch's output while `open_gate` is high and is reset
+  by pd.
+- `first_gate`, an and2_1 of clk and the enable latch's output, gives the gated clock.
 
-A release of pd while clk is high waits in the latch until clk falls, so the gated clock never rises
-with the release, and the count starts at the next rising edge of clk. clk drives the pin next to the output of the
-NOR and of the AND gate. With pd high the other input holds the output, and the node between the
-stacked devices stays at its rail, so the stage draws 0.0139 uA in power-down at ff, 85 C
-(`signoff sim signoff/hinres.toml sleep --corner ff`). The kit's own latch-based gate (dlclkp_1)
-gave 0.440 uA in the same run, because its internal inverters switch with clk.
+The two latches form a flop on the falling edge of clk. A release of pd while clk is low waits in the
+first latch until clk rises, and a release while clk is high waits in the second until clk falls, so
+the enable changes only just after a falling edge and the first gated pulse is always whole. clk
+drives the pin next to the output of each of the three gates. With pd high the other input holds the
+output, and the node between the stacked devices stays at its rail, so the stage draws 0.0145 uA in
+power-down at ff, 85 C (`signoff sim signoff/hinres.toml sleep --corner ff`). The kit's own
+latch-based gate (dlclkp_1) gave 0.440 uA in an earlier run, because its internal inverters switch
+with clk.
 
-A release less than about 0.5 ns before a rising edge of clk may or may not count that edge, as for
-any asynchronous input. At ss, 1.7 V, -40 C a release 347 ps before the edge left the latch
-metastable, resolving with a time constant of about 0.7 ns, and the first gated pulse came 6.5 ns
-late and 3.55 ns wide (an ngspice bisection of the sequencer's cell netlist, outside CI). Only
-run_sync[0] and edge_count[0] change on that pulse, both from a constant D, so such a release
-delays run or ready by at most one period and never corrupts the count.
+A release shortly before a falling edge of clk may be caught at that edge or at the next, as for
+any asynchronous input. At ss, 1.7 V, -40 C a release 1 ns before the edge was caught at the next one
+(bench wake_ramp), and 2 ns before at that edge. A first latch left metastable resolves during the
+low phase while the second latch is open, 10 ns before first_gate passes clk, so such a release
+delays run and ready by one period at most and never shortens a gated pulse.
 
 In `spice/phase_gen.spice`, run reaches the a21oi_4 one nand2_1 delay before gated_b falls, so
 track_early dips once when run rises while clk is high. A copy of the wake testbench with the phases
-saved (outside CI) shows the dip at its worst: track_early falls to 1.18 V at ss and 1.08 V at ff, and
-phi1e, lat, phi1 and phi2_b do not move.
+saved (outside CI, with run at the 2nd edge) showed the dip at its worst: track_early fell to 1.18 V
+at ss and 1.08 V at ff, and phi1e, lat, phi1 and phi2_b did not move.
 
 ## Wake-up count
 
-The run synchroniser is two flops, and run rises at the 2nd gated edge. A 4-bit count stops at the
-9th gated edge (`READY_EDGE`), and ready rises at the next falling edge, at the start of the amplify
-phase whose residue is the first that ready marks. The next stage samples that residue at the
-following rising edge.
+A 4-bit count of the gated edges stops at the 8th (`READY_EDGE`). run rises at the 7th
+(`RUN_EDGE`), and ready at the falling edge after the 8th, at the start of the amplify phase whose
+residue is the first that ready marks. The next stage samples that residue at the 9th counted edge.
 
-The residue is within 0.3 mV of its final value 165 to 172 ns after pd falls at ss, 85 C,
-interpolated between the samples of two wake testbenches: 0.349 mV at 160.8 ns and 0.158 mV at
-180.8 ns with a release 0.8 ns before a rising edge, and 0.40 mV at 165 ns and 0.18 mV at 185 ns
-with the release in the middle of a low phase. A count of
-whole periods places ready anywhere within one period, depending on the phase of the release, so
-the count is set where that period lies between the settling time and 200 ns:
+The count runs from the first falling edge after the release, so the first marked residue is
+sampled 170 ns plus the time from the release to that falling edge, 170 to 190 ns after the release,
+and about 191 ns when the first latch misses a release just before a falling edge. Until run rises,
+130 to 150 ns after the release, the stage tracks, so the top plates follow vcmi without a break
+while the bias comes up (vcmi reaches its level about 85 ns after the release at ss, 85 C). With run
+at the 2nd edge the plates met vcmi only in track phases and closed about half their distance to it
+in each, and the first marked residue at ss, 85 C was 0.2% of the residue from its final value.
 
-| ready set at | ready after the release | residue sampled with ready |
-|---|---|---|
-| 10th rising edge | 180 to 200 ns, and 201.5 ns when a release just misses an edge | from 180 ns |
-| falling edge after the 9th rising edge | 170 to 191 ns | from 180 ns |
+| release of pd | bench | first marked residue sampled after | its distance from the final residue, worst corner |
+|---|---|---|---|
+| 2 ns before a falling edge, 8 ns after a supply ramp | wake_ramp, +136 mV | 172.0 ns | 0.095 mV at ss, 85 C |
+| 50 ps before a rising edge, after pd raised mid-conversion | wake, +100 mV | 180.05 ns | 0.051 mV at ss, 85 C |
+| in the middle of a low phase, after a long power-down | wake, +100 mV | 185.0 ns | 0.048 mV at ss, 85 C |
+| just before a falling edge, missed there | none | about 191 ns | |
 
-The first row was the design before. Its worst case, 201.52 ns, was measured at ss, 85 C with pd
-released 0.8 ns before a rising edge (a copy of the wake testbench), and at tt the residue had
-settled long before ready.
+The figures come from `signoff sim signoff/hinres.toml wake` and `wake_ramp` at tt, ss, ff and ss,
+85 C, with the amplifier and the bias extracted.
 
 ## Testbenches
 
@@ -74,8 +82,9 @@ trim weights) and checks every step:
 
 - In power-down, every 0.5 ns: bias_en, run, ready and d low, both outputs at vdd, and the gated
   clock still.
-- pd released 2, 7, 12 and 17 ns after a rising edge of clk: run at the 2nd full rising edge, and
-  ready at the falling edge after the 9th, within 1 ns.
+- pd released 2, 7, 12 and 17 ns after a rising edge of clk: run at the 7th counted rising edge, and
+  ready at the falling edge after the 8th, within 1 ns. The testbench counts a rising edge once pd
+  has been low at a falling edge, a rule of its own rather than a copy of the two latches.
 - pd raised 4 ns into an amplify phase: everything down 0.1 ns later, and the next wake-up correct.
 - Trim codes 0, 127, 85, 102 and 120, so that a swap of any two trim weights moves a residue.
 - 24 inputs across the range, 1 mV either side of each threshold, and +-400 mV.
@@ -88,9 +97,9 @@ concatenation. It runs once on the RTL and once on the synthesised netlist `buil
 and covers bias_en, run and ready and the model's d, ready and residue. The model gives a residue
 that is not a number while a trim bit is unknown, so an undriven trim pin counts as well.
 
-The planted fault `tests/faults/wake_count.patch` sets `READY_EDGE` to 8. The testbench then fails
-once at each of its four wake-ups ("ready rose at 8950.00 ns, the falling edge after rising edge 9
-after pd fell is at 8970.00 ns"), and the reset test still reads 0.
+The planted fault `tests/faults/wake_count.patch` sets `READY_EDGE` to 7. The testbench then fails
+once at each of its four wake-ups ("ready rose at 250.00 ns, the falling edge after counted rising
+edge 8 after pd fell is at 270.00 ns"), and the reset test still reads 0.
 
 ## Flow
 
@@ -105,24 +114,22 @@ on the same RTL, from synthesis with the slang front end to the routed and fille
   samples. An earlier SDC held ready to the falling edge, which gave it 28 ns where 18 ns is right.
 - pd is asynchronous. It gets no input delay, a 2 ns bound from the pin and no hold check, so that
   no recovery, removal or gating check against clk is timed.
-- The clock tree is rooted at the gated clock (`CTS_ARGS`), and the clk net and the three gate
-  cells are dont_touch, so clk reaches open_gate and first_gate on bare wire. A first run with the
+- The clock tree is rooted at the gated clock (`CTS_ARGS`), and the clk net and the five gate
+  cells are dont_touch, so clk reaches hold_gate, open_gate and first_gate on bare wire. A first run with the
   flow's default tree put five clock and delay buffers between the clk pin and the gates, which
   would switch with clk in power-down at several uA. The bench now fails if any other cell pin sits
   on the clk net of the routed netlist.
-- The conb_1 that ties run_sync[0]'s input high gets one free site on each side at every
-  legalisation, because the kit's npc.2 rule breaks beside some cells.
 
 | figure | value | worst path |
 |---|---|---|
-| setup slack | 0.89 ns | pd to bias_en (the 2 ns bound), slow |
-| hold slack | 0.20 ns | run_sync[0] to run_sync[1], fast |
+| setup slack | 0.85 ns | pd to bias_en (the 2 ns bound), slow |
+| hold slack | 0.24 ns | release_latch to enable_latch, fast |
 | routing and antenna violations | 0 | |
 
-The figures come from the flow bench of the clean-clone CI run on commit bae51ac. The same run
-times the clock-gating check from enable_latch to first_gate with 9.05 ns of setup at the slow
-corner and 0.28 ns of hold at the fast one. The routed sequencer has 25 cells from the flow's synthesis and a
-four-cell tree behind first_gate, on a 50 um square die. One flow run takes about 3 minutes of CPU.
+The figures come from `signoff sim signoff/hinres.toml flow`. The same run times the clock-gating
+check from enable_latch to first_gate with 9.08 ns of setup at the slow corner and 0.27 ns of hold
+at the fast one. The routed sequencer has 32 cells and a four-cell tree behind first_gate, on a
+50 um square die. One flow run takes about 3 minutes of CPU.
 
 ## Open items
 
