@@ -166,7 +166,7 @@ Timing from the settle testbench in the clean-clone CI run of this design, with 
 | comparator 4 decided (up or down at vdd / 2) | 1.00 | 1.35 | 0.84 |
 | phi2 rising | 1.25 | 1.73 | 1.03 |
 
-Comparator 4 decides before phi2 rises at every corner, even at 1 mV of overdrive. A slower decision would only delay its slice, because the slice waits for up or down, so the DAC never moves twice. The project's rows phi2_delay (at most 2.0 ns) and aperture_skew (at most 0.1 ns) hold these figures.
+Comparator 4 decides before phi2 rises at every corner, even at 1 mV of overdrive. A slower decision would only delay its slice, because the slice waits for up or down, so the DAC never moves twice. The project's rows phi2_delay (at most 2.0 ns) and aperture_skew (at most 0.1 ns) hold these figures. These times come from the kit cells' netlists, without junction areas or wire loads. With the cells' extracted parasitics phi2 starts later, and at ss it fails the 2.0 ns of phi2_delay, so amplify there is shorter than 8 ns.
 
 ## Tracking
 

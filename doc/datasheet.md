@@ -57,6 +57,9 @@ block runs at the same corner.
 | d[6:0] | out | CMOS | thermometer code of the conversion, valid during amplify |
 | ready | out | CMOS | high from the falling edge of clk after the 8th counted rising edge after pd falls (Power-down and wake-up) |
 
+The trim code is chosen in place, from the measured stage gain, at the supply and temperature of
+use. It holds the gain only there, so it must be chosen again when the temperature moves.
+
 ## Operating conditions
 
 | condition | value |
@@ -89,6 +92,10 @@ with the CDAC's own tracking lag (0.44 ns at tt). The falling edge of clk is the
 | lat rises after the last sampler has opened | 0.246 ns | 0.350 ns | 0.197 ns | latch_after_sampling, at least 0 |
 | DAC phase phi2 starts | 1.18 ns | 1.64 ns | 0.97 ns | phi2_delay, at most 2.0 ns |
 | residue within 0.1% of 300 mV | 8 ns into amplify | | | settling |
+
+These times come from the kit cells' netlists, without junction areas or wire loads. With the cells'
+extracted parasitics phi2 starts later, and at ss it fails the 2.0 ns of phi2_delay, so amplify there
+is shorter than 8 ns.
 
 The code d is valid during amplify, and the residue at the end of it, when the next stage samples
 at the rising edge of clk.
@@ -178,7 +185,7 @@ The project's own rows hold as well, from the same run:
 |---|---|---|---|---|---|---|
 | subadc_threshold (mV) | <= 10 | 3.63 | 3.67 | 2.71 | mixed | thresholds |
 | fast_input_residue (mV) | <= 187 | 155.0 | 151.3 | 147.4 | mixed | fast_input |
-| phi2_delay (ns) | <= 2.0 | 1.18 | 1.64 | 0.97 | mixed | settle |
+| phi2_delay (ns) | <= 2.0 | 1.18 | 1.64, failing at ss with the kit cells' extracted parasitics | 0.97 | mixed | settle |
 | aperture_skew (ns) | <= 0.1 | 0.037 | 0.040 | 0.035 | mixed | settle |
 | latch_after_sampling (ns) | >= 0 | 0.246 | 0.350 | 0.197 | mixed | settle |
 | output_common_mode (mV from 0.9 V) | <= 100 | 29.5 | 50.2 | 28.3 | mixed | settle |
