@@ -12,7 +12,7 @@ The locked corners are tt (1.8 V, 27 C), ss (1.7 V, -40 C, high res and cap) and
 
 ## Results
 
-The figures below come from one `make crossings` run of this design (36 minutes, outside CI), with the residue amplifier and the bias generator extracted and every other block on its schematic, except where a row says otherwise. With the sub-ADC's samplers, the benches that the change touches were run again at every crossing: `signoff sim crossings/hinres.toml B --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --samples 0` for B = thresholds, settle and comp_offset. Their rows in the table (subadc_threshold, settling, output_common_mode, phi2_delay, aperture_skew, latch_after_sampling, the decision time and the comparator offset) come from those runs. The aperture skew is now the sub-ADC's samplers against the top plates, each switch taken as open when phi1e falls through its source voltage, and latch_after_sampling is the time from the last sampler opening to lat reaching 10% of vdd. The thresholds figures come from one later `signoff sim crossings/hinres.toml thresholds --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc` run of the current design, lat on inv_16 (a scratch copy of the configuration without the row subadc_threshold_ss_hot, so that no corner ran twice). The settle and thresholds runs had lat on inv_12, and lat is now inv_16. With ready at the falling edge after the 9th rising edge, the wake rows come from `signoff sim crossings/hinres.toml wake --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --samples 0` on commit bae51ac. A percentage in parentheses is the margin to a limit that is within 2%.
+The figures below come from one `make crossings` run of this design (36 minutes, outside CI), with the residue amplifier and the bias generator extracted and every other block on its schematic, except where a row says otherwise. With the sub-ADC's samplers, the benches that the change touches were run again at every crossing: `signoff sim crossings/hinres.toml B --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --samples 0` for B = thresholds, settle and comp_offset. Their rows in the table (subadc_threshold, settling, output_common_mode, phi2_delay, aperture_skew, latch_after_sampling, the decision time and the comparator offset) come from those runs. The aperture skew is now the sub-ADC's samplers against the top plates, each switch taken as open when phi1e falls through its source voltage, and latch_after_sampling is the time from the last sampler opening to lat reaching 10% of vdd. The thresholds figures come from one later `signoff sim crossings/hinres.toml thresholds --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc` run of the current design, lat on inv_16 (a scratch copy of the configuration without the row subadc_threshold_ss_hot, so that no corner ran twice). The settle and thresholds runs had lat on inv_12, and lat is now inv_16. With the count anchored to the falling edge and run at the 7th counted edge, the wake rows come from `signoff sim crossings/hinres.toml wake --corner ss_hot,ff_hot_low,ff_cold,ss_low_rc,ff_high_rc --samples 0` and the same for wake_ramp on commit 22ba464, and the trim rows from the trim testbench on the native power-down holds. A percentage in parentheses is the margin to a limit that is within 2%.
 
 | figure (limit) | ss_hot | ff_hot_low | ff_cold | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
@@ -37,10 +37,12 @@ The figures below come from one `make crossings` run of this design (36 minutes,
 | model_agreement (<= 2 mV) | 0.85 | 1.48 | 0.76 | 0.93 | 0.66 |
 | model code differences | 0 | 0 | 0 | 0 | 0 |
 | model_sndr, stretch (>= 50 dB) | 50.92 | 51.26 | 51.82 | 52.15 | 50.77 |
-| wake_up (<= 200 ns), ready at the falling edge after the 9th rising edge | 185.0 | 175.5 | 175.4 | 175.8 | 175.5 |
-| wake: ready (ns) | 175.8 | 175.5 | 175.4 | 175.8 | 175.5 |
-| wake: residue settled (ns) | 185 | 125 | 85 | 125 | 145 |
-| wake_up with ready at the 10th rising edge, before | 185.7 | 185.5 | 185.4 | 185.7 | 185.4 |
+| wake_up (<= 200 ns), worse of the wake bench's two releases | 185.0 | 185.0 | 185.0 | 185.0 | 185.0 |
+| wake_up_at_edge (<= 200 ns), release 50 ps before a rising edge | 180.05 | 180.05 | 180.05 | 180.05 | 180.05 |
+| wake_up_power_up (<= 200 ns), release 2 ns before a falling edge after a supply ramp | 172.0 | 172.0 | 172.0 | 172.0 | 172.0 |
+| first marked residue from its final value, wake_ramp (mV) | 0.095 | 0.026 | 0.0013 | 0.0012 | 0.034 |
+| first marked residue from its final value, wake, worse release (mV) | 0.051 | 0.017 | 0.0008 | 0.0001 | 0.022 |
+| wake: ready after the release in the middle of a low phase (ns) | 175.7 | 175.5 | 175.4 | 175.8 | 175.4 |
 
 The aperture skew missed at ss_hot and ss_low_rc with lat on inv_12, because the larger input dummies load lat. With lat on inv_16, hand runs of the same settle deck (`signoff sim crossings/hinres.toml settle --corner ss_low_rc` and `signoff sim signoff/hinres.toml settle --corner ss`, whose 85 C variant is the ss_hot crossing) give 0.070 ns at ss_low_rc and 0.032 ns at ss_hot, with phi2 at 1.73 and 1.67 ns. The ff crossings were run again with inv_16 (`signoff sim crossings/hinres.toml settle --corner ff_hot_low,ff_cold,ff_high_rc`, amplifier and bias extracted): aperture skew 0.023, 0.011 and 0.010 ns, phi2 at 1.21, 0.98 and 1.03 ns, settling 0.0024, 0.0050 and 0.0018 mV, and output common mode 71.1, 21.0 and 18.5 mV at ff_hot_low, ff_cold and ff_high_rc. Since the earlier crossing run (lat on inv_12, before the amplifier's settling capacitors, the new trim pad and the bias generator's wake-up parts) every threshold figure moved: ss_hot from 8.61 to 9.61 mV, ff_cold from 6.65 to 8.65, ff_high_rc from 9.61 to 11.60, and ss_low_rc down from 5.28 to 4.65.
 
