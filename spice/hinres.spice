@@ -1,7 +1,7 @@
 .include spice/cdac.spice
 .include spice/sub_adc.spice
 
-* Nominal trim code, from the stage_gain trim search at tt
+* Nominal trim code at tt, 0.21% under gain 4 there; the stage_gain search picks 38, 0.13% over
 .param trim_nominal = 39
 
 * RESIDUE PATH

@@ -42,7 +42,7 @@ main curves.
 
 ## Results
 
-The figures come from the last `.ci/run` on a clean clone (commit bae51ac), which ran `signoff run`
+The figures come from the last `.ci/run` on a clean clone (commit 1829a76), which ran `signoff run`
 on every configuration. The residue amplifier and the bias generator are simulated from their
 extracted layouts and every other block from its schematic netlist. amp_linearity, amp_stability and
 bias_startup simulate the extracted blocks alone, model_sndr is a figure of the model alone, the logic
@@ -53,23 +53,25 @@ project's own rows.
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.119 | 0.187 | 0.067 | met |
-| stage_gain_error (%) | <= 0.39 | 0.165 | 0.176 | 0.156 | met |
+| stage_gain_error (%) | <= 0.39 | 0.132 | 0.132 | 0.124 | met |
 | settling (mV at 8 ns) | <= 0.3 | 0.003 | 0.008 | 0.004 | met |
 | comparator_offset, sigma of 30 (mV) | <= 10 | 4.95 | | | met |
-| wake_up (ns) | <= 200 | 175.5 | 175.8 | 175.4 | met |
+| wake_up (ns) | <= 200 | 185.0 | 185.0 | 185.0 | met |
 | active_power (mW) | <= 5 at tt | 4.25 | | | met |
-| sleep_current (uA) | <= 1 at ff, 85 C | | | 0.0139 | met |
-| trim_step (%) | <= 0.4 | 0.3962 | 0.3979 | 0.3943 | met, within 2% |
-| trim_span (%) | >= 20 | 20.182 | 20.249 | 20.115 | met, within 2% |
-| function_typical (mV) | <= 2.3 at tt | 0.464 | | | met |
+| sleep_current (uA) | <= 1 at ff, 85 C | | | 0.0145 | met |
+| trim_step (%) | <= 0.4 | 0.3960 | 0.3977 | 0.3940 | met, within 2% |
+| trim_span (%) | >= 20 | 20.172 | 20.241 | 20.104 | met, within 2% |
+| function_typical (mV) | <= 2.3 at tt | 0.522 | | | met |
 | function_corners (conversions) | 0 | 0 | 0 | 0 | met |
 | amp_stability (deg) | >= 60 | 76.7 | 73.5 | 79.5 | met |
 | bias_startup (us) | <= 5 | 0 | 0 | 0 | met |
 | model_agreement (mV) | <= 2 | 0.79 | 0.52 | 1.18 | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
-| flow_setup, flow_hold (ns), flow_routing | >= 0, >= 0, 0 | 0.89, 0.20, 0 | | | met |
+| flow_setup, flow_hold (ns), flow_routing | >= 0, >= 0, 0 | 0.85, 0.24, 0 | | | met |
 | amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.119 | | | met |
-| model_sndr, stretch (dB) | >= 50 | 51.43 | 51.69 | 51.20 | met |
+| model_sndr, stretch (dB) | >= 50 | 51.37 | 51.75 | 50.93 | met |
+| wake_up_power_up, own row (ns) | <= 200 | 172.0 | 172.0 | 172.0 | met |
+| wake_up_at_edge, own row (ns) | <= 200 | 180.05 | 180.05 | 180.05 | met |
 | amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 17.9 | | | open |
 
 The drawn blocks pass DRC, LVS and extraction in their own configurations, and the four planted
@@ -79,10 +81,15 @@ amplifier's layout, and an early wake-up count in the sequencer) each fail their
 - The amplifier's input-referred offset, 17.9 mV at 3 sigma against 7 mV, is the one row that stays
   open. Five attempts with up to four times the area of every matched pair reach at best 14.2 mV
   (`doc/amp_design.md`).
-- The sequencer counts only full clock edges after pd falls, so pd may be released at any phase,
-  and ready comes within 191 ns at the slowest phase (`doc/sequencer_design.md`).
-- `signoff/pending` holds the open items: the offset row, the trim rows' 2% margin at the crossings,
-  the amplifier's noise and the input capacitance against the plan, the RTL's reset on an edge of pd
+- The sequencer counts from the first falling edge of clk after pd falls, so at any phase of the
+  release the first residue that ready marks is sampled 170 to 190 ns later. The stage tracks until
+  130 to 150 ns after the release, so the top plates follow vcmi while the bias comes up, and native
+  switches hold the plates at vrefp in power-down, so the stage wakes alike after power-up, after a
+  long power-down and after pd raised mid-conversion (`doc/sequencer_design.md`).
+- `signoff/pending` holds the open items: the five drawn blocks that the lock asks for and that are
+  not built (CDAC, comparator, sampler, top switch, trim array), the offset row, the trim rows' 2%
+  margin at the crossings, the amplifier's noise and the input capacitance against the plan, the
+  phase generator's timing with the kit cells' extracted parasitics, the RTL's reset on an edge of pd
   in simulation, and CI time.
 
 ## Sign-off and tests
@@ -105,22 +112,23 @@ OpenROAD flow scripts under `$FLOW_HOME`, the image's Python with the klayout mo
 and the sky130A PDK under `$PDK_ROOT`. pytest, numpy and matplotlib come from the Python package
 index.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit f453e9e) took 4628 s, about 77 minutes,
-on 8 cores, and exited 0, with the same figures as the run on commit bae51ac that the results above
-and the datasheet's plots come from. `make test` prints each configuration's wall and CPU time:
+The last `.ci/run` on a clean clone with an empty HOME (commit 1829a76) took 1712 s, about 29 minutes,
+on 8 cores, and exited 0. The results above and the datasheet's plots come from it. `make test`
+prints each configuration's wall and CPU time:
 
 | configuration | wall (s) | CPU, user (s) | verdict |
 |---|---|---|---|
-| `signoff/bias_gen.toml` | 22 | 69 | SIGNOFF PASS |
-| `signoff/hinres.toml` | 4528 (1130 of it the faults check) | 26461 | SIGNOFF OPEN, only items of `signoff/pending` failing |
-| `signoff/residue_amp.toml` | 41 | 113 | SIGNOFF PASS |
+| `signoff/bias_gen.toml` | 8 | 28 | SIGNOFF PASS |
+| `signoff/hinres.toml` | 1662 (421 of it the faults check) | 10447 | SIGNOFF OPEN, only items of `signoff/pending` failing |
+| `signoff/residue_amp.toml` | 23 | 64 | SIGNOFF PASS |
 
-That is 444 CPU minutes of user time in sign-off. The run on commit bae51ac took 5201 s and 480 CPU
-minutes, and the one before (commit 26d1285), which had neither the logic testbench, the flow nor
-the wake-count fault, 5255 s and 537 CPU minutes. One flow run takes about 3 CPU minutes and the
-logic testbench a few seconds. Why the total varies this much between runs was not measured. CI is over
-its 30 minute aim and inside its 120 minute limit, so CI time is open in `signoff/pending`
-(`doc/design_failures.md`, CI over its 30 minutes).
+That is 176 CPU minutes of user time in sign-off. One 621 ns whole-stage run took about 400 s of
+CPU on this machine, so the wake_ramp bench (four runs of 341 ns) adds about 15 CPU minutes and the
+wake bench's second release about 9, by that rate. The clean-clone run on commit f453e9e, without
+them, took 4628 s and 444 CPU minutes, and earlier notes give about 21 s of CPU per whole-stage
+conversion against about 13 s here. Why the totals differ this much between
+runs was not measured, so CI time stays open in `signoff/pending` (`doc/design_failures.md`, CI over
+its 30 minutes).
 
 | configuration | kind | what it holds |
 |---|---|---|

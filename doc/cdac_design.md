@@ -192,10 +192,10 @@ The arrays and the top switch are simulated from their schematics, since they ar
 | trim.att_mid | 0.72797 | 0.72904 | 0.72686 | | same |
 | trim.step_pct, 20 samples (%) | 0.3954 to 0.3971 | | | <= 0.4 every sample | `signoff sim signoff/hinres.toml trim --corner tt -j 6` |
 | sleep.sleep_ua (uA) | | | 0.0145 | <= 1 | `signoff sim signoff/hinres.toml sleep --corner ff` |
-| stage_gain trim code | 39 | 25 | 47 | | `signoff sim signoff/hinres.toml stage_gain --corner C` |
-| stage_gain.error_pct (%) | 0.148 | 0.039 | 0.028 | <= 0.39 | same |
+| stage_gain trim code | 38 | 25 | 46 | | `signoff sim signoff/hinres.toml stage_gain --corner C` |
+| stage_gain.error_pct (%) | 0.132 | 0.132 | 0.124 | <= 0.39 | same |
 
-The stage_gain search at tt picks code 39 (gain 3.9941, error_pct 0.148), where code 38 gives 4.0080. The pad of 13 and a quarter cells raised the attenuation at tt by 0.03%, which moved the nearest code from 38 to 39, and `trim_nominal` in `spice/hinres.spice` is 39. With it the function testbench at tt gives residue_error_mv = 1.32 and code_errors = 0 (`signoff sim signoff/hinres.toml function --corner tt`). When Cs went from 240 to 224 cells the attenuation fell from about 0.96 to about 0.91 and the code moved from 57 to 38. A scratch copy of the function testbench with the trim code at 38 then gave residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
+The stage_gain search at tt picks code 38 (gain 4.0053, error_pct 0.132), where code 39 gives 3.9914. `trim_nominal` in `spice/hinres.spice` is 39, 0.21% under gain 4 at tt, and with it the function testbench at tt gives residue_error_mv = 0.522 and code_errors = 0. These figures and the table's stage_gain rows come from the clean-clone CI run on commit 1829a76, and the trim rows from `signoff sim` runs of the same design. When Cs went from 240 to 224 cells the attenuation fell from about 0.96 to about 0.91 and the code moved from 57 to 38. A scratch copy of the function testbench with the trim code at 38 then gave residue_error_mv = 0.41 and code_errors = 0 at tt. With the trim range centred on the new attenuation, code 0 reaches gain 4 with an amplifier gain of 4.38 and code 127 with 6.59, which covers the amplifier's 4.88 to 5.15 over the three corners.
 
 The stage_gain search runs its codes in two ngspice sessions (`benches/session.py`) that load the deck once; each later code alters the seven trim pins (`alter vtrim0 = 1.8` and so on) and runs the transient again, which saves the 30 to 40 s of model expansion of each fresh whole-stage run. At tt (`signoff sim signoff/hinres.toml stage_gain --corner tt`) the sessions give the same four gains as fresh runs of the same decks: 4.63081, 4.00266, 3.98875 and 3.06520 at codes 0, 39, 40 and 127, and code 39.
 

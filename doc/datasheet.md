@@ -104,7 +104,7 @@ at the rising edge of clk.
 
 pd high stops the stage at its first clock gates, opens the ladder and holds every node of the
 amplifier, while clk keeps running. Nothing toggles behind those gates, so the stage draws
-0.014 uA at ff, 85 C. bias_en follows pd at once, so the bias starts as soon as pd falls.
+0.0145 uA at ff, 85 C. bias_en follows pd at once, so the bias starts as soon as pd falls.
 
 In power-down the stage tracks, and two native switches hold both top plates at vrefp, with vcmi
 through the plate paths. vrefp is about 0.1 V under vcmi's working level, so wake-up moves the plates
@@ -132,8 +132,9 @@ a release within about 1 ns before a falling edge that the first latch catches o
 | 50 ps before a rising edge, after pd raised for 45 ns in the middle of an amplify phase | wake, +100 mV | 180.05 ns | 0.051 mV at ss, 85 C, 0.010 mV or less elsewhere |
 | in the middle of a low phase, after a long power-down (operating point with pd high) | wake, +100 mV | 185.0 ns | 0.048 mV at ss, 85 C, 0.010 mV or less elsewhere |
 
-The figures hold at tt, ss, ff and ss, 85 C (`signoff sim signoff/hinres.toml wake` and
-`wake_ramp`, with the amplifier and the bias extracted and every other block on its schematic). The
+The figures hold at tt, ss, ff and ss, 85 C in the clean-clone CI run on commit 1829a76 (benches
+wake and wake_ramp, with the amplifier and the bias extracted and every other block on its
+schematic), and at the five crossed corners (`doc/crossings.md`). The
 first residues after a release are off in proportion to the residue, because the amplifier's gain
 follows the top plates' common mode.
 
@@ -147,8 +148,8 @@ checks each of these cases on the model (`doc/sequencer_design.md`).
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` on commit bae51ac, which ran `signoff run`
-on each configuration. The next clean-clone run, on commit f453e9e, gave the same figures. The bench column names the bench whose run made the figure, and its logs
+Every figure below comes from the clean-clone `.ci/run` on commit 1829a76, which ran `signoff run`
+on each configuration. The bench column names the bench whose run made the figure, and its logs
 stay in `build/signoff/hinres/spec/BENCH/CORNER/`. In the netlist column, extracted means the
 residue amplifier (and, where it takes part, the bias generator) from their extracted layouts alone,
 mixed means those two extracted with every other block on its schematic netlist, and the logic rows
@@ -158,24 +159,24 @@ run the RTL, the synthesised netlist or the routed sequencer.
 |---|---|---|---|---|---|---|---|
 | amp_linearity, \|beta/alpha\| (1/V^2) | <= 4 | 0.119 | 0.187 | 0.067 | extracted | amp_dc | met |
 | amp_linearity_best, stretch (1/V^2) | <= 1 at tt | 0.119 | | | extracted | amp_dc | met |
-| stage_gain_error (%) | <= 0.39 | 0.165 (code 39) | 0.176 (code 25) | 0.156 (code 47) | mixed | stage_gain | met |
+| stage_gain_error (%) | <= 0.39 | 0.132 (code 38) | 0.132 (code 25) | 0.124 (code 46) | mixed | stage_gain | met |
 | settling (mV at 8 ns) | <= 0.3 | 0.003 | 0.008 | 0.004 | mixed | settle | met |
 | comparator_offset, sigma of 30 (mV) | <= 10 | 4.95 | | | schematic | comp_offset | met |
-| wake_up (ns) | <= 200 | 175.5 | 175.8 | 175.4 | mixed | wake | met |
+| wake_up (ns) | <= 200 | 185.0 | 185.0 | 185.0 | mixed | wake | met |
 | active_power (mW) | <= 5 at tt | 4.25 | | | mixed | power | met |
-| sleep_current (uA) | <= 1 at ff, 85 C | | | 0.0139 | mixed | sleep | met |
-| trim_step (%) | <= 0.4 | 0.3962 | 0.3979 | 0.3943 | schematic | trim | met, within 2% |
-| trim_span (%) | >= 20 | 20.182 | 20.249 | 20.115 | schematic | trim | met, within 2% |
-| function_typical (mV) | <= 2.3 at tt | 0.464 | | | mixed | function | met |
+| sleep_current (uA) | <= 1 at ff, 85 C | | | 0.0145 | mixed | sleep | met |
+| trim_step (%) | <= 0.4 | 0.3960 | 0.3977 | 0.3940 | schematic | trim | met, within 2% |
+| trim_span (%) | >= 20 | 20.172 | 20.241 | 20.104 | schematic | trim | met, within 2% |
+| function_typical (mV) | <= 2.3 at tt | 0.522 | | | mixed | function | met |
 | function_corners (conversions) | 0 | 0 | 0 | 0 | mixed | function | met |
 | amp_stability (deg) | >= 60 | 76.7 | 73.5 | 79.5 | extracted | amp_loop | met |
 | bias_startup (us) | <= 5 | 0 | 0 | 0 | extracted | startup | met |
 | model_agreement (mV) | <= 2 | 0.79 | 0.52 | 1.18 | mixed and model | model | met |
-| model_sndr, stretch (dB) | >= 50 | 51.43 | 51.69 | 51.20 | model | model | met |
-| logic_bench (failed checks) | 0 | 0 of 48109 | | | RTL and model | logic | met |
+| model_sndr, stretch (dB) | >= 50 | 51.37 | 51.75 | 50.93 | model | model | met |
+| logic_bench (failed checks) | 0 | 0 of 47949 | | | RTL and model | logic | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL and synthesised netlist | logic | met |
-| flow_setup (ns) | >= 0 | 0.89, slow and fast | | | routed | flow | met |
-| flow_hold (ns) | >= 0 | 0.20, slow and fast | | | routed | flow | met |
+| flow_setup (ns) | >= 0 | 0.85, slow and fast | | | routed | flow | met |
+| flow_hold (ns) | >= 0 | 0.24, slow and fast | | | routed | flow | met |
 | flow_routing (violations) | 0 | 0 | | | routed | flow | met |
 | amp_offset, own row, 3 sigma of 30 (mV) | <= 7 | 17.9 | | | extracted | amp_dc | open |
 
@@ -192,14 +193,17 @@ The project's own rows hold as well, from the same run:
 | bias_cm_stability (deg) | >= 60 | 70.2 | 68.7 | 71.4 | extracted | amp_loop |
 | vcmi_buffer_stability (deg) | >= 60 | 75.9 | 78.2 | 75.6 | extracted | amp_loop |
 | comparator_offset_budget, sigma (mV) | <= 6 | 4.95 | | | schematic | comp_offset |
-| trim_step_mismatch, worst of 20 (%) | <= 0.4 | 0.3973 | | | schematic | trim |
+| trim_step_mismatch, worst of 20 (%) | <= 0.4 | 0.3971 | | | schematic | trim |
 | amp_linearity_mismatch, worst of 30 (1/V^2) | <= 4 | 0.754 | | | extracted | amp_dc |
 | subadc_threshold_ss_hot (mV) | <= 10 | | 2.66 at 85 C | | mixed | thresholds |
 | wake_up_ss_hot (ns) | <= 200 | | 185.0 at 85 C | | mixed | wake |
+| wake_up_at_edge (ns) | <= 200 | 180.05 | 180.05 | 180.05 | mixed | wake |
+| wake_up_power_up (ns) | <= 200 | 172.0 | 172.0 | 172.0 | mixed | wake_ramp |
+| wake_up_power_up_ss_hot (ns) | <= 200 | | 172.0 at 85 C | | mixed | wake_ramp |
 | settling_ss_hot (mV) | <= 0.3 | | 0.022 at 85 C | | mixed | settle |
 | bias_cm_stability_ff_cold (deg) | >= 60 | | | 68.7 at -40 C | extracted | amp_loop |
-| trim_step_ss_hot (%) | <= 0.4 | | 0.3971 at 85 C | | schematic | trim |
-| trim_span_ff_low_supply (%) | >= 20 | | | 20.113 at 1.7 V | schematic | trim |
+| trim_step_ss_hot (%) | <= 0.4 | | 0.3969 at 85 C | | schematic | trim |
+| trim_span_ff_low_supply (%) | >= 20 | | | 20.102 at 1.7 V | schematic | trim |
 
 The drawn blocks' own configurations pass DRC, LVS and extraction in the same run. The four planted
 faults each fail their row in the faults checks of the same run (`doc/design_review.rst`, row 8).

@@ -422,5 +422,6 @@ testbench keeps gmin stepping.
 - With the model: the model bench (three whole-stage ramps of 33 conversions, about ten CPU minutes each) and its ladder-tap fault (three more) were added. The clean-clone `.ci/run` on commit d7b81ed then took 3202 s and 357 CPU minutes, 3101 s and 353 CPU minutes of it for hinres, of which the faults check took 623 s. That is over the 30 minute aim and inside CI's 120 minutes.
 - With the samplers: the sub-ADC gained 28 switches and 28 MIM capacitors that every whole-stage run simulates, the fast-input bench added three whole-stage runs of 32 conversions, and the faults check now runs the ladder-tap fault's model bench to the end at three corners. The clean-clone `.ci/run` on commit 26d1285 took 5255 s and 537 CPU minutes, 5107 s and 531 CPU minutes of it for hinres, of which the faults check took 1171 s. The thresholds, stage_gain and settle benches already started from the running state (`benches/path_pins.spice`, no sequencer, the first conversion 20 ns in), so no wake-up was left to take out of them. How the rise splits between the three additions was not measured. CI stays inside its 120 minutes with 32 minutes to spare.
 - With the logic testbench, the flow and the wake-count fault: the clean-clone `.ci/run` on commit bae51ac took 5201 s, 5069 s and 28571 s of user time (476 CPU minutes) of it for hinres, of which the faults check took 1506 s. One flow run takes about 3 CPU minutes, the logic testbench a few seconds, and the wake-count fault runs only the logic row. Why the CPU time fell from 531 to 476 minutes for hinres was not measured. The next clean-clone run, on commit f453e9e, took 4628 s, 4528 s and 441 CPU minutes of it for hinres, with the same figures.
+- With the wake_ramp bench and the wake bench's second release, the clean-clone `.ci/run` on commit 1829a76 took 1712 s, 1662 s and 10447 s of user time (174 CPU minutes) of it for hinres, of which the faults check took 421 s. That is under the 30 minute aim, but the same benches less these additions took 4628 s and 441 CPU minutes of user time for hinres on commit f453e9e, and a whole-stage run took about 13 s of CPU per conversion in this session against about 21 s in the earlier notes. The spread was not measured, so the item stays open.
 - A `signoff run signoff/hinres.toml --only faults` is no short way to try the faults alone: it runs every row on a clean copy first, at four jobs, and that copy did not finish within signoff's 60 minutes.
 - Not done: the falling thresholds of comparator k mirror the rising ones of comparator 8 - k in this fully differential stage (every run so far agrees to the 1 mV step), so the falling runs could be dropped for half of the thresholds bench. That would stop measuring half of what the row subadc_threshold states, so it was not done. A coarser bisection (four halvings of a +-10.24 mV bracket, 1.28 mV step) would save a fifth of the bench with the worst figure 0.4 mV from the 10 mV row at ss.

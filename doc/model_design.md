@@ -71,7 +71,7 @@ From `signoff sim signoff/hinres.toml model --corner tt --samples 0` and `--corn
 | code_differences | 0 | 0 | 0 |
 | sndr_db (model_sndr, stretch, >= 50) | 51.43 | 51.69 | 51.20 |
 
-The stage_gain search on the transistors picks codes 39, 26 and 47, two to three codes above the model's choice, which is the gain difference explained below.
+In the clean-clone CI run on commit 1829a76 the stage_gain search on the transistors picks codes 38, 25 and 46 at tt, ss and ff, one to two codes above the model's 37, 24 and 44, which is the gain difference explained below.
 
 ### What the difference is made of
 
